@@ -1,0 +1,58 @@
+second-integrator loop gain, tian probe at the out/fb joins
+.include $ROOT/spice/core.spice
+.include $ROOT/spice/integrator2.spice
+vdd vdd 0 {vdd}
+xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+
+* bridge and switches held, reset open
+xcore 0 0 0 out1p out1n out1p out1n ib_ota1 vcm vdd 0 core
+xint2 out1p out1n 0 outp outn fbp fbn ib_ota2 vdd 0 integrator2
+
+* probe: voltage source from the amplifier side to the load side, current into the load side
+vtp outp fbp dc 0 ac 0
+vtn outn fbn dc 0 ac 0
+itp 0 fbp dc 0 ac 0
+itn 0 fbn dc 0 ac 0
+
+* comparator as load
+xcomp outp outn 0 compp compn ib_comp vdd 0 comparator
+.control
+set wr_singlescale
+save all @m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+op
+let tail_ua = abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+echo "tail_ua = $&tail_ua"
+
+alter vtp acmag=1
+alter vtn acmag=-1
+ac dec 20 0.01 1g
+let returned = v(outp) - v(outn)
+let driven = v(fbp) - v(fbn)
+wrdata dm_voltage.txt real(driven) imag(driven) real(returned) imag(returned)
+
+alter vtp acmag=0
+alter vtn acmag=0
+alter itp acmag=1
+alter itn acmag=-1
+ac dec 20 0.01 1g
+let current = (i(vtp) - i(vtn)) / 2
+wrdata dm_current.txt real(current) imag(current)
+
+alter vtp acmag=1
+alter vtn acmag=1
+alter itp acmag=0
+alter itn acmag=0
+ac dec 20 0.01 1g
+let returned = v(outp) + v(outn)
+let driven = v(fbp) + v(fbn)
+wrdata cm_voltage.txt real(driven) imag(driven) real(returned) imag(returned)
+
+alter vtp acmag=0
+alter vtn acmag=0
+alter itp acmag=1
+alter itn acmag=1
+ac dec 20 0.01 1g
+let current = (i(vtp) + i(vtn)) / 2
+wrdata cm_current.txt real(current) imag(current)
+.endc
+.end

@@ -1,0 +1,169 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/opin.sym} -400 -400 0 0 {name=p1 lab=ib_ota1}
+C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=ib_ota2}
+C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=ib_comp}
+C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=vcm}
+C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=20 L=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=pg}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {unit, ota pair density} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2 W=20 L=4.2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=sr}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=ng}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=pg}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+T {K = 8 units} 440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 400 -200 0 0 {name=R1 W=1 L=1410 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=l10 lab=sr}
+T {rb, bridge poly at w = 1} 440 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 W=2 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l11 lab=pg}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l12 lab=n5}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l13 lab=vcn}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
+T {cascode} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M4 W=2 L=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l15 lab=n5}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l17 lab=ng}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l18 lab=vss}
+T {three mirror units} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M5 W=2 L=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l19 lab=ng}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l20 lab=n3}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l21 lab=vcn}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l22 lab=vss}
+T {cascode} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M6 W=2 L=20 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 470 0 0 {name=l23 lab=n3}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l25 lab=ng}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l26 lab=vss}
+T {three units, 1.5 uA} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M7 W=2.5 L=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l28 lab=vcn}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l29 lab=pg}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l30 lab=vdd}
+T {one eighth of a unit} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M8 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l31 lab=vcn}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l32 lab=vcs}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l33 lab=vcn}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l34 lab=vss}
+T {weak diode, two in series} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M21 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 0 {name=l35 lab=vcs}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l37 lab=vcn}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l38 lab=vss}
+T {w = 0.5, since w = 0.42 at l = 20 fails the model check at ss} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M9 W=2 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l39 lab=ib_ota1}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l40 lab=o_ota1}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l41 lab=vcn}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l42 lab=vss}
+T {cascode} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M10 W=2 L=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l43 lab=o_ota1}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l45 lab=ng}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l46 lab=vss}
+T {4 units, 2 uA} 1240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M11 W=2 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l47 lab=ib_ota2}
+C {devices/lab_pin.sym} 1620 330 0 0 {name=l48 lab=o_ota2}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l49 lab=vcn}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l50 lab=vss}
+T {cascode} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M12 W=2 L=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l51 lab=o_ota2}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l53 lab=ng}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l54 lab=vss}
+T {2 units, 1 uA} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M13 W=2 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l55 lab=ib_comp}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l56 lab=o_comp}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l57 lab=vcn}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l58 lab=vss}
+T {cascode} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M14 W=2 L=20 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 0 {name=l59 lab=o_comp}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l61 lab=ng}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l62 lab=vss}
+T {2 units, 1 uA} 2040 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M15 W=1.875 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l64 lab=rt}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l65 lab=rg}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l66 lab=vdd}
+T {tail replica, 0.2 uA/um} 2440 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 300 0 0 {name=M16 W=5 L=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 270 0 0 {name=l67 lab=rt}
+C {devices/lab_pin.sym} 2420 330 0 0 {name=l68 lab=vcm}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l69 lab=vcm}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=l70 lab=vdd}
+T {pair replica, ota pair density} 2440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=M22 W=1.25 L=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l72 lab=rg}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l73 lab=pg}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l74 lab=vdd}
+T {feeds r2 only} 2840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=R2 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l75 lab=rg}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l76 lab=vcm}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=l77 lab=vss}
+T {r2 lifts the tail replica gate so that its vds sits 0.1 V above vdsat} 2840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M17 W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l78 lab=vcm}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l80 lab=ng}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l81 lab=vss}
+T {one unit, 0.5 uA} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M18 W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -30 0 0 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 3220 30 0 0 {name=l83 lab=su}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l84 lab=ng}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l85 lab=vdd}
+T {weak pull-up, gate on ng so it draws almost nothing once the core runs} 3240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=M19 W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 270 0 0 {name=l86 lab=su}
+C {devices/lab_pin.sym} 3220 330 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 3180 300 0 0 {name=l88 lab=ng}
+C {devices/lab_pin.sym} 3220 300 0 0 {name=l89 lab=vss}
+T {senses core current} 3240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=M20 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 270 0 0 {name=l90 lab=pg}
+C {devices/lab_pin.sym} 3620 330 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 3580 300 0 0 {name=l92 lab=su}
+C {devices/lab_pin.sym} 3620 300 0 0 {name=l93 lab=vss}
+T {injector} 3640 240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3700 0 0 0 {name=C1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3700 -30 0 0 {name=l94 lab=ng}
+C {devices/lab_pin.sym} 3700 30 0 0 {name=l95 lab=vss}
+T {wire load estimate} 3740 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3900 0 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3900 -30 0 0 {name=l96 lab=pg}
+C {devices/lab_pin.sym} 3900 30 0 0 {name=l97 lab=vss}
+T {wire load estimate} 3940 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4100 0 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4100 -30 0 0 {name=l98 lab=vcm}
+C {devices/lab_pin.sym} 4100 30 0 0 {name=l99 lab=vss}
+T {wire load estimate} 4140 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4300 0 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4300 -30 0 0 {name=l100 lab=vcn}
+C {devices/lab_pin.sym} 4300 30 0 0 {name=l101 lab=vss}
+T {wire load estimate} 4340 -60 0 0 0.2 0.2 {}
