@@ -11,6 +11,9 @@ iref ib 0 1u
 veval evalsrc 0 pulse(0 {vdd} 1.5u 0.2n 0.2n 250n 2u)
 reval evalsrc eval 100
 xdut inp inn eval outp outn ib vdd 0 comparator
+
+* a 1 mV decision needs a tighter tolerance than the default 1e-3 of the node voltages
+.option reltol=1e-5
 .control
 save v(outp) v(outn) v(eval) v(vdd) i(vdd)
 tran 1n 6u

@@ -8,10 +8,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import loopgain, waveform  # noqa: E402
+from measure import figures, loopgain, waveform  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
-
-TAIL_WINDOW_UA = (20.0, 60.0)
 
 
 def complex_columns(path, count):
@@ -30,20 +28,10 @@ def loop(work, mode):
     return frequencies, [loopgain.tian(d, r, c) for d, r, c in zip(driven, returned, current)]
 
 
-def tail_current(log_path):
-    for line in open(log_path).read().split("\n"):
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[0] == "tail_ua" and words[1] == "=":
-            return float(words[2])
-    raise MeasureError("no tail_ua in the run log")
-
-
 def main():
     expected_dm, expected_cm = int(sys.argv[1]), int(sys.argv[2])
     work = os.environ["SIGNOFF_DIR"]
-    tail = tail_current(os.path.join(work, "run.log"))
-    if not TAIL_WINDOW_UA[0] <= tail <= TAIL_WINDOW_UA[1]:
-        raise MeasureError(f"first OTA tail {tail:.2f} uA outside {TAIL_WINDOW_UA} uA")
+    figures.check_tail(figures.read_figure(open(os.path.join(work, "run.log")).read(), "tail_ua"))
     margin_dm, frequency_dm = loopgain.phase_margin(*loop(work, "dm"), expected_dm)
     margin_cm, frequency_cm = loopgain.phase_margin(*loop(work, "cm"), expected_cm)
     print(f"pm_dm_deg = {margin_dm:.2f}")
@@ -53,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, ValueError, IndexError) as error:
-        print(f"loop margin failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    figures.run(main, "loop margin")

@@ -7,13 +7,14 @@ transistor and model means over the counted window and their difference.
 """
 
 import os
+import resource
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import netlist, waveform  # noqa: E402
+from measure import figures, netlist, waveform  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 CLOCK = 125e-9
@@ -23,7 +24,6 @@ WARMUP = 32
 COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
-TAIL_WINDOW_UA = (20.0, 60.0)
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 TAIL = "@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]"
 
@@ -35,14 +35,6 @@ def ngspice(deck_path, log_path):
     if result.returncode != 0 or "Fatal" in text or "simulation(s) aborted" in text or "Error" in text:
         raise MeasureError(f"ngspice failed, see {log_path}")
     return text
-
-
-def measured(text, name):
-    for line in text.split("\n"):
-        words = line.replace("=", " = ").split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise MeasureError(f"no measure {name}")
 
 
 def includes(header, cells):
@@ -118,9 +110,9 @@ wrdata {work}/core.txt v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.
     path = os.path.join(work, "blocks.sp")
     open(path, "w").write(deck)
     text = ngspice(path, os.path.join(work, "blocks.log"))
-    r_total = measured(text, "r_meas")
-    r_plus = measured(text, "r_plus")
-    c_meas = measured(text, "c_meas")
+    r_total = figures.read_figure(text, "r_meas")
+    r_plus = figures.read_figure(text, "r_plus")
+    c_meas = figures.read_figure(text, "c_meas")
 
     names = ["dp", "sp1", "op4", "outp", "on4", "outn", "vgp", "vgn", "drive"]
     data = waveform.read_wrdata(os.path.join(work, "core.txt"), names)
@@ -139,10 +131,20 @@ wrdata {work}/core.txt v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.
     impedance = waveform.fundamental(bridge_side, f0, start, 8) / current
     switch = impedance - waveform.fundamental(virtual, f0, start, 8) / current
 
-    # drive resistance: the low driver's drop over the first section's current
-    drive_current = (times, [(a - b) / r_section for a, b in zip(data["sp1"][1], data["dp"][1])])
-    peak_index = max(range(len(times)), key=lambda k: drive_current[1][k] if times[k] > start else 0.0)
-    r_drive = data["dp"][1][peak_index] / drive_current[1][peak_index]
+    # drive resistance: the driver's drop against the first section's current,
+    # least squares over both halves of the period away from the edges
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    drop_current = drop_square = 0.0
+    for k, t in enumerate(times):
+        if t < start or (t % PERIOD) < PERIOD / 16 or abs((t % PERIOD) - PERIOD / 2) < PERIOD / 16:
+            continue
+        level = vdd if data["drive"][1][k] > vdd / 2 else 0.0
+        section_current = (data["sp1"][1][k] - data["dp"][1][k]) / r_section
+        drop_current += (data["dp"][1][k] - level) * section_current
+        drop_square += section_current * section_current
+    if drop_square == 0.0:
+        raise MeasureError("no drive current to read the driver resistance from")
+    r_drive = drop_current / drop_square
     return {
         "r_total": r_total,
         "alpha": (r_plus - r_total) / r_total,
@@ -157,6 +159,7 @@ wrdata {work}/core.txt v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.
 
 def circuit_run(work, header, cells):
     stop = RESET + (DECISIONS + 1) * PERIOD
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
     deck = f"""* whole circuit, conversion control through d_cosim
 {includes(header, cells)}
 vdd vdd 0 {{vdd}}
@@ -185,10 +188,10 @@ save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v(xdut.xcore
 tran 2n {stop} 0 5n
 let tail = abs({TAIL})
 meas tran tail_start find tail at=1.5u
-meas tran tclk when v(clk)={{vdd/2}} rise=400
-meas tran tdrive when v(xdut.xcore.xbridge.dp)={{vdd/2}} rise=1 td=tclk
-meas tran tdem when v(xdut.xcore.xdemod.dem_d)={{vdd/2}} rise=1 td=tclk
-meas tran tdemf when v(xdut.xcore.xdemod.dem_d)={{vdd/2}} fall=1 td=tclk
+meas tran tclk when v(clk)={half} rise=1 td=100u
+meas tran tdrive when v(xdut.xcore.xbridge.dp)={half} rise=1 td=100u
+meas tran tdem when v(xdut.xcore.xdemod.dem_d)={half} rise=1 td=100u
+meas tran tdemf when v(xdut.xcore.xdemod.dem_d)={half} fall=1 td=100u
 linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 .endc
@@ -197,16 +200,18 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(work, "control.vvp"), os.path.join(ROOT, "rtl/control.sv")], check=True)
     path = os.path.join(work, "circuit.sp")
     open(path, "w").write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = ngspice(path, os.path.join(work, "circuit.log"))
-    tail_ua = measured(text, "tail_start") * 1e6
-    if not TAIL_WINDOW_UA[0] <= tail_ua <= TAIL_WINDOW_UA[1]:
-        raise MeasureError(f"first OTA tail {tail_ua:.2f} uA outside {TAIL_WINDOW_UA} uA")
-    tclk = measured(text, "tclk")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    tail_ua = figures.read_figure(text, "tail_start") * 1e6
+    figures.check_tail(tail_ua)
+    tclk = figures.read_figure(text, "tclk")
 
     # delays from the control's clock edge to the bridge drive and the switch gates
-    skew_drive = (measured(text, "tdrive") - tclk) % CLOCK
-    skew_dem = (measured(text, "tdem") - tclk) % CLOCK
-    skew_dem_fall = (measured(text, "tdemf") - tclk) % CLOCK
+    skew_drive = (figures.read_figure(text, "tdrive") - tclk) % CLOCK
+    skew_dem = (figures.read_figure(text, "tdem") - tclk) % CLOCK
+    skew_dem_fall = (figures.read_figure(text, "tdemf") - tclk) % CLOCK
 
     names = ["bs", "strobe", "out1p", "out1n", "vcm"]
     data = waveform.read_wrdata(os.path.join(work, "circuit.txt"), names)
@@ -223,6 +228,7 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
         "skew_drive": skew_drive,
         "skew_dem": (skew_dem + skew_dem_fall) / 2,
         "decisions": len(bits),
+        "cpu_per_decision": cpu / DECISIONS,
     }
 
 
@@ -234,7 +240,7 @@ def model_run(work, parameters):
     open(os.path.join(work, "model.log"), "w").write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError("model run failed, see model.log")
-    return {name: measured(result.stdout, name) for name in ("mu_model", "mu_model_window", "current_peak", "swing_model")}
+    return {name: figures.read_figure(result.stdout, name) for name in ("mu_model", "mu_model_window", "current_peak", "swing_model")}
 
 
 def main():
@@ -285,11 +291,8 @@ def main():
     print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
+    print(f"cpu_per_decision_s = {circuit['cpu_per_decision']:.3f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, KeyError, OSError, subprocess.CalledProcessError) as error:
-        print(f"modulator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    figures.run(main, "modulator bench", (subprocess.CalledProcessError,))

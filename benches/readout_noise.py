@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Readout noise at the first integrator input against the bridge's own thermal
-noise, from the .noise run that benches/noise.sp wrote."""
+noise, from the .noise run that benches/noise.sp wrote.
+
+Both are output noise of the same integrator, so their ratio is the ratio of
+their densities referred to its input.
+"""
 
 import math
 import os
@@ -10,24 +14,13 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure import figures  # noqa: E402
 from measure.rawfile import read_ascii_raw  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-BOLTZMANN = 1.380649e-23
-TAIL_WINDOW_UA = (20.0, 60.0)
 
-# the bridge output impedance at f0 is 1.2 R per half for equal R and C
-BRIDGE_REAL_PART = 1.2
-
+BRIDGE = ".xrsrc"
 DEVICE_TOTAL = re.compile(r"^onoise(\.m\.[^.]+(\.[^.]+)*\.m[a-z0-9_]+|_r\..*\.r[a-z0-9_]+)$")
-
-
-def logged(text, name):
-    for line in text.split("\n"):
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise MeasureError(f"no {name} in the run log")
 
 
 def device_totals(data):
@@ -42,39 +35,30 @@ def device_totals(data):
     return totals
 
 
-def readout_share(totals, output_density):
-    """Share of the output noise power that is not the bridge's."""
+def readout_to_bridge(totals, output_density):
+    """Readout noise over the bridge's, as densities."""
     power = sum(totals.values())
     if abs(power - output_density ** 2) > 0.02 * output_density ** 2:
         raise MeasureError(f"device noise {power:.4g} V^2/Hz does not add up to the output's {output_density ** 2:.4g}")
-    bridge = sum(value for name, value in totals.items() if ".xbridge." in name)
+    bridge = sum(value for name, value in totals.items() if BRIDGE in name)
     if bridge <= 0:
         raise MeasureError("the bridge resistors make no noise")
-    return (power - bridge) / power
+    return math.sqrt((power - bridge) / bridge)
 
 
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     log = open(os.path.join(work, "run.log")).read()
-    tail = logged(log, "tail_ua")
-    if not TAIL_WINDOW_UA[0] <= tail <= TAIL_WINDOW_UA[1]:
-        raise MeasureError(f"first OTA tail {tail:.2f} uA outside {TAIL_WINDOW_UA} uA")
-    r_bridge = logged(log, "r_bridge")
+    figures.check_tail(figures.read_figure(log, "tail_ua"))
     data = read_ascii_raw(os.path.join(work, "noise.raw"))
-    output_density = data["onoise_spectrum"][0]
+    totals = device_totals(data)
+    ratio = readout_to_bridge(totals, data["onoise_spectrum"][0])
     input_density = data["inoise_spectrum"][0]
-    share = readout_share(device_totals(data), output_density)
-    readout = input_density * math.sqrt(share)
-    bridge = math.sqrt(2 * 4 * BOLTZMANN * kelvin * BRIDGE_REAL_PART * r_bridge)
-    print(f"readout_nv = {readout * 1e9:.3f}")
-    print(f"bridge_nv = {bridge * 1e9:.3f}")
-    print(f"readout_to_bridge = {readout / bridge:.4f}")
+    bridge_share = 1 / math.sqrt(1 + ratio ** 2)
+    print(f"bridge_nv = {input_density * bridge_share * 1e9:.3f}")
+    print(f"readout_nv = {input_density * bridge_share * ratio * 1e9:.3f}")
+    print(f"readout_to_bridge = {ratio:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError, KeyError, IndexError) as error:
-        print(f"readout noise failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    figures.run(main, "readout noise")

@@ -1,0 +1,28 @@
+import pytest
+
+from measure import figures
+from measure.waveform import MeasureError
+
+
+def test_read_figure_both_spacings():
+    text = "noise\ntail_ua = 35.9\nr_meas=119989\n"
+    assert figures.read_figure(text, "tail_ua") == pytest.approx(35.9)
+    assert figures.read_figure(text, "r_meas") == pytest.approx(119989)
+
+
+def test_read_figure_missing_or_garbled():
+    with pytest.raises(MeasureError):
+        figures.read_figure("tail = 1\n", "tail_ua")
+    with pytest.raises(MeasureError):
+        figures.read_figure("tail_ua = nan-ish\n", "tail_ua")
+
+
+@pytest.mark.parametrize("tail", [0.0, 19.9, 60.1, -35.0])
+def test_tail_outside_window_fails(tail):
+    with pytest.raises(MeasureError):
+        figures.check_tail(tail)
+
+
+@pytest.mark.parametrize("tail", [20.0, 35.9, 60.0])
+def test_tail_inside_window_passes(tail):
+    figures.check_tail(tail)
