@@ -172,7 +172,8 @@ vrst rst_src 0 pwl(0 0 1u 0 1.0002u {{vdd}})
 aadc [clk rst_src compp compn] [d_clk d_rst d_compp d_compn] adc_model
 .model adc_model adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 actl [d_clk d_rst d_compp d_compn] [d_drive d_dem d_eval d_reset d_bs d_strobe] control_model
-.model control_model d_cosim simulation="ivlng" sim_args=["{work}/control.vvp"]
+* clock to output of a kit flop, about 0.3 ns, in place of the 1 ns default
+.model control_model d_cosim simulation="ivlng" sim_args=["{work}/control.vvp"] delay=0.3n
 adac [d_drive d_dem d_eval d_reset d_bs d_strobe] [drive_l dem_l eval_l reset_l bs strobe] dac_model
 .model dac_model dac_bridge out_low=0 out_high={{vdd}} t_rise=0.1n t_fall=0.1n
 
@@ -274,6 +275,12 @@ def main():
     }
     model = model_run(work, parameters)
 
+    # the same bridge without the poly's body capacitance; node x keeps the
+    # series capacitor's bottom plate, which is what it carries beyond a body end
+    bare = dict(parameters, c_section=0.0, c_end=0.0, c_node_out=0.0,
+                c_node_x=values["c_node_x"] - values["c_end"])
+    model_bare = model_run(work, bare)
+
     print(f"tail_ua = {circuit['tail_ua']:.3f}")
     print(f"r_kohm = {blocks['r_total'] / 1e3:.4f}")
     print(f"alpha_ppm = {blocks['alpha'] * 1e6:.1f}")
@@ -289,6 +296,8 @@ def main():
     print(f"mean_transistor = {circuit['mean']:.6f}")
     print(f"mean_model = {model['mu_model']:.6f}")
     print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
+    print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
+    print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
     print(f"cpu_per_decision_s = {circuit['cpu_per_decision']:.3f}")

@@ -45,18 +45,17 @@ module pastel_model;
   real charge[Phases];
   real charge_ref1, charge_ref2, current_peak;
 
-  // bridge state, one vector: series ladder nodes 1..sections (the last is
-  // node a), the series capacitor voltage, node x, then the output ladder
-  // nodes (the last is node o at the switch)
-  real state[2*MaxSections+4];
-  real work[2*MaxSections+4];
-  real slope[2*MaxSections+4];
-  real k1[2*MaxSections+4];
-  real k2[2*MaxSections+4];
-  real k3[2*MaxSections+4];
-  real k4[2*MaxSections+4];
-  real branch[MaxSections+1];
-  int states, index_cap, index_x, index_out;
+  // bridge state: node voltages of the series ladder's inner nodes, node a,
+  // node x and the output ladder's inner nodes; node o at the switch is solved
+  // as a divider because its own time constant is far below a step
+  localparam int MaxNodes = 2 * MaxSections;
+  real voltage[MaxNodes];
+  real next_voltage[MaxNodes];
+  real step_matrix[MaxNodes][MaxNodes];
+  real drive_vector[MaxNodes];
+  real work_matrix[MaxNodes][2*MaxNodes];
+  int nodes, node_a, node_x, node_last;
+  real r_last;
 
   function automatic real drive_level(input real t);
     real phase_time;
@@ -65,74 +64,96 @@ module pastel_model;
     return (phase_time < period / 2.0) ? vdd : 0.0;
   endfunction
 
-  // slope of the half-bridge state held in work, for a drive level
-  task automatic derivatives(input real drive);
-    real r_section_s, r_section_o, i_cap, i_x_out, c_x;
-    r_section_s = r_series / sections;
-    r_section_o = r_output / sections;
-
-    // series ladder from the drive to node a
-    branch[0] = (drive - work[1]) / (r_section_s + r_drive);
-    for (int k = 1; k < sections; k++) branch[k] = (work[k] - work[k+1]) / r_section_s;
-    for (int k = 1; k < sections; k++) slope[k] = (branch[k-1] - branch[k]) / c_section;
-
-    // node a, the series capacitor and node x solved together
-    i_x_out = (work[index_x] - work[index_x+1]) / r_section_o;
-    c_x = c_parallel + c_node_x;
-    i_cap = (branch[sections-1] + c_end * i_x_out / c_x) / (1.0 + c_end / c_series + c_end / c_x);
-    slope[index_cap] = i_cap / c_series;
-    slope[index_x] = (i_cap - i_x_out) / c_x;
-    slope[sections] = slope[index_cap] + slope[index_x];
-
-    // output ladder from node x to the virtual ground; node o is solved as a
-    // divider because its own time constant is far below a step
-    branch[0] = i_x_out;
-    for (int k = 1; k < sections - 1; k++)
-      branch[k] = (work[index_x+k] - work[index_x+k+1]) / r_section_o;
-    branch[sections-1] = work[index_x+sections-1] / (r_section_o + r_switch + r_input);
-    for (int k = 1; k < sections; k++)
-      slope[index_x+k] = (branch[k-1] - branch[k]) / c_section;
-    slope[index_x+sections-1] = (branch[sections-2] - branch[sections-1]) / (c_section + c_node_out);
+  task automatic stamp_conductance(input int a, input int b, input real g);
+    work_matrix[a][a] += g;
+    if (b >= 0) begin
+      work_matrix[b][b] += g;
+      work_matrix[a][b] -= g;
+      work_matrix[b][a] -= g;
+    end
   endtask
 
-  // classical fourth-order Runge-Kutta; the drive is constant within a step
+  task automatic stamp_capacitance(input int a, input int b, input real c);
+    work_matrix[a][nodes+a] += c / dt;
+    if (b >= 0) begin
+      work_matrix[b][nodes+b] += c / dt;
+      work_matrix[a][nodes+b] -= c / dt;
+      work_matrix[b][nodes+a] -= c / dt;
+    end
+  endtask
+
+  // backward Euler, (C/dt + G) v' = (C/dt) v + b u, is stable for any
+  // parasitic capacitance; the step matrix and drive vector are solved once
+  task automatic build_step();
+    real r_section, g_drive, pivot, factor;
+    real capacitance[MaxNodes][MaxNodes];
+    nodes = 2 * sections;
+    node_a = sections - 1;
+    node_x = sections;
+    node_last = nodes - 1;
+    r_section = r_series / sections;
+    r_last = r_output / sections + r_switch + r_input;
+    for (int i = 0; i < nodes; i++)
+      for (int j = 0; j < 2 * nodes; j++) work_matrix[i][j] = 0.0;
+
+    // capacitances, kept in the right half while G + C/dt builds in the left
+    for (int k = 0; k < sections - 1; k++) stamp_capacitance(k, -1, c_section);
+    stamp_capacitance(node_a, -1, c_end);
+    stamp_capacitance(node_a, node_x, c_series);
+    stamp_capacitance(node_x, -1, c_parallel + c_node_x);
+    for (int k = node_x + 1; k < node_last; k++) stamp_capacitance(k, -1, c_section);
+    stamp_capacitance(node_last, -1, c_section + c_node_out);
+    for (int i = 0; i < nodes; i++)
+      for (int j = 0; j < nodes; j++) begin
+        capacitance[i][j] = work_matrix[i][nodes+j];
+        work_matrix[i][j] = capacitance[i][j];
+        work_matrix[i][nodes+j] = (i == j) ? 1.0 : 0.0;
+      end
+
+    // conductances
+    g_drive = 1.0 / (r_section + r_drive);
+    stamp_conductance(0, -1, g_drive);
+    for (int k = 0; k < node_a; k++) stamp_conductance(k, k + 1, 1.0 / r_section);
+    for (int k = node_x; k < node_last; k++) stamp_conductance(k, k + 1, 1.0 / r_section);
+    stamp_conductance(node_last, -1, 1.0 / r_last);
+
+    // Gauss-Jordan inverse of G + C/dt into the right half
+    for (int col = 0; col < nodes; col++) begin
+      pivot = work_matrix[col][col];
+      for (int j = 0; j < 2 * nodes; j++) work_matrix[col][j] /= pivot;
+      for (int i = 0; i < nodes; i++)
+        if (i != col) begin
+          factor = work_matrix[i][col];
+          for (int j = 0; j < 2 * nodes; j++) work_matrix[i][j] -= factor * work_matrix[col][j];
+        end
+    end
+    for (int i = 0; i < nodes; i++) begin
+      drive_vector[i] = work_matrix[i][nodes] * g_drive;
+      for (int j = 0; j < nodes; j++) begin
+        step_matrix[i][j] = 0.0;
+        for (int k = 0; k < nodes; k++) step_matrix[i][j] += work_matrix[i][nodes+k] * capacitance[k][j];
+      end
+    end
+  endtask
+
   task automatic step_bridge(input real t);
     real drive;
     drive = drive_level(t + dt / 2.0);
-    for (int k = 1; k <= states; k++) work[k] = state[k];
-    derivatives(drive);
-    for (int k = 1; k <= states; k++) begin
-      k1[k] = slope[k];
-      work[k] = state[k] + dt / 2.0 * k1[k];
+    for (int i = 0; i < nodes; i++) begin
+      next_voltage[i] = drive_vector[i] * drive;
+      for (int j = 0; j < nodes; j++) next_voltage[i] += step_matrix[i][j] * voltage[j];
     end
-    derivatives(drive);
-    for (int k = 1; k <= states; k++) begin
-      k2[k] = slope[k];
-      work[k] = state[k] + dt / 2.0 * k2[k];
-    end
-    derivatives(drive);
-    for (int k = 1; k <= states; k++) begin
-      k3[k] = slope[k];
-      work[k] = state[k] + dt * k3[k];
-    end
-    derivatives(drive);
-    for (int k = 1; k <= states; k++) begin
-      k4[k] = slope[k];
-      state[k] += dt / 6.0 * (k1[k] + 2.0 * k2[k] + 2.0 * k3[k] + k4[k]);
-    end
+    for (int i = 0; i < nodes; i++) voltage[i] = next_voltage[i];
   endtask
 
   // steady-state period of the p half's output current
   task automatic bridge_period();
-    states = 2 * sections + 1;
-    index_cap = sections + 1;
-    index_x = sections + 2;
-    index_out = 2 * sections + 1;
-    for (int k = 0; k <= states; k++) state[k] = 0.0;
+    build_step();
+    for (int k = 0; k < nodes; k++) voltage[k] = 0.0;
     for (int p = 0; p < settle_periods; p++)
       for (int n = 0; n < steps; n++) begin
         step_bridge((p * steps + n) * dt);
-        if (p == settle_periods - 1) current_p[n] = state[index_out] / (r_output / sections + r_switch + r_input);
+        if (p == settle_periods - 1) current_p[n] = voltage[node_last] / r_last;
       end
   endtask
 
@@ -244,9 +265,10 @@ module pastel_model;
     void'($value$plusargs("settle_periods=%d", settle_periods));
     void'($value$plusargs("decisions=%d", decisions));
 
-    // sections too few to hold a capacitance are rejected, not guessed
-    if (sections < 2 || sections >= MaxSections || steps > MaxSteps || c_section <= 0.0 ||
-        c_end <= 0.0 || c_node_out <= 0.0) begin
+    // a ladder needs two sections, and capacitances are never negative
+    if (sections < 2 || sections >= MaxSections || steps > MaxSteps || c_section < 0.0 ||
+        c_end < 0.0 || c_node_x < 0.0 || c_node_out < 0.0 || c_series <= 0.0 || c_parallel <= 0.0 ||
+        r_series <= 0.0 || r_output <= 0.0) begin
       $display("model_error = 1");
       $fatal(1, "pastel_model: parameters out of range");
     end

@@ -97,10 +97,18 @@ def test_half_period_later_the_current_is_reversed(executable):
     assert figure(text, "current_probe") == pytest.approx(-hand_current(0.6e-6), rel=0.01)
 
 
-def test_missing_parasitics_are_rejected(executable):
-    code, text = run(executable, "+c_section=0", "+decisions=64")
+def test_negative_capacitance_is_rejected(executable):
+    code, text = run(executable, "+c_section=-1e-15", "+decisions=64")
     assert code != 0
     assert "model_error = 1" in text
+
+
+def test_body_capacitance_raises_the_mean(executable):
+    bare = [f"+vdd={VDD}", f"+c_series={C}", f"+c_parallel={C}", "+c_section=0", "+c_end=0", "+c_node_x=30e-15",
+            "+c_node_out=0", f"+r_input={R_INPUT}", "+decisions=1024"]
+    with_body = figure(run(executable, *NETWORK, "+decisions=1024")[1], "mu_model")
+    without = figure(run(executable, *bare)[1], "mu_model")
+    assert 0.05 < with_body - without < 0.2
 
 
 def test_mean_rises_with_capacitance(executable):

@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l42 lab=ap}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l43 lab=ap}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l44 lab=xp}
-T {series c, bottom plate on the output node} 130 10 0 0 0.2 0.2 {}
+T {series c 2.41 pF, re-centred with the parasitics; bottom plate on the output node} 130 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C2 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l46 lab=vss}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} -100 730 0 0 {name=l78 lab=on4}
 C {sky130_fd_pr/res_generic_po.sym} 0 700 0 0 {name=R20 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l79 lab=on4}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l80 lab=outn}
-T {estimated body capacitance of the poly, 0.1 fF/um2 with fringe, lumped at the section ends, and the series c bottom plate} 600 -100 0 0 0.3 0.3 {}
+T {estimated body capacitance of the poly, 0.1 fF/um2 with fringe, lumped at the section ends; node x also carries the series c bottom plate, 30 fF} 600 -100 0 0 0.3 0.3 {}
 C {devices/capa.sym} 600 0 0 0 {name=C11 m=1 value=30f}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l101 lab=dp}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l201 lab=vss}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1000 30 0 0 {name=l205 lab=vss}
 C {devices/capa.sym} 1100 0 0 0 {name=C16 m=1 value=30f}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l106 lab=ap}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l206 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=C17 m=1 value=90f}
+C {devices/capa.sym} 600 200 0 0 {name=C17 m=1 value=60f}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l107 lab=xp}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l207 lab=vss}
 C {devices/capa.sym} 700 200 0 0 {name=C18 m=1 value=60f}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1000 430 0 0 {name=l217 lab=vss}
 C {devices/capa.sym} 1100 400 0 0 {name=C28 m=1 value=30f}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l118 lab=an}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l218 lab=vss}
-C {devices/capa.sym} 600 600 0 0 {name=C29 m=1 value=90f}
+C {devices/capa.sym} 600 600 0 0 {name=C29 m=1 value=60f}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l119 lab=xn}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l219 lab=vss}
 C {devices/capa.sym} 700 600 0 0 {name=C30 m=1 value=60f}

@@ -26,7 +26,46 @@ at every corner. The zero-cancelling resistor Rz in series with Cint is drawn fr
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from `signoff sim signoff/pastel_bridge.toml BENCH --corner C` on the
+schematic, with estimated wire loads, on 2026-12-19; the decisions rows compare the transistors with
+the model (kind "schematic vs model"). CI repeats every one of them in `signoff run`, whose report is
+the record; a figure here that CI no longer reproduces is out of date.
+
+| Row | Limit | Figure | Bench | From |
+|---|---|---|---|---|
+| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.013 | modulator | schematic vs model |
+| decisions: the same at every corner | +-0.04 | tt +0.013, ss_cold +0.009, ss_hot +0.007, ff_hot -0.005, ff_cold FF_COLD | modulator | schematic vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.005 to -0.001 | modulator | schematic vs model |
+| readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.81 | noise | schematic .noise |
+| resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
+| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.7 uW | power | schematic |
+| pm_int1: first-integrator loop | >= 55 deg | 75.9 to 77.8 deg | stability_int1 | schematic |
+| pm_cm1: its common-mode loop | >= 45 deg | 60.3 to 73.2 deg | stability_int1 | schematic |
+| pm_int2: second-integrator loop | >= 45 deg | 65.9 to 71.5 deg | stability_int2 | schematic |
+| pm_cm2: its common-mode loop | >= 45 deg | 88.3 to 92.9 deg | stability_int2 | schematic |
+| startup: bias settled after a 10 us ramp | <= 20 us | 0 to 4.5 us | startup | schematic |
+| logic_bench, logic_reset, flow_routing, flow_slack | | not built | | |
+
+The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 105.7 uW against the
+60 uW stretch row.
+
+| Corner | Bitstream mean, transistors | Model | Peak bridge current | First OTA tail | Peak first-integrator swing |
+|---|---|---|---|---|---|
+| tt | 0.523 | 0.510 | 2.86 uA | 35.9 uA | 157 mV |
+| ss_cold | 0.742 | 0.733 | 2.13 uA | 26.1 uA | 91 mV |
+| ss_hot | 0.836 | 0.829 | 1.87 uA | 29.6 uA | 103 mV |
+| ff_cold | FFC_MEAN | FFC_MODEL | FFC_PEAK | FFC_TAIL | FFC_SWING |
+| ff_hot | 0.289 | 0.294 | 3.73 uA | 48.2 uA | 196 mV |
+
+The technique holds: over the five corners the first OTA's pair gives gm x R = 28.0 to 29.1 and
+gm x Rz = 0.98 to 1.02 (bench `tracking`, schematic), while its tail current moves from 26 to 48 uA.
+
+Known shortfalls of this first cut, none of them a row of the specification:
+- The first OTA's cascodes sit 40 to 53 mV inside triode at ss_cold and ss_hot, and its outputs have no
+  downward range there (bench `ota1`). The conversion still agrees with the model at both corners.
+- The demodulator switches reach 1.3 kohm at ss_hot (1.1 % of R), against the plan's 0.2 %. The model
+  takes the measured value.
+- The bitstream mean reaches 0.84 at ss_hot, close to the plan's 0.85 edge.
 
 Every figure above comes from the schematic with estimated wire loads, or from the model where it
 says so. Nothing is drawn or extracted yet. Rows that are not met are listed, with their reasons, in
@@ -73,7 +112,10 @@ Files
 Run time
 --------
 
-RUN_TIME
+The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisions after 2 us of reset)
+takes about 3.1 s of CPU a decision at tt on one thread, about 8.5 minutes a run (the bench's
+`cpu_per_decision_s`, 2026-12-19). With the block runs and two model runs it is about 10 minutes a
+corner. `signoff run` starts the five corners and three mismatch samples side by side.
 
 Tools
 -----
