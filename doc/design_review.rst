@@ -44,7 +44,7 @@ Each finding below names its failing case, the fix that the design carries, and 
      - The kit's poly resistor has no substrate capacitance and Magic extracts none, so schematic, extraction and silicon disagree by 0.04 to 0.06 in the mean.
      - serious
      - Bridge resistors at w = 1 um in five sections each, with the body and MIM bottom-plate capacitance as estimated wire loads. The model reads those capacitances from the simulated netlist.
-     - Exists: the ``modulator`` bench. Later: the extracted core's decisions rows.
+     - Exists: the ``modulator`` bench, which prints the model's mean with and without the body capacitance (``mean_model_no_body``, ``body_shift``). Later: the extracted core's decisions rows.
    * - 7
      - Over the operating range the mean spans 0.14 to 0.74, and the corners that pair ss with cold and ff with hot never reach the extremes.
      - moderate
@@ -83,5 +83,5 @@ Each finding below names its failing case, the fix that the design carries, and 
    * - 14
      - The bias current follows T/R, so at ff, 1.98 V and -20 C the smaller RC and the colder tail raise the peak bridge current to about 35 % of a 15 uA branch, past the quarter that keeps the loading linear, and 21 uA a branch would cost the power row.
      - moderate
-     - R was raised from 100 to 120 kohm and the branch current to 18 uA, which holds the ratio at ff_cold near a quarter within 120 uW. The common-mode feedback current (2 uA) is counted in the OTA's power.
-     - Exists: the modulator bench prints the bridge's peak current and the tail current at every corner; the power row.
+     - R was raised from 100 to 120 kohm and the branch current to 18 uA. The common-mode feedback current (2 uA) is counted in the OTA's power.
+     - Exists: the modulator bench prints the bridge's peak current and the tail current at every corner. At ff_cold the peak is 4.26 uA against 21.1 uA a branch (20 %), and the power row reads 105.7 uW at tt.

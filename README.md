@@ -33,9 +33,9 @@ the record; a figure here that CI no longer reproduces is out of date.
 
 | Row | Limit | Figure | Bench | From |
 |---|---|---|---|---|
-| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.013 | modulator | schematic vs model |
-| decisions: the same at every corner | +-0.04 | tt +0.013, ss_cold +0.009, ss_hot +0.007, ff_hot -0.005, ff_cold FF_COLD | modulator | schematic vs model |
-| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.005 to -0.001 | modulator | schematic vs model |
+| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0005 | modulator | schematic vs model |
+| decisions: the same at every corner | +-0.04 | tt +0.0005, ss_cold +0.009, ss_hot +0.007, ff_cold -0.006, ff_hot -0.005 | modulator | schematic vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.002 to +0.002 | modulator | schematic vs model |
 | readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.81 | noise | schematic .noise |
 | resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
 | power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.7 uW | power | schematic |
@@ -51,10 +51,10 @@ The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 105.
 
 | Corner | Bitstream mean, transistors | Model | Peak bridge current | First OTA tail | Peak first-integrator swing |
 |---|---|---|---|---|---|
-| tt | 0.523 | 0.510 | 2.86 uA | 35.9 uA | 157 mV |
+| tt | 0.508 | 0.507 | 2.88 uA | 35.9 uA | 142 mV |
 | ss_cold | 0.742 | 0.733 | 2.13 uA | 26.1 uA | 91 mV |
 | ss_hot | 0.836 | 0.829 | 1.87 uA | 29.6 uA | 103 mV |
-| ff_cold | FFC_MEAN | FFC_MODEL | FFC_PEAK | FFC_TAIL | FFC_SWING |
+| ff_cold | 0.180 | 0.186 | 4.26 uA | 42.1 uA | 251 mV |
 | ff_hot | 0.289 | 0.294 | 3.73 uA | 48.2 uA | 196 mV |
 
 The technique holds: over the five corners the first OTA's pair gives gm x R = 28.0 to 29.1 and
@@ -65,7 +65,17 @@ Known shortfalls of this first cut, none of them a row of the specification:
   downward range there (bench `ota1`). The conversion still agrees with the model at both corners.
 - The demodulator switches reach 1.3 kohm at ss_hot (1.1 % of R), against the plan's 0.2 %. The model
   takes the measured value.
-- The bitstream mean reaches 0.84 at ss_hot, close to the plan's 0.85 edge.
+- The bitstream mean spans 0.18 (ff_cold) to 0.84 (ss_hot), inside the plan's 0.15 to 0.85 but close
+  to both edges.
+- The peak first-integrator swing reaches 251 mV at ff_cold, where the first OTA's upward range is
+  about 440 mV and its downward range 470 mV (bench `ota1`).
+
+The model puts the estimated body capacitance of the bridge poly at +0.11 in the mean (tt and ff_cold,
+`body_shift`), which is why the bridge capacitors were re-centred with it in place.
+
+The ss_cold, ss_hot and ff_hot runs above were made before the wire load on the bridge's node x was
+corrected from 90 to 60 fF and before the model moved from Runge-Kutta to backward Euler steps (which
+moves the model's mean by about 0.001). The tt and ff_cold runs include both changes.
 
 Every figure above comes from the schematic with estimated wire loads, or from the model where it
 says so. Nothing is drawn or extracted yet. Rows that are not met are listed, with their reasons, in
