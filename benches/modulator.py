@@ -24,7 +24,7 @@ WARMUP = 32
 COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TAIL = "@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
@@ -44,7 +44,7 @@ def includes(header, cells):
         f".include {ROOT}/spice/core.spice",
         f".include {ROOT}/spice/integrator2.spice",
         f".include {ROOT}/spice/pastel_bridge.spice",
-        f".include {STDCELLS}",
+        f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
     ])
 
 
@@ -99,7 +99,6 @@ echo "r_plus = $&r_plus"
 option temp={temp}
 ac lin 1 500k 500k
 let c_meas = imag(-i(vc)) / (2 * pi * 500k)
-print c_meas
 echo "c_meas = $&c_meas"
 save v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.op4) v(xcore.bp) v(xcore.xbridge.on4) v(xcore.bn) v(xcore.vgp) v(xcore.vgn) v(drive)
 tran 1n {24 * PERIOD} 0 1n

@@ -26,36 +26,35 @@ at every corner. The zero-cancelling resistor Rz in series with Cint is drawn fr
 Results
 -------
 
-The figures below come from `signoff sim signoff/pastel_bridge.toml BENCH --corner C` on the
-schematic, with estimated wire loads, on 2026-12-19; the decisions rows compare the transistors with
-the model (kind "schematic vs model"). CI repeats every one of them in `signoff run`, whose report is
-the record; a figure here that CI no longer reproduces is out of date.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-19 (its `signoff run`
+report and the benches' logs). All of them are from the schematic with estimated wire loads. The
+decisions rows compare the transistors with the model at the same corner.
 
 | Row | Limit | Figure | Bench | From |
 |---|---|---|---|---|
 | decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0005 | modulator | schematic vs model |
-| decisions: the same at every corner | +-0.04 | tt +0.0005, ss_cold +0.009, ss_hot +0.007, ff_cold -0.006, ff_hot -0.005 | modulator | schematic vs model |
-| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.002 to +0.002 | modulator | schematic vs model |
+| decisions: the same at every corner | +-0.04 | -0.0063 (ff_cold) to +0.0005 (tt) | modulator | schematic vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0020 to +0.0018 | modulator | schematic vs model |
 | readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.81 | noise | schematic .noise |
 | resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
-| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.7 uW | power | schematic |
-| pm_int1: first-integrator loop | >= 55 deg | 75.9 to 77.8 deg | stability_int1 | schematic |
-| pm_cm1: its common-mode loop | >= 45 deg | 60.3 to 73.2 deg | stability_int1 | schematic |
+| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.2 uW | power | schematic |
+| pm_int1: first-integrator loop | >= 55 deg | 75.9 to 77.9 deg | stability_int1 | schematic |
+| pm_cm1: its common-mode loop | >= 45 deg | 60.2 to 73.1 deg | stability_int1 | schematic |
 | pm_int2: second-integrator loop | >= 45 deg | 65.9 to 71.5 deg | stability_int2 | schematic |
 | pm_cm2: its common-mode loop | >= 45 deg | 88.3 to 92.9 deg | stability_int2 | schematic |
 | startup: bias settled after a 10 us ramp | <= 20 us | 0 to 4.5 us | startup | schematic |
 | logic_bench, logic_reset, flow_routing, flow_slack | | not built | | |
 
-The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 105.7 uW against the
+The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 105.2 uW against the
 60 uW stretch row.
 
 | Corner | Bitstream mean, transistors | Model | Peak bridge current | First OTA tail | Peak first-integrator swing |
 |---|---|---|---|---|---|
 | tt | 0.508 | 0.507 | 2.88 uA | 35.9 uA | 142 mV |
-| ss_cold | 0.742 | 0.733 | 2.13 uA | 26.1 uA | 91 mV |
-| ss_hot | 0.836 | 0.829 | 1.87 uA | 29.6 uA | 103 mV |
+| ss_cold | 0.727 | 0.727 | 2.14 uA | 26.1 uA | 91 mV |
+| ss_hot | 0.820 | 0.823 | 1.88 uA | 29.6 uA | 99 mV |
 | ff_cold | 0.180 | 0.186 | 4.26 uA | 42.1 uA | 251 mV |
-| ff_hot | 0.289 | 0.294 | 3.73 uA | 48.2 uA | 196 mV |
+| ff_hot | 0.289 | 0.290 | 3.76 uA | 48.2 uA | 248 mV |
 
 The technique holds: over the five corners the first OTA's pair gives gm x R = 28.0 to 29.1 and
 gm x Rz = 0.98 to 1.02 (bench `tracking`, schematic), while its tail current moves from 26 to 48 uA.
@@ -65,17 +64,13 @@ Known shortfalls of this first cut, none of them a row of the specification:
   downward range there (bench `ota1`). The conversion still agrees with the model at both corners.
 - The demodulator switches reach 1.3 kohm at ss_hot (1.1 % of R), against the plan's 0.2 %. The model
   takes the measured value.
-- The bitstream mean spans 0.18 (ff_cold) to 0.84 (ss_hot), inside the plan's 0.15 to 0.85 but close
+- The bitstream mean spans 0.18 (ff_cold) to 0.82 (ss_hot), inside the plan's 0.15 to 0.85 but close
   to both edges.
 - The peak first-integrator swing reaches 251 mV at ff_cold, where the first OTA's upward range is
   about 440 mV and its downward range 470 mV (bench `ota1`).
 
-The model puts the estimated body capacitance of the bridge poly at +0.11 in the mean (tt and ff_cold,
-`body_shift`), which is why the bridge capacitors were re-centred with it in place.
-
-The ss_cold, ss_hot and ff_hot runs above were made before the wire load on the bridge's node x was
-corrected from 90 to 60 fF and before the model moved from Runge-Kutta to backward Euler steps (which
-moves the model's mean by about 0.001). The tt and ff_cold runs include both changes.
+The model puts the estimated body capacitance of the bridge poly at +0.11 to +0.12 in the mean
+(`body_shift`, every corner), which is why the bridge capacitors were re-centred with it in place.
 
 Every figure above comes from the schematic with estimated wire loads, or from the model where it
 says so. Nothing is drawn or extracted yet. Rows that are not met are listed, with their reasons, in
@@ -124,8 +119,10 @@ Run time
 
 The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisions after 2 us of reset)
 takes about 3.1 s of CPU a decision at tt on one thread, about 8.5 minutes a run (the bench's
-`cpu_per_decision_s`, 2026-12-19). With the block runs and two model runs it is about 10 minutes a
-corner. `signoff run` starts the five corners and three mismatch samples side by side.
+`cpu_per_decision_s` in the clean-clone CI run; 2.8 to 3.1 s over the corners). With the block runs
+and two model runs it is about 10 minutes a corner. `signoff run` ran the five corners and three
+mismatch samples side by side, and its spec check took 18 minutes on 8 cores. The whole of `.ci/run`
+took 20.5 minutes there.
 
 Tools
 -----
