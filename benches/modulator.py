@@ -257,6 +257,7 @@ def main():
         "clock_period": CLOCK,
         "r_series": blocks["r_total"],
         "r_output": blocks["r_total"],
+        "alpha": blocks["alpha"],
         "c_series": blocks["c"],
         "c_parallel": blocks["c"],
         "c_section": values["c_section"],

@@ -15,6 +15,8 @@ module pastel_model;
   real clock_period = 125e-9;
   real r_series = 120e3;
   real r_output = 120e3;
+  real alpha = 0.0;
+  real delta_temperature = 0.0;
   real c_series = 2.65e-12;
   real c_parallel = 2.65e-12;
   real c_section = 0.0;
@@ -243,6 +245,8 @@ module pastel_model;
     void'($value$plusargs("clock_period=%f", clock_period));
     void'($value$plusargs("r_series=%f", r_series));
     void'($value$plusargs("r_output=%f", r_output));
+    void'($value$plusargs("alpha=%f", alpha));
+    void'($value$plusargs("delta_temperature=%f", delta_temperature));
     void'($value$plusargs("c_series=%f", c_series));
     void'($value$plusargs("c_parallel=%f", c_parallel));
     void'($value$plusargs("c_section=%f", c_section));
@@ -272,6 +276,10 @@ module pastel_model;
       $display("model_error = 1");
       $fatal(1, "pastel_model: parameters out of range");
     end
+
+    // the resistors away from the corner's own temperature, for slopes
+    r_series = r_series * (1.0 + alpha * delta_temperature);
+    r_output = r_output * (1.0 + alpha * delta_temperature);
 
     period = Phases * clock_period;
     dt = period / steps;

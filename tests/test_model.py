@@ -116,3 +116,14 @@ def test_mean_rises_with_capacitance(executable):
     low = figure(run(executable, "+c_series=2.3e-12", "+c_parallel=2.3e-12", *common)[1], "mu_model")
     high = figure(run(executable, "+c_series=2.6e-12", "+c_parallel=2.6e-12", *common)[1], "mu_model")
     assert 0.15 < low < high < 0.85
+
+
+def test_warmer_resistors_raise_the_mean(executable):
+    # a larger R lags the bridge, so the loop picks the later reference more often,
+    # as the transistors do from ss_cold to ss_hot
+    common = NETWORK + ["+alpha=8.9e-4", "+decisions=2048", "+steps=2048", "+settle_periods=8"]
+    cold = figure(run(executable, *common, "+delta_temperature=-20")[1], "mu_model")
+    warm = figure(run(executable, *common, "+delta_temperature=20")[1], "mu_model")
+    assert warm > cold
+    # about 8e-4 per kelvin of the plan, here with the loading and parasitics
+    assert 3e-4 < (warm - cold) / 40 < 3e-3
