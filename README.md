@@ -34,7 +34,7 @@ decisions rows compare the transistors with the model at the same corner.
 |---|---|---|---|---|
 | decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0005 | modulator | schematic vs model |
 | decisions: the same at every corner | +-0.04 | -0.0063 (ff_cold) to +0.0005 (tt) | modulator | schematic vs model |
-| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0020 to +0.0018 | modulator | schematic vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0020 to +0.0017 | modulator | schematic vs model |
 | readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.81 | noise | schematic .noise |
 | resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
 | power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.2 uW | power | schematic |
@@ -121,8 +121,8 @@ The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisio
 takes about 3.1 s of CPU a decision at tt on one thread, about 8.5 minutes a run (the bench's
 `cpu_per_decision_s` in the clean-clone CI run; 2.8 to 3.1 s over the corners). With the block runs
 and two model runs it is about 10 minutes a corner. `signoff run` ran the five corners and three
-mismatch samples side by side, and its spec check took 18 minutes on 8 cores. The whole of `.ci/run`
-took 20.5 minutes there.
+mismatch samples side by side, and its spec check took 19 minutes on 8 cores. The whole of `.ci/run`
+took 21 minutes there.
 
 Tools
 -----
