@@ -25,7 +25,7 @@ COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TAIL = "@m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]"
+TAIL = "@m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 def ngspice(deck_path, log_path):
@@ -80,13 +80,10 @@ vground r{sections} 0 0
 xc cp 0 {values['capacitor']}
 vc cp 0 dc 0 ac 1
 
-* core at signal level: drive toggling, dem held high, reset open
+* the sensor at signal level: drive toggling, dem held high, eval and reset low
 vdrive drive_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
 xbd drive_src 0 0 vdd vdd drive sky130_fd_sc_hd__buf_2
-xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
-xcore drive vdd 0 out1p out1n out1p out1n ib_ota1 vcm vdd 0 core
-xint2 out1p out1n 0 out2p out2n out2p out2n ib_ota2 vdd 0 integrator2
-xcomp out2p out2n 0 compp compn ib_comp vdd 0 comparator
+xdut drive vdd 0 0 compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
 op
@@ -100,9 +97,9 @@ option temp={temp}
 ac lin 1 500k 500k
 let c_meas = imag(-i(vc)) / (2 * pi * 500k)
 echo "c_meas = $&c_meas"
-save v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.op4) v(xcore.bp) v(xcore.xbridge.on4) v(xcore.bn) v(xcore.vgp) v(xcore.vgn) v(drive)
+save v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut.xcore.xbridge.op4) v(xdut.xcore.bp) v(xdut.xcore.xbridge.on4) v(xdut.xcore.bn) v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(drive)
 tran 1n {24 * PERIOD} 0 1n
-wrdata {work}/core.txt v(xcore.xbridge.dp) v(xcore.xbridge.sp1) v(xcore.xbridge.op4) v(xcore.bp) v(xcore.xbridge.on4) v(xcore.bn) v(xcore.vgp) v(xcore.vgn) v(drive)
+wrdata {work}/core.txt v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut.xcore.xbridge.op4) v(xdut.xcore.bp) v(xdut.xcore.xbridge.on4) v(xdut.xcore.bn) v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(drive)
 .endc
 .end
 """
@@ -184,14 +181,14 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v(xdut.xcore.xbridge.dp) v(xdut.xcore.xdemod.dem_d) {TAIL}
+save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v(xdut.xcore.xbridge.dp) v(xdut.xcore.xint1.xdemod.dem_d) {TAIL}
 tran 2n {stop} 0 5n
 let tail = abs({TAIL})
 meas tran tail_start find tail at=1.5u
 meas tran tclk when v(clk)={half} rise=1 td=100u
 meas tran tdrive when v(xdut.xcore.xbridge.dp)={half} rise=1 td=100u
-meas tran tdem when v(xdut.xcore.xdemod.dem_d)={half} rise=1 td=100u
-meas tran tdemf when v(xdut.xcore.xdemod.dem_d)={half} fall=1 td=100u
+meas tran tdem when v(xdut.xcore.xint1.xdemod.dem_d)={half} rise=1 td=100u
+meas tran tdemf when v(xdut.xcore.xint1.xdemod.dem_d)={half} fall=1 td=100u
 linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 .endc

@@ -18,9 +18,9 @@ xbe eval_l 0 0 vdd vdd eval sky130_fd_sc_hd__buf_2
 xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
-save i(vdd) v(vdd) @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vdd) v(vdd) @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 44u 0 5n
-meas tran tail find @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id] at=1.5u
+meas tran tail find @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id] at=1.5u
 meas tran supply find v(vdd) at=1.5u
 
 * sixteen whole drive periods after the bridge has settled

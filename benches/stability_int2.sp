@@ -18,9 +18,9 @@ itn 0 fbn dc 0 ac 0
 xcomp outp outn 0 compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
-save all @m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 op
-let tail_ua = abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let tail_ua = abs(@m.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
 echo "tail_ua = $&tail_ua"
 
 alter vtp acmag=1

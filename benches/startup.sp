@@ -2,23 +2,21 @@ bias start-up after a 10 us supply ramp
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/pastel_bridge.spice
 
 * 10 us ramp through a small source resistance
 vsrc vsrc 0 pwl(0 0 10u {vdd})
 rsrc vsrc vsup 10
 
-* the sensor as in pastel_bridge, drive and dem held low, reset asserted
-* with the supply as the control holds it until rst_n is released
-xbias ib_ota1 ib_ota2 ib_comp vcm vsup 0 bias
-xcore 0 0 vsup out1p out1n out1p out1n ib_ota1 vcm vsup 0 core
-xint2 out1p out1n vsup out2p out2n out2p out2n ib_ota2 vsup 0 integrator2
-xcomp out2p out2n 0 compp compn ib_comp vsup 0 comparator
+* the sensor with drive, dem and eval held low and reset asserted with the
+* supply, as the control holds them until rst_n is released
+xdut 0 0 0 vsup compp compn vsup 0 pastel_bridge
 
 .control
-save @m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10n 60u 0 20n uic
 
-let ib = abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ib = abs(@m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
 let n = length(ib)
 let final = ib[n - 1]
 let t = time

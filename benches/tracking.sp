@@ -1,10 +1,9 @@
 gm of the first OTA's pair against the bridge poly, the technique
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/pastel_bridge.spice
 vdd vdd 0 {vdd}
-xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
-xcore 0 0 0 out1p out1n out1p out1n ib_ota1 vcm vdd 0 core
-xint2 out1p out1n 0 out2p out2n out2p out2n ib_ota2 vdd 0 integrator2
+xdut 0 0 0 0 compp compn vdd 0 pastel_bridge
 
 * one bridge resistor and one rz, same poly and size as drawn in the cells
 xrb1 rb0 rb1 sky130_fd_pr__res_generic_po W=1 L=470 m=1
@@ -16,10 +15,10 @@ ibr 0 rb0 1u
 xrz rz 0 sky130_fd_pr__res_generic_po W=2 L=170 m=1
 irz 0 rz 10u
 .control
-save all @m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
+save all @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
 op
-let tail_ua = abs(@m.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-let gm = @m.xcore.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
+let tail_ua = abs(@m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let gm = @m.xdut.xcore.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
 let r = v(rb0) / 1u
 let rz = v(rz) / 10u
 let outside = (tail_ua lt 20) + (tail_ua gt 60)

@@ -84,4 +84,4 @@ Each finding below names its failing case, the fix that the design carries, and 
      - The bias current follows T/R, so at ff, 1.98 V and -20 C the smaller RC and the colder tail raise the peak bridge current to about 35 % of a 15 uA branch, past the quarter that keeps the loading linear, and 21 uA a branch would cost the power row.
      - moderate
      - R was raised from 100 to 120 kohm and the branch current to 18 uA. The common-mode feedback current (2 uA) is counted in the OTA's power.
-     - Exists: the modulator bench prints the bridge's peak current and the tail current at every corner. At ff_cold the peak is 4.26 uA against 21.1 uA a branch (20 %), and the power row reads 105.2 uW at tt.
+     - Exists: the modulator bench prints the bridge's peak current and the tail current at every corner. In the clean-clone CI run (schematic) the peak at ff_cold is 4.26 uA against 21.1 uA a branch (20 %), and the power row reads 105.2 uW at tt.

@@ -1,6 +1,12 @@
 * first integrator with the bridge and the demodulator
 .subckt core drive dem reset outp outn fbp fbn ib_ota1 vcm vdd vss
 xbridge drive bp bn vdd vss wien_bridge
+xint1 bp bn dem reset outp outn fbp fbn ib_ota1 vcm vdd vss integrator1
+.ends core
+
+* the first integrator from the bridge's outputs on, a subcircuit of its own so
+* that the noise bench can drive it from the bridge's source resistance
+.subckt integrator1 bp bn dem reset outp outn fbp fbn ib_ota1 vcm vdd vss
 xdemod bp bn vgp vgn dem vdd vss demodulator
 xota vgp vgn outp outn fbp fbn ib_ota1 vdd vss ota_telescopic
 
@@ -29,4 +35,4 @@ cwvgp vgp vss 30f
 cwvgn vgn vss 30f
 cwzp zp vss 20f
 cwzn zn vss 20f
-.ends core
+.ends integrator1

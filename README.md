@@ -104,7 +104,7 @@ Files
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: wien_bridge, demodulator, ota_telescopic, ota_miller, comparator, bias |
-| `spice/` | hand-written levels above them: core, integrator2, pastel_bridge |
+| `spice/` | hand-written levels above them: core (the bridge and integrator1, the first integrator from the bridge outputs on), integrator2, pastel_bridge |
 | `rtl/control.sv` | conversion control |
 | `logic/` | Yosys script and the converter that makes the control logic a transistor-level SPICE netlist of kit cells |
 | `model/pastel_model.sv` | real-number model of the bridge and the loop |

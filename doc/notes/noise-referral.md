@@ -8,5 +8,5 @@ described the bench and not the sensor, whose signal and readout noise meet at f
 The bench now replaces each half bridge by 1.2 R of the same poly, the real part of the half bridge's
 output impedance at f0. At 1 kHz, where the OTA's noise is white, the readout then sees the source
 resistance that it sees at f0, and the ratio of the readout's output noise to that of the two source
-resistors is the readout noise referred to the bridge. The bridge part at tt, 69.1 nV/sqrt(Hz), equals
+resistors is the readout noise referred to the bridge. The bridge part that the noise bench gives at tt (schematic .noise), 69.1 nV/sqrt(Hz), equals
 sqrt(2 x 4kT x 1.2 R) for R = 120 kohm.

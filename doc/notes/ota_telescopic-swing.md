@@ -13,3 +13,5 @@ The range below is per side, with every device 50 mV clear of Vdsat, at the vcm 
 | ff_hot | 1.268 | 241 | 455 | 0.81 to 1.51 | ±348 |
 
 This is not fixed in the first cut. An output common mode set by an internal reference between 0.99 V (ss_cold) and 1.16 V (ff_hot) would give the centred range, which meets ±0.26 V everywhere except ss_hot. The cost is a difference between input and output common mode while the reset switches across Cint are closed.
+
+The table comes from the `ota1` bench on the schematic at each corner.
