@@ -121,8 +121,8 @@ The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisio
 takes about 3.1 s of CPU a decision at tt on one thread, about 8.5 minutes a run (the bench's
 `cpu_per_decision_s` in the clean-clone CI run; 2.8 to 3.1 s over the corners). With the block runs
 and two model runs it is about 10 minutes a corner. `signoff run` ran the five corners and three
-mismatch samples side by side, and its spec check took 19 minutes on 8 cores. The whole of `.ci/run`
-took 21 minutes there.
+mismatch samples side by side, and its spec check took 17 minutes on 8 cores. The whole of `.ci/run`
+took 19 minutes there.
 
 Tools
 -----
