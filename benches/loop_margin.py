@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Phase margins of a differential and a common-mode loop from the probe runs
-that a stability deck wrote, after its tail-current check."""
+that a stability deck wrote, after its bias check."""
 
 import os
 import sys
@@ -31,7 +31,7 @@ def loop(work, mode):
 def main():
     expected_dm, expected_cm = int(sys.argv[1]), int(sys.argv[2])
     work = os.environ["SIGNOFF_DIR"]
-    figures.check_tail(figures.read_figure(open(os.path.join(work, "run.log")).read(), "tail_ua"))
+    figures.check_bias(figures.read_figure(open(os.path.join(work, "run.log")).read(), "ib_ota1_ua"))
     margin_dm, frequency_dm = loopgain.phase_margin(*loop(work, "dm"), expected_dm)
     margin_cm, frequency_cm = loopgain.phase_margin(*loop(work, "cm"), expected_cm)
     print(f"pm_dm_deg = {margin_dm:.2f}")

@@ -25,7 +25,12 @@ COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TAIL = "@m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+# the schematic core with the poly bodies that the layout gives it
+CORE_BODY = os.path.join(ROOT, "build/core/core_body.spice")
+
+# the first OTA's reference, read in the bias because the extracted core renumbers its devices
+REFERENCE = "@m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
 
 
 def ngspice(deck_path, log_path):
@@ -37,48 +42,140 @@ def ngspice(deck_path, log_path):
     return text
 
 
-def includes(header, cells):
+def includes(header, cells, schematic):
+    """The deck's includes; a schematic core comes first with its poly bodies,
+    because ngspice keeps the first of two equal subcircuits."""
     return "\n".join([
         f".include {header}",
+        f".include {CORE_BODY}" if schematic else "",
         f".include {cells}",
-        f".include {ROOT}/spice/core.spice",
         f".include {ROOT}/spice/integrator2.spice",
         f".include {ROOT}/spice/pastel_bridge.spice",
         f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
     ])
 
 
-def bridge_values(cells_text):
-    """Sections, section values and node capacitances of the bridge as netlisted."""
-    lines = netlist.subcircuit(cells_text, "wien_bridge")
-    resistors = [line for line in lines if "res_generic_po" in line.lower()]
-    caps = [line for line in lines if "cap_mim_m3_1" in line.lower()]
-    if len(resistors) % 4 or len(caps) != 4:
-        raise MeasureError("wien_bridge is not four equal resistors and four capacitors")
+def is_flat(text):
+    """True where the core in this netlist is the extracted one, with no subcircuits."""
+    try:
+        lines = netlist.subcircuit(text, "core")
+    except MeasureError:
+        return False
+    return not any(line.split()[-1].lower() == "wien_bridge" for line in lines if line[0].lower() == "x")
+
+
+def two_terminal(line):
+    """A device line from its model on, its body terminal (if any) to ground."""
+    words = line.split()
+    models = [k for k, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+    if not models:
+        raise MeasureError(f"no kit device in {line!r}")
+    model = models[0]
+    body = ["0"] * (model - 3)
+    return " ".join(body + words[model:])
+
+
+def loop_elements(text, core):
+    """Cint of one side, and R2, C2 and Rff of the second integrator, as element lines."""
+    first = netlist.subcircuit(text, "core" if core.flat else "integrator1")
+    ends = {core.first("vgn"), core.first("zp")}
+    cint = [line.split(None, 3)[3] for line in first
+            if line[0].lower() == "x" and "cap_mim_m3_1" in line.lower() and set(line.lower().split()[1:3]) == ends]
+    second = netlist.subcircuit(open(os.path.join(ROOT, "spice/integrator2.spice")).read(), "integrator2")
+    named = {line.split()[0].lower(): line for line in second}
+    if not cint or not {"xr2p", "xc2p", "xrffp"} <= set(named):
+        raise MeasureError("no Cint, R2, C2 or Rff in the netlists")
+    return {"cint": cint, "r2": two_terminal(named["xr2p"]), "c2": two_terminal(named["xc2p"]),
+            "rff": two_terminal(named["xrffp"])}
+
+
+class Core:
+    """Net names of the bridge and the first integrator in either netlist."""
+
+    def __init__(self, flat):
+        self.flat = flat
+
+    def net(self, path):
+        return "xdut.xcore." + (path.replace(".", "_") if self.flat else path)
+
+    def first(self, name):
+        """An integrator1 node as the core's lines name it."""
+        return "xint1_" + name if self.flat else name
+
+    def bridge(self, name):
+        """A wien_bridge node as the bridge's own lines name it."""
+        outputs = {"outp": "bp", "outn": "bn"}
+        if self.flat:
+            return outputs.get(name, "xbridge_" + name)
+        return name
+
+
+def bridge_values(text, core):
+    """Sections, section and unit values and node capacitances of the bridge as simulated."""
+    lines = netlist.subcircuit(text, "core" if core.flat else "wien_bridge")
+    nets = {core.bridge(n) for n in ["dp", "dn", "ap", "an", "xp", "xn", "outp", "outn"]
+            + [f"{side}{half}{k}" for side in "so" for half in "pn" for k in range(1, 5)]}
+    resistors, series, parallel = [], [], []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "x" or len(words) < 4:
+            continue
+        ends = {words[1].lower(), words[2].lower()}
+        model = " ".join(words[3:]).lower()
+        if "res_generic_po" in model and len(ends) == 2 and ends <= nets:
+            resistors.append(line)
+        elif "cap_mim_m3_1" in model and ends == {core.bridge("ap"), core.bridge("xp")}:
+            series.append(line)
+        elif "cap_mim_m3_1" in model and ends == {core.bridge("xp"), "vss"}:
+            parallel.append(line)
+    if not resistors or len(resistors) % 4 or not series or not parallel:
+        raise MeasureError("the bridge is not four equal resistors in sections and two capacitors a side")
+
+    def mean_capacitance(names):
+        return sum(netlist.node_total_capacitance(lines, core.bridge(n)) for n in names) / len(names)
+
     return {
         "sections": len(resistors) // 4,
         "resistor": resistors[0].split(None, 3)[3],
-        "capacitor": caps[0].split(None, 3)[3],
-        "c_section": netlist.node_capacitance(lines, "sp2"),
-        "c_end": netlist.node_capacitance(lines, "ap"),
-        "c_node_x": netlist.node_capacitance(lines, "xp"),
-        "c_node_out": netlist.node_capacitance(lines, "outp"),
+        "series": [line.split(None, 3)[3] for line in series],
+        "parallel": [line.split(None, 3)[3] for line in parallel],
+        "c_section": mean_capacitance([f"{side}{half}{k}" for side in "so" for half in "pn" for k in range(1, 5)]),
+        "c_end": mean_capacitance(["ap", "an"]),
+        "c_node_x": mean_capacitance(["xp", "xn"]),
+        "c_node_out": mean_capacitance(["outp", "outn"]),
     }
 
 
-def block_runs(work, header, cells, values, temp):
-    """R, its temperature coefficient, C, and the core's virtual-ground impedance
-    and drive resistance at signal level, at this corner."""
+def block_runs(work, tag, deck_includes, values, loop, temp, core):
+    """R, its temperature coefficient, the two bridge capacitors, the loop's
+    coefficients, and the core's virtual-ground impedance and drive resistance
+    at signal level, at this corner."""
     sections = values["sections"]
     chain = "\n".join(f"xr{k} r{k} r{k + 1} {values['resistor']}" for k in range(sections))
+    series = "\n".join(f"xcs{k} cs 0 {unit}" for k, unit in enumerate(values["series"]))
+    cint = "\n".join(f"xci{k} ci 0 {unit}" for k, unit in enumerate(loop["cint"]))
+    parallel = "\n".join(f"xcp{k} cp 0 {unit}" for k, unit in enumerate(values["parallel"]))
+    probes = [core.net(path) for path in ("xbridge.dp", "xbridge.sp1", "xbridge.op4")] + ["xdut.xcore.bp"]
+    probes += [core.net("xbridge.on4"), "xdut.xcore.bn", core.net("xint1.vgp"), core.net("xint1.vgn"), "drive"]
+    saved = " ".join(f"v({probe})" for probe in probes)
     deck = f"""* block runs for the model
-{includes(header, cells)}
+{deck_includes}
 vdd vdd 0 {{vdd}}
 {chain}
 ir 0 r0 1u
 vground r{sections} 0 0
-xc cp 0 {values['capacitor']}
-vc cp 0 dc 0 ac 1
+{series}
+{parallel}
+vcs cs 0 dc 0 ac 1
+vcp cp 0 dc 0 ac 1
+{cint}
+vci ci 0 dc 0 ac 1
+xloopc2 lc2 0 {loop['c2']}
+vlc2 lc2 0 dc 0 ac 1
+xloopr2 lr2 0 {loop['r2']}
+ilr2 0 lr2 1u
+xlooprff lrf 0 {loop['rff']}
+ilrf 0 lrf 1u
 
 * the sensor at signal level: drive toggling, dem held high, eval and reset low
 vdrive drive_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
@@ -86,32 +183,47 @@ xbd drive_src 0 0 vdd vdd drive sky130_fd_sc_hd__buf_2
 xdut drive vdd 0 0 compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
+save all {REFERENCE}
 op
+let reference = {REFERENCE}
+echo "reference = $&reference"
 let r_meas = v(r0) / 1u
+let r_2 = v(lr2) / 1u
+let r_ff = v(lrf) / 1u
 echo "r_meas = $&r_meas"
+echo "r_2 = $&r_2"
+echo "r_ff = $&r_ff"
 option temp={temp + 1}
 op
 let r_plus = v(r0) / 1u
 echo "r_plus = $&r_plus"
 option temp={temp}
 ac lin 1 500k 500k
-let c_meas = imag(-i(vc)) / (2 * pi * 500k)
-echo "c_meas = $&c_meas"
-save v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut.xcore.xbridge.op4) v(xdut.xcore.bp) v(xdut.xcore.xbridge.on4) v(xdut.xcore.bn) v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(drive)
+let c_series = imag(-i(vcs)) / (2 * pi * 500k)
+let c_parallel = imag(-i(vcp)) / (2 * pi * 500k)
+let c_int = imag(-i(vci)) / (2 * pi * 500k)
+let c_2 = imag(-i(vlc2)) / (2 * pi * 500k)
+echo "c_series = $&c_series"
+echo "c_parallel = $&c_parallel"
+echo "c_int = $&c_int"
+echo "c_2 = $&c_2"
+
+save {saved}
 tran 1n {24 * PERIOD} 0 1n
-wrdata {work}/core.txt v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut.xcore.xbridge.op4) v(xdut.xcore.bp) v(xdut.xcore.xbridge.on4) v(xdut.xcore.bn) v(xdut.xcore.xint1.vgp) v(xdut.xcore.xint1.vgn) v(drive)
+wrdata {work}/core_{tag}.txt {saved}
 .endc
 .end
 """
-    path = os.path.join(work, "blocks.sp")
+    path = os.path.join(work, f"blocks_{tag}.sp")
     open(path, "w").write(deck)
-    text = ngspice(path, os.path.join(work, "blocks.log"))
+    text = ngspice(path, os.path.join(work, f"blocks_{tag}.log"))
+    reference_ua = figures.read_figure(text, "reference") * 1e6
+    figures.check_bias(reference_ua)
     r_total = figures.read_figure(text, "r_meas")
     r_plus = figures.read_figure(text, "r_plus")
-    c_meas = figures.read_figure(text, "c_meas")
 
     names = ["dp", "sp1", "op4", "outp", "on4", "outn", "vgp", "vgn", "drive"]
-    data = waveform.read_wrdata(os.path.join(work, "core.txt"), names)
+    data = waveform.read_wrdata(os.path.join(work, f"core_{tag}.txt"), names)
     r_section = r_total / sections
     times = data["op4"][0]
     current_p = (times, [(a - b) / r_section for a, b in zip(data["op4"][1], data["outp"][1])])
@@ -142,9 +254,15 @@ wrdata {work}/core.txt v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut
         raise MeasureError("no drive current to read the driver resistance from")
     r_drive = drop_current / drop_square
     return {
+        "reference_ua": reference_ua,
         "r_total": r_total,
         "alpha": (r_plus - r_total) / r_total,
-        "c": c_meas,
+        "c_series": figures.read_figure(text, "c_series"),
+        "c_parallel": figures.read_figure(text, "c_parallel"),
+        "c_int": figures.read_figure(text, "c_int"),
+        "c_2": figures.read_figure(text, "c_2"),
+        "r_2": figures.read_figure(text, "r_2"),
+        "r_ff": figures.read_figure(text, "r_ff"),
         "r_input": impedance.real,
         "x_input": impedance.imag,
         "r_switch": switch.real,
@@ -153,11 +271,12 @@ wrdata {work}/core.txt v(xdut.xcore.xbridge.dp) v(xdut.xcore.xbridge.sp1) v(xdut
     }
 
 
-def circuit_run(work, header, cells):
+def circuit_run(work, deck_includes, core):
     stop = RESET + (DECISIONS + 1) * PERIOD
     half = float(os.environ["SIGNOFF_VDD"]) / 2
+    drive_net, dem_net = core.net("xbridge.dp"), core.net("xint1.xdemod.dem_d")
     deck = f"""* whole circuit, conversion control through d_cosim
-{includes(header, cells)}
+{deck_includes}
 vdd vdd 0 {{vdd}}
 
 * bench clock through a kit inverter, reset released after 1 us
@@ -181,14 +300,13 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v(xdut.xcore.xbridge.dp) v(xdut.xcore.xint1.xdemod.dem_d) {TAIL}
+save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) {REFERENCE}
 tran 2n {stop} 0 5n
-let tail = abs({TAIL})
-meas tran tail_start find tail at=1.5u
+meas tran reference_start find {REFERENCE} at=1.5u
 meas tran tclk when v(clk)={half} rise=1 td=100u
-meas tran tdrive when v(xdut.xcore.xbridge.dp)={half} rise=1 td=100u
-meas tran tdem when v(xdut.xcore.xint1.xdemod.dem_d)={half} rise=1 td=100u
-meas tran tdemf when v(xdut.xcore.xint1.xdemod.dem_d)={half} fall=1 td=100u
+meas tran tdrive when v({drive_net})={half} rise=1 td=100u
+meas tran tdem when v({dem_net})={half} rise=1 td=100u
+meas tran tdemf when v({dem_net})={half} fall=1 td=100u
 linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
 .endc
@@ -201,8 +319,8 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     text = ngspice(path, os.path.join(work, "circuit.log"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    tail_ua = figures.read_figure(text, "tail_start") * 1e6
-    figures.check_tail(tail_ua)
+    reference_ua = figures.read_figure(text, "reference_start") * 1e6
+    figures.check_bias(reference_ua)
     tclk = figures.read_figure(text, "tclk")
 
     # delays from the control's clock edge to the bridge drive and the switch gates
@@ -219,7 +337,7 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     vcm = waveform.value_at(data["vcm"][0], data["vcm"][1], window_start)
     swing, _ = waveform.largest_deviation({side: data[side] for side in ("out1p", "out1n")}, vcm, window_start, data["out1p"][0][-1])
     return {
-        "tail_ua": tail_ua,
+        "reference_ua": reference_ua,
         "mean": mean,
         "swing": swing,
         "skew_drive": skew_drive,
@@ -240,23 +358,15 @@ def model_run(work, parameters):
     return {name: figures.read_figure(result.stdout, name) for name in ("mu_model", "mu_model_window", "current_peak", "swing_model")}
 
 
-def main():
-    work = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = os.environ["SIGNOFF_NETLIST"]
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    values = bridge_values(open(cells).read())
-    blocks = block_runs(work, header, cells, values, temp)
-    circuit = circuit_run(work, header, cells)
-    parameters = {
-        "vdd": vdd,
+def model_parameters(values, blocks, circuit):
+    return {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
         "clock_period": CLOCK,
         "r_series": blocks["r_total"],
         "r_output": blocks["r_total"],
         "alpha": blocks["alpha"],
-        "c_series": blocks["c"],
-        "c_parallel": blocks["c"],
+        "c_series": blocks["c_series"],
+        "c_parallel": blocks["c_parallel"],
         "c_section": values["c_section"],
         "c_end": values["c_end"],
         "c_node_x": values["c_node_x"],
@@ -267,10 +377,51 @@ def main():
         "r_input": blocks["r_input"],
         "skew_drive": circuit["skew_drive"],
         "skew_dem": circuit["skew_dem"],
+        "c_int": blocks["c_int"],
+        "r_2": blocks["r_2"],
+        "c_2": blocks["c_2"],
+        "r_ff": blocks["r_ff"],
         "sections": values["sections"],
         "decisions": MODEL_DECISIONS,
     }
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    # the simulated core: extracted with its bodies, or the schematic with the same bodies
+    cells_text = open(cells).read()
+    core = Core(is_flat(cells_text))
+    simulated = includes(header, cells, schematic=not core.flat)
+    core_text = cells_text if core.flat else open(CORE_BODY).read()
+    values = bridge_values(core_text, core)
+    blocks = block_runs(work, "simulated", simulated, values, loop_elements(core_text, core), temp, core)
+    if "--model-only" in sys.argv:
+        # the crossed corners' range: no transistor run, so no measured skew
+        parameters = model_parameters(values, blocks, {"skew_drive": 0.0, "skew_dem": 0.0})
+        model = model_run(work, parameters)
+        print(f"ib_ota1_ua = {blocks['reference_ua']:.4f}")
+        print(f"mean_model = {model['mu_model']:.6f}")
+        print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
+        print(f"bridge_peak_ua = {blocks['current_peak'] * 1e6:.3f}")
+        return
+    circuit = circuit_run(work, simulated, core)
+    parameters = model_parameters(values, blocks, circuit)
     model = model_run(work, parameters)
+
+    # the schematic core's block runs, for the difference that the layout makes
+    if core.flat:
+        schematic_core = Core(False)
+        schematic_text = open(CORE_BODY).read()
+        schematic_values = bridge_values(schematic_text, schematic_core)
+        schematic_blocks = block_runs(work, "schematic", includes(header, cells, schematic=True), schematic_values,
+                                      loop_elements(schematic_text, schematic_core), temp, schematic_core)
+        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, circuit))
+    else:
+        model_schematic = model
 
     # the same bridge without the poly's body capacitance; node x keeps the
     # series capacitor's bottom plate, which is what it carries beyond a body end
@@ -278,10 +429,15 @@ def main():
                 c_node_x=values["c_node_x"] - values["c_end"])
     model_bare = model_run(work, bare)
 
-    print(f"tail_ua = {circuit['tail_ua']:.3f}")
+    print(f"core_extracted = {int(core.flat)}")
+    print(f"ib_ota1_ua = {circuit['reference_ua']:.4f}")
     print(f"r_kohm = {blocks['r_total'] / 1e3:.4f}")
     print(f"alpha_ppm = {blocks['alpha'] * 1e6:.1f}")
-    print(f"c_pf = {blocks['c'] * 1e12:.4f}")
+    print(f"c_series_pf = {blocks['c_series'] * 1e12:.4f}")
+    print(f"c_parallel_pf = {blocks['c_parallel'] * 1e12:.4f}")
+    print(f"c_section_ff = {values['c_section'] * 1e15:.2f}")
+    print(f"c_node_x_ff = {values['c_node_x'] * 1e15:.2f}")
+    print(f"c_int_pf = {blocks['c_int'] * 1e12:.3f}")
     print(f"r_input_ohm = {blocks['r_input']:.1f}")
     print(f"r_switch_ohm = {blocks['r_switch']:.1f}")
     print(f"x_input_ohm = {blocks['x_input']:.1f}")
@@ -293,6 +449,8 @@ def main():
     print(f"mean_transistor = {circuit['mean']:.6f}")
     print(f"mean_model = {model['mu_model']:.6f}")
     print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
+    print(f"mean_model_schematic = {model_schematic['mu_model']:.6f}")
+    print(f"layout_shift = {model['mu_model'] - model_schematic['mu_model']:.6f}")
     print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
     print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")

@@ -1,5 +1,11 @@
 readout noise at the first integrator input, referred to the bridge
+* schematic on purpose: the noise row is stated on the schematic, so the deck
+* includes the first integrator's cells itself
 .include $ROOT/spice/core.spice
+.include $ROOT/build/xschem/demodulator.spice
+.include $ROOT/build/xschem/ota_telescopic.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/ota_miller.spice
 .include $ROOT/spice/integrator2.spice
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
@@ -14,10 +20,10 @@ vtest sp bp dc 0 ac 1
 xint1 bp bn vdd 0 outp outn outp outn ib_ota1 vcm vdd 0 integrator1
 xint2 outp outn 0 out2p out2n out2p out2n ib_ota2 vdd 0 integrator2
 .control
-save all @m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 op
-let tail_ua = abs(@m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-echo "tail_ua = $&tail_ua"
+let ib_ota1_ua = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "ib_ota1_ua = $&ib_ota1_ua"
 noise v(outp, outn) vtest lin 1 1k 1k 1
 setplot noise1
 set filetype=ascii

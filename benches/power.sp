@@ -1,5 +1,5 @@
 total power of the running circuit, the control logic as kit cells
-.include $ROOT/spice/core.spice
+.include $ROOT/build/core/core.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/pastel_bridge.spice
 .include $ROOT/build/logic/control_cells.spice
@@ -18,20 +18,20 @@ xbe eval_l 0 0 vdd vdd eval sky130_fd_sc_hd__buf_2
 xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
-save i(vdd) v(vdd) @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vdd) v(vdd) @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 tran 2n 44u 0 5n
-meas tran tail find @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id] at=1.5u
+meas tran reference find @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id] at=1.5u
 meas tran supply find v(vdd) at=1.5u
 
 * sixteen whole drive periods after the bridge has settled
 meas tran current avg i(vdd) from=12u to=44u
-let tail_ua = abs(tail) * 1e6
-let outside = (tail_ua lt 20) + (tail_ua gt 60)
+let ib_ota1_ua = reference * 1e6
+let outside = (ib_ota1_ua lt 1.1) + (ib_ota1_ua gt 3.4)
 if outside
-  echo "tail_window_fail = 1"
+  echo "bias_window_fail = 1"
 else
   let total_uw = -current * supply * 1e6
-  echo "tail_ua = $&tail_ua"
+  echo "ib_ota1_ua = $&ib_ota1_ua"
   echo "total_uw = $&total_uw"
 end
 .endc

@@ -49,7 +49,7 @@ def readout_to_bridge(totals, output_density):
 def main():
     work = os.environ["SIGNOFF_DIR"]
     log = open(os.path.join(work, "run.log")).read()
-    figures.check_tail(figures.read_figure(log, "tail_ua"))
+    figures.check_bias(figures.read_figure(log, "ib_ota1_ua"))
     data = read_ascii_raw(os.path.join(work, "noise.raw"))
     totals = device_totals(data)
     ratio = readout_to_bridge(totals, data["onoise_spectrum"][0])

@@ -1,5 +1,8 @@
 second-integrator loop gain, tian probe at the out/fb joins
-.include $ROOT/spice/core.spice
+.include $ROOT/build/core/core.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/ota_miller.spice
+.include $ROOT/build/xschem/comparator.spice
 .include $ROOT/spice/integrator2.spice
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
@@ -18,10 +21,10 @@ itn 0 fbn dc 0 ac 0
 xcomp outp outn 0 compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
-save all @m.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 op
-let tail_ua = abs(@m.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
-echo "tail_ua = $&tail_ua"
+let ib_ota1_ua = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "ib_ota1_ua = $&ib_ota1_ua"
 
 alter vtp acmag=1
 alter vtn acmag=-1

@@ -1,6 +1,6 @@
 bias start-up after a 10 us supply ramp
 
-.include $ROOT/spice/core.spice
+.include $ROOT/build/core/core.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/pastel_bridge.spice
 
@@ -13,10 +13,10 @@ rsrc vsrc vsup 10
 xdut 0 0 0 vsup compp compn vsup 0 pastel_bridge
 
 .control
-save @m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 tran 10n 60u 0 20n uic
 
-let ib = abs(@m.xdut.xcore.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ib = abs(@m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id])
 let n = length(ib)
 let final = ib[n - 1]
 let t = time
@@ -36,12 +36,14 @@ if settle_us lt 0
   let settle_us = 0
 end
 
-if (final gt 20u) and (final lt 60u)
-  let tail_ua = final * 1e6
-  echo "tail_ua = $&tail_ua"
-  echo "settle_us = $&settle_us"
-else
-  echo "settle_fail = 1"
+* the first OTA's reference, read in the bias because the extracted core
+* renumbers its devices; a bias that never reaches its window has not settled
+* within the run
+let ib_ota1_ua = final * 1e6
+if (ib_ota1_ua lt 1.1) or (ib_ota1_ua gt 3.4)
+  let settle_us = (t[n - 1] - 10u) * 1e6
 end
+echo "ib_ota1_ua = $&ib_ota1_ua"
+echo "settle_us = $&settle_us"
 .endc
 .end

@@ -4,9 +4,11 @@ import sys
 
 from measure.waveform import MeasureError
 
-# the first OTA's tail follows T/R, 26 to 48 uA over the corners; outside this
-# window the bias has not started or a measure is stale
-TAIL_WINDOW_UA = (20.0, 60.0)
+# the first OTA's reference from the bias follows T/R, 1.45 to 2.7 uA over the
+# locked and crossed corners; outside this window the bias has not started or a
+# measure is stale. It is read in the bias, which stays schematic, because the
+# extracted core renumbers its devices.
+BIAS_WINDOW_UA = (1.1, 3.4)
 
 
 def read_figure(text, name):
@@ -21,10 +23,10 @@ def read_figure(text, name):
     raise MeasureError(f"no {name} printed")
 
 
-def check_tail(tail_ua):
-    low, high = TAIL_WINDOW_UA
-    if not low <= tail_ua <= high:
-        raise MeasureError(f"first OTA tail {tail_ua:.2f} uA outside {low} to {high} uA")
+def check_bias(current_ua):
+    low, high = BIAS_WINDOW_UA
+    if not low <= current_ua <= high:
+        raise MeasureError(f"first OTA reference {current_ua:.3f} uA outside {low} to {high} uA")
 
 
 def run(main, label, errors=()):

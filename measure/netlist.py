@@ -46,3 +46,16 @@ def node_capacitance(lines, node, ground="vss"):
         if ends == {node.lower(), ground.lower()}:
             total += number(words[3])
     return total
+
+
+def node_total_capacitance(lines, node):
+    """Sum of plain capacitors with one end on node, whatever the other end."""
+    total = 0.0
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() != "c" or len(words) < 4:
+            continue
+        ends = [words[1].lower(), words[2].lower()]
+        if ends.count(node.lower()) == 1:
+            total += number(words[3])
+    return total

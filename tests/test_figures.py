@@ -17,12 +17,12 @@ def test_read_figure_missing_or_garbled():
         figures.read_figure("tail_ua = nan-ish\n", "tail_ua")
 
 
-@pytest.mark.parametrize("tail", [0.0, 19.9, 60.1, -35.0])
-def test_tail_outside_window_fails(tail):
+@pytest.mark.parametrize("current", [0.0, 1.09, 3.41, -2.0])
+def test_reference_outside_window_fails(current):
     with pytest.raises(MeasureError):
-        figures.check_tail(tail)
+        figures.check_bias(current)
 
 
-@pytest.mark.parametrize("tail", [20.0, 35.9, 60.0])
-def test_tail_inside_window_passes(tail):
-    figures.check_tail(tail)
+@pytest.mark.parametrize("current", [1.1, 2.02, 3.4])
+def test_reference_inside_window_passes(current):
+    figures.check_bias(current)
