@@ -334,12 +334,18 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     bits = waveform.decisions(data["strobe"], data["bs"], vdd / 2, CLOCK / 2)
     mean = waveform.window_mean(bits, WARMUP + 1, COUNTED)
     window_start = RESET + WARMUP * PERIOD
-    vcm = waveform.value_at(data["vcm"][0], data["vcm"][1], window_start)
-    swing, _ = waveform.largest_deviation({side: data[side] for side in ("out1p", "out1n")}, vcm, window_start, data["out1p"][0][-1])
+    # each side's swing about the outputs' own common mode, which the first OTA
+    # holds apart from vcm
+    times, high, low = data["out1p"][0], data["out1p"][1], data["out1n"][1]
+    half = (times, [(p - n) / 2 for p, n in zip(high, low)])
+    swing = waveform.peak_deviation(half, 0.0, window_start, times[-1])
+    common = [(p + n) / 2 for p, n in zip(high, low)]
+    output_cm = sum(common) / len(common)
     return {
         "reference_ua": reference_ua,
         "mean": mean,
         "swing": swing,
+        "output_cm": output_cm,
         "skew_drive": skew_drive,
         "skew_dem": (skew_dem + skew_dem_fall) / 2,
         "decisions": len(bits),
@@ -454,6 +460,7 @@ def main():
     print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
     print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")
+    print(f"output_cm_v = {circuit['output_cm']:.4f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
     print(f"cpu_per_decision_s = {circuit['cpu_per_decision']:.3f}")
 

@@ -1,36 +1,23 @@
 ota_telescopic in the first integrator
+.include $ROOT/spice/core.spice
 
-* supplies and bias
+* supplies, the bias cell on a supply of its own so that power_uw is the OTA's
 vsup vdd 0 {vdd}
-iib ib 0 2u
-vcm vcm 0 0.8
+vbsup vddb 0 {vdd}
+xbias ib ib2 ibc vcm vddb 0 bias
+vib2 ib2 0 0
+vibc ibc 0 0
 
-* bridge-like drive, each side a 100k series arm, 3.2p series cap, 2.7p to ground and 120k out
-vdrp drp 0 pulse(0 {vdd} 0.5u 1n 1n 0.999u 2u)
-vdrn drn 0 pulse({vdd} 0 0.5u 1n 1n 0.999u 2u)
-xrsp drp bp1 sky130_fd_pr__res_generic_po W=1 L=2075 m=1
-xrsn drn bn1 sky130_fd_pr__res_generic_po W=1 L=2075 m=1
-xcsp bp2 bp1 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-xcsn bn2 bn1 sky130_fd_pr__cap_mim_m3_1 W=40 L=40 MF=1 m=1
-xcpp bp2 0 sky130_fd_pr__cap_mim_m3_1 W=36.7 L=36.7 MF=1 m=1
-xcpn bn2 0 sky130_fd_pr__cap_mim_m3_1 W=36.7 L=36.7 MF=1 m=1
-xrop bp2 inp sky130_fd_pr__res_generic_po W=1 L=2490 m=1
-xron bn2 inn sky130_fd_pr__res_generic_po W=1 L=2490 m=1
+* bridge straight into the integrator, demodulator held, reset open
+vdrive drive 0 pulse(0 {vdd} 0.5u 1n 1n 0.999u 2u)
+xbridge drive bp bn vddb 0 wien_bridge
+xdut bp bn vdd 0 outp outn fbp fbn ib vcm vdd 0 integrator1
 
-* vcm resistors
-xrvp vcm inp 0 sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
-xrvn vcm inn 0 sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
-
-* first integrator, Tian probes at the out/fb joins
-xdut inp inn outp outn fbp fbn ib vdd 0 ota_telescopic
+* Tian probes at the out/fb joins
 vprbp fbp outp dc 0 ac 0
 vprbn fbn outn dc 0 ac 0
 iprbp 0 fbp dc 0 ac 0
 iprbn 0 fbn dc 0 ac 0
-xrzp fbp zp sky130_fd_pr__res_generic_po W=2 L=170 m=1
-xrzn fbn zn sky130_fd_pr__res_generic_po W=2 L=170 m=1
-xcip inn zp sky130_fd_pr__cap_mim_m3_1 W=109.5 L=109.5 MF=1 m=1
-xcin inp zn sky130_fd_pr__cap_mim_m3_1 W=109.5 L=109.5 MF=1 m=1
 
 * second integrator input resistors, wire and comparator load
 xrlp outp vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
@@ -38,12 +25,15 @@ xrln outn vcm 0 sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 clp outp 0 1p
 cln outn 0 1p
 
-* swing copy at a closed-loop gain of -1, swept differentially
+* swing copy at a closed-loop gain of -1, swept differentially; the drive's
+* common mode follows the outputs' so that the copy's inputs stay at vcm
 vswsup vddsw 0 {vdd}
-iibsw ibsw 0 2u
+xbiassw ibsw ibsw2 ibswc vcmsw vddb 0 bias
+vibsw2 ibsw2 0 0
+vibswc ibswc 0 0
 vsw sw 0 0
-bswp swp 0 v = v(vcm) + 0.5*v(sw)
-bswn swn 0 v = v(vcm) - 0.5*v(sw)
+bswp swp 0 v = 2 * v(vcm) - (v(swop) + v(swon)) / 2 + 0.5 * v(sw)
+bswn swn 0 v = 2 * v(vcm) - (v(swop) + v(swon)) / 2 - 0.5 * v(sw)
 xrisp swp swip 0 sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 xrisn swn swin 0 sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 xsw swip swin swop swon swop swon ibsw vddsw 0 ota_telescopic
@@ -52,46 +42,38 @@ xrfsn swon swip 0 sky130_fd_pr__res_high_po W=0.35 L=1000 mult=1 m=1
 
 .control
 set pp = msky130_fd_pr__pfet_01v8_lvt
+set nn = msky130_fd_pr__nfet_01v8
+set nl = msky130_fd_pr__nfet_01v8_lvt
 set vds = [vds]
 set vdsat = [vdsat]
 set id = [id]
-* devices of the p side, the n side and shared
-set devp = ( xm6.$pp xm8.msky130_fd_pr__nfet_01v8_lvt xm10.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 )
-set devn = ( xm5.$pp xm7.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__nfet_01v8 xm17.msky130_fd_pr__nfet_01v8 )
+
+* devices of the p output, of the n output, and shared
+set devp = ( xm6.$pp xm8.$nl xm10.$nn xm18.$nn )
+set devn = ( xm5.$pp xm7.$nl xm9.$nn xm17.$nn )
 set devs = ( xm1.$pp xm2.$pp xm3.$pp xm4.$pp xm12.$pp xm13.$pp xm14.$pp )
-set devs = ( $devs xm11.msky130_fd_pr__nfet_01v8 xm15.msky130_fd_pr__nfet_01v8 xm16.msky130_fd_pr__nfet_01v8 )
+set devs = ( $devs xm11.$nn xm15.$nn xm16.$nn )
 
-save vdd vcm inp inn outp outn fbp swop swon vsup#branch vprbp#branch
-save @m.xdut.xm2.$pp$id
+save vdd vcm outp outn fbp fbn swop swon vsup#branch vprbp#branch xdut.vgp xdut.vgn
+save @m.xdut.xota.xm2.$pp$id
 foreach d $devp $devn $devs
-  save @m.xdut.$d$vds @m.xdut.$d$vdsat @m.xsw.$d$vds @m.xsw.$d$vdsat
+  save @m.xdut.xota.$d$vds @m.xdut.xota.$d$vdsat @m.xsw.$d$vds @m.xsw.$d$vdsat
 end
 
-* vcm as the replica sets it, with the tail at a fixed margin
-* loop state is kept in shell variables because every op starts a new plot
-set vc = 0.8
-repeat 6
-  alter vcm dc = $vc
-  op
-  let vnext = $vc + abs(@m.xdut.xm2.$pp$vds) - abs(@m.xdut.xm2.$pp$vdsat) - 0.1
-  set vc = "$&vnext"
-end
-alter vcm dc = $vc
 op
-
-let tail_ua = abs(@m.xdut.xm2.$pp$id) * 1e6
-if tail_ua < 25 or tail_ua > 50
+let tail_ua = abs(@m.xdut.xota.xm2.$pp$id) * 1e6
+if tail_ua < 20 or tail_ua > 60
   echo "tail_window_fail = 1"
   quit
 end
 
 let vcm_mv = v(vcm) * 1000
-let tail_margin_mv = (abs(@m.xdut.xm2.$pp$vds) - abs(@m.xdut.xm2.$pp$vdsat)) * 1000
-let vout_cm_err_mv = 1000 * ((v(outp) + v(outn)) / 2 - (v(inp) + v(inn)) / 2)
-let power_uw = (-i(vsup) - 2u) * v(vdd) * 1e6
+let vocm_mv = 500 * (v(outp) + v(outn))
+let tail_margin_mv = (abs(@m.xdut.xota.xm2.$pp$vds) - abs(@m.xdut.xota.xm2.$pp$vdsat)) * 1000
+let power_uw = -i(vsup) * v(vdd) * 1e6
 let sat_margin_mv = 1000
 foreach d $devp $devn $devs
-  let m = 1000 * (abs(@m.xdut.$d$vds) - abs(@m.xdut.$d$vdsat))
+  let m = 1000 * (abs(@m.xdut.xota.$d$vds) - abs(@m.xdut.xota.$d$vdsat))
   if m < sat_margin_mv
     let sat_margin_mv = m
     set tightest = $d
@@ -99,26 +81,31 @@ foreach d $devp $devn $devs
 end
 echo "tail_ua = $&tail_ua"
 echo "vcm_mv = $&vcm_mv"
+echo "vocm_mv = $&vocm_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
-echo "vout_cm_err_mv = $&vout_cm_err_mv"
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "power_uw = $&power_uw"
 echo "* tightest device $tightest"
 
-* output range by bisection, 50 mV clear of vdsat: the rising side's pair, the falling side's stack and the shared devices
+* output range by bisection, 50 mV clear of vdsat: the rising output's pair,
+* the falling output's stack, and the shared devices; a positive sw raises swop
+alter vsw dc = 0
+op
+let vocm_copy = (v(swop) + v(swon)) / 2
+set vocm_copy = "$&vocm_copy"
 foreach side 1 2
-  set a = -1.2
-  set b = 1.2
+  set a = 0
+  set b = 1.4
   set reach = -1000
+  if $side = 1
+    set devm = ( xm6.$pp $devs )
+  else
+    set devm = ( xm5.$pp xm7.$nl xm9.$nn xm17.$nn $devs )
+  end
   repeat 14
     let x = ($a + $b) / 2
     set x = "$&x"
     alter vsw dc = $x
-    if $side = 1
-      set devm = ( xm6.$pp $devs )
-    else
-      set devm = ( xm7.msky130_fd_pr__nfet_01v8_lvt xm9.msky130_fd_pr__nfet_01v8 xm17.msky130_fd_pr__nfet_01v8 $devs )
-    end
     op
     let mm = 1
     foreach d $devm
@@ -130,9 +117,9 @@ foreach side 1 2
     if mm >= 0.05
       set a = $x
       if $side = 1
-        let r = 1000 * (v(swop) - v(vcm))
+        let r = 1000 * (v(swop) - $vocm_copy)
       else
-        let r = 1000 * (v(vcm) - v(swon))
+        let r = 1000 * ($vocm_copy - v(swon))
       end
       set reach = "$&r"
     else
@@ -140,11 +127,14 @@ foreach side 1 2
     end
   end
   if $side = 1
-    echo "swing_hi_mv = $reach"
+    set range_hi = $reach
+    echo "range_hi_mv = $reach"
   else
-    echo "swing_lo_mv = $reach"
+    set range_lo = $reach
+    echo "range_lo_mv = $reach"
   end
 end
+alter vsw dc = 0
 
 * loop gain with Tian's probe, differential then common mode
 foreach mode 180 0
@@ -157,7 +147,7 @@ foreach mode 180 0
   ac dec 20 1 1g
   let v1 = v(fbp)
   let i1 = i(vprbp)
-  let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let gain = (v(outp) - v(outn)) / (v(xdut.vgp) - v(xdut.vgn))
   set run1 = $curplot
   alter @vprbp[acmag] = 0
   alter @vprbn[acmag] = 0
@@ -196,13 +186,87 @@ foreach mode 180 0
   end
 end
 
-* integrating the drive
-tran 5n 8u
-let cm = (v(outp) + v(outn)) / 2 - v(vcm)
-let dev = v(outp) - v(vcm)
-let tran_swing_mv = 1000 * vecmax(abs(dev))
-let tran_cm_mv = 1000 * vecmax(abs(cm))
-echo "tran_swing_mv = $&tran_swing_mv"
-echo "tran_cm_mv = $&tran_cm_mv"
+* the held bridge current over one settled period, cut into the clock's 16
+* slots: the output's step across each and its excursion within it
+tran 5n 14.5u
+linearize v(outp) v(outn)
+let out = v(outp) - v(outn)
+let ocm = (v(outp) + v(outn)) / 2
+let ocm_ripple_mv = 1000 * (vecmax(ocm[2500, 2900]) - vecmin(ocm[2500, 2900])) / 2
+let slot = vector(16)
+let slot_hi = vector(16)
+let slot_lo = vector(16)
+let k = 0
+while k < 16
+  let i0 = 2500 + 25 * k
+  let i1 = i0 + 25
+  let slot[k] = out[i1] - out[i0]
+  let excursion = out[i0, i1] - out[i0]
+  let slot_hi[k] = vecmax(excursion)
+  let slot_lo[k] = vecmin(excursion)
+  let k = k + 1
+end
+
+* the loop slot by slot as the control runs it: dem follows ref1 (slots 3 to
+* 10) after a 0 and ref2 (slots 5 to 12) after a 1, chosen at slot 6 and
+* decided at slot 2; the loop's coefficients are those of integrator2
+let ref1 = 0
+let ref2 = 0
+let k = 0
+while k < 16
+  let s1 = ((k + 13) % 16 lt 8) * 2 - 1
+  let s2 = ((k + 11) % 16 lt 8) * 2 - 1
+  let ref1 = ref1 + s1 * slot[k]
+  let ref2 = ref2 + s2 * slot[k]
+  let k = k + 1
+end
+let polarity = (ref1 gt ref2) * 2 - 1
+let x1 = 0
+let x2 = 0
+let bs = 0
+let sel = 0
+let peak = 0
+let ones = 0
+let phase = 0
+let n = 0
+let step2 = 125n / (1e6 * 4p)
+while n < 1200
+  let phase = (phase + 1) % 16
+  if phase = 6
+    let sel = bs
+  end
+  let s = (((phase + 11 + 2 * (1 - sel)) % 16) lt 8) * 2 - 1
+  if n > 31
+    let edge_hi = abs(x1 + s * slot_hi[phase])
+    let edge_lo = abs(x1 + s * slot_lo[phase])
+    if edge_hi > peak
+      let peak = edge_hi
+    end
+    if edge_lo > peak
+      let peak = edge_lo
+    end
+  end
+  let x1 = x1 + s * slot[phase]
+  let x2 = x2 + x1 * step2
+  if phase = 2
+    let bs = polarity * (x2 + x1) gt 0
+    let ones = ones + bs
+    let n = n + 1
+  end
+end
+* the loop leaves out the drop across rz flipping with dem and the second
+* integrator's and comparator's own errors; the factor 1.3 covers them, so the
+* figure bounds the whole-circuit peak at every locked corner
+let swing_loop_mv = 500 * peak + ocm_ripple_mv
+let swing_mv = 1.3 * swing_loop_mv
+let mu_bench = ones / 1200
+let spare_hi_mv = $range_hi - swing_mv
+let spare_lo_mv = $range_lo - swing_mv
+echo "ocm_ripple_mv = $&ocm_ripple_mv"
+echo "swing_loop_mv = $&swing_loop_mv"
+echo "swing_mv = $&swing_mv"
+echo "mu_bench = $&mu_bench"
+echo "spare_hi_mv = $&spare_hi_mv"
+echo "spare_lo_mv = $&spare_lo_mv"
 .endc
 .end

@@ -1,17 +1,11 @@
-# ota_telescopic: output range with the output common mode at vcm
+# ota_telescopic: no output range below vcm at ss
 
-With the output common mode held at the input common mode, each pair device has |Vds| = |Vgs|, and the NMOS stack needs about Vdsat(load) + Vdsat(cascode) + 0.1 V below each output. The loads are kept at gm below a quarter of the pair's, so their Vdsat is 0.47 to 0.52 V. At the ss corners vcm is low (0.64 V at ss_cold) because the pair's Vsg is 0.77 V there, and the stack does not fit below vcm. The cascodes sit 40 to 53 mV inside triode at the operating point, and the outputs cannot swing down at all.
+In the first cut the output common mode was held at the input common mode, and the loads (W = 0.56 µm, L = 20 µm units) ran at a vdsat of 0.47 to 0.52 V to keep their gm below a quarter of the pair's. At ss the NMOS stack did not fit below vcm. The `ota1` bench on the schematic put the cascodes 40 mV (ss_cold) and 53 mV (ss_hot) inside triode, with no range below vcm at either, and at ff_hot the range above vcm was 241 mV against a 248 mV peak swing. The reset switches tied each output to its own virtual ground, so no common mode left every device clear in reset either.
 
-The range below is per side, with every device 50 mV clear of Vdsat, at the vcm that leaves the tail exactly 0.1 V above Vdsat. A negative value below vcm means that the lowest usable output is above vcm.
+The fix has three parts:
 
-| Corner | vcm (V) | Above vcm (mV) | Below vcm (mV) | Usable outputs (V) | Centred range (mV) |
-|---|---|---|---|---|---|
-| ss_cold | 0.638 | 610 | −86 | 0.72 to 1.25 | ±262 |
-| ss_hot | 0.769 | 452 | −112 | 0.88 to 1.22 | ±170 |
-| tt | 0.947 | 443 | 182 | 0.77 to 1.39 | ±313 |
-| ff_cold | 1.137 | 436 | 470 | 0.67 to 1.57 | ±453 |
-| ff_hot | 1.268 | 241 | 455 | 0.81 to 1.51 | ±348 |
+- The output common mode has its own reference, 0.48 vdd, because the upper end of the range is set by the replica-placed vcm and the lower end by the load stack, which sit about equally far from the two supplies.
+- The loads are seven times wider (W = 4 µm units), so load and cascode together need about 0.45 V. Their flicker noise referred to the input does not grow with width at a fixed length and current, and the noise row improved because the common-mode feedback now injects through long load units instead of short devices.
+- Reset shorts the outputs together and the virtual grounds together.
 
-This is not fixed in the first cut. An output common mode set by an internal reference between 0.99 V (ss_cold) and 1.16 V (ff_hot) would give the centred range, which meets ±0.26 V everywhere except ss_hot. The cost is a difference between input and output common mode while the reset switches across Cint are closed.
-
-The table comes from the `ota1` bench on the schematic at each corner.
+The resulting ranges and swings are tabulated in "ota_telescopic: output range and first-integrator swing".
