@@ -5,9 +5,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model run test clean
+.PHONY: all netlists logic model core layout extracted run run-schematic test clean
 
-all: netlists logic model
+all: netlists logic model core layout extracted
 
 logic: build/logic/control_cells.spice
 
@@ -26,6 +26,35 @@ build/model/pastel_model.vvp: model/pastel_model.sv
 
 netlists: $(NETLISTS)
 
+# the drawn core's schematic for sign-off: core and every subcircuit that it uses
+CORE_LEAVES := wien_bridge demodulator ota_telescopic
+core: build/core/core.spice
+
+build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(dir $@)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) </dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout/core.tcl wrote no $@"; exit 1; }
+
+# magic's netlist plus the poly bodies' capacitance, which its tech file leaves out;
+# the schematic copy with the same bodies serves the schematic runs of the bridge
+TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+extracted: build/core/core_extracted.spice
+
+build/extracted/core.spice: build/layout/core.gds build/core/core.spice
+	signoff extract signoff/core.toml core -D extracted=
+
+build/core/core_extracted.spice build/core/core_body.spice &: build/extracted/core.spice build/core/core.spice layout/body_capacitance.py
+	python3 layout/body_capacitance.py $(TECH) build/extracted/core.spice build/core/core.spice \
+	  build/core/core_extracted.spice build/core/core_body.spice
+
 # xschem wants its user folder, and runs started in one second can cut a netlist short
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
@@ -36,6 +65,10 @@ build/xschem/%.spice: xschem/%.sch
 # build, then the whole circuit against the model at the typical corner
 run: all
 	signoff sim signoff/pastel_bridge.toml modulator --corner tt
+
+# the same with the schematic core, its poly bodies added by the bench
+run-schematic: all
+	signoff sim signoff/pastel_bridge.toml modulator --corner tt --schematic --out build/signoff/schematic
 
 test: all
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest

@@ -1,5 +1,7 @@
 demodulator switch resistance against the bridge poly, charge injection and driver power
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/core/core_body.spice
+.include $ROOT/build/xschem/bias.spice
 
 vsup vsup 0 {vdd}
 

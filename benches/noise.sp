@@ -1,9 +1,7 @@
 readout noise at the first integrator input, referred to the bridge
 * schematic on purpose: the noise row is stated on the schematic, so the deck
 * includes the first integrator's cells itself
-.include $ROOT/spice/core.spice
-.include $ROOT/build/xschem/demodulator.spice
-.include $ROOT/build/xschem/ota_telescopic.spice
+.include $ROOT/build/core/core_body.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/ota_miller.spice
 .include $ROOT/spice/integrator2.spice

@@ -1,5 +1,5 @@
 ota_telescopic in the first integrator
-.include $ROOT/spice/core.spice
+.include $ROOT/build/core/core_body.spice
 
 * supplies, the bias cell on a supply of its own so that power_uw is the OTA's
 vsup vdd 0 {vdd}

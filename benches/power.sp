@@ -1,5 +1,5 @@
 total power of the running circuit, the control logic as kit cells
-.include $ROOT/build/core/core.spice
+.include $ROOT/build/core/core_body.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/pastel_bridge.spice
 .include $ROOT/build/logic/control_cells.spice

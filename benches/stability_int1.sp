@@ -1,5 +1,5 @@
 first-integrator loop gain, tian probe at the out/fb joins
-.include $ROOT/build/core/core.spice
+.include $ROOT/build/core/core_body.spice
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/ota_miller.spice
 .include $ROOT/build/xschem/comparator.spice

@@ -1,6 +1,6 @@
 bias start-up after a 10 us supply ramp
 
-.include $ROOT/build/core/core.spice
+.include $ROOT/build/core/core_body.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/pastel_bridge.spice
 

@@ -1,7 +1,7 @@
 gm of the first OTA's pair against the bridge poly, the technique
 * schematic on purpose: the pair's gm is read as a device figure, which the
 * extracted core renumbers, so the deck includes the OTA and the bias itself
-.include $ROOT/build/xschem/ota_telescopic.spice
+.include $ROOT/build/core/core_body.spice
 .include $ROOT/build/xschem/bias.spice
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias

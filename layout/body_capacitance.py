@@ -7,6 +7,10 @@ capacitance to the substrate, half at each end. The figures are the tech file's
 own for plain poly. The extracted netlist takes them from each drawn device's w
 and l; the schematic copy takes them from its own W and L, after checking that
 the drawn poly of each resistor model has the same area and perimeter.
+
+The same tech file also counts metal4 over metal3 under every MIM top plate,
+where the capm plate lies between them and belongs to metal4, so that overlap
+is taken off the coupling between each MIM's two nets in the extracted netlist.
 """
 
 import os
@@ -18,7 +22,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import netlist  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-MODELS = re.compile(r"sky130_fd_pr__res_\w*_po$", re.IGNORECASE)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MODELS = re.compile(r"sky130_fd_pr__res_[a-z]+_po(_(\d+)p(\d+))?$", re.IGNORECASE)
 AREA_TOLERANCE = 0.02
 PERIMETER_TOLERANCE = 0.05
 
@@ -33,6 +38,59 @@ def poly_figures(tech_text):
     if len(figures) != 2:
         raise MeasureError("no defaultareacap and defaultperimeter for *poly in the tech file")
     return figures["defaultareacap"], figures["defaultperimeter"]
+
+
+def mim_overlap_figures(tech_text):
+    """Area (F/um2) and fringe (F/um) of metal4 over metal3, as the tech file counts them."""
+    figures = {}
+    for line in tech_text.split("\n"):
+        words = line.split()
+        if len(words) == 6 and words[1:5] == ["allm4", "metal4", "allm3", "metal3"] and words[0] in ("defaultoverlap", "defaultsideoverlap"):
+            figures.setdefault(words[0], float(words[5]) * 1e-18)
+    if len(figures) != 2:
+        raise MeasureError("no metal4 over metal3 overlap figures in the tech file")
+    return figures["defaultoverlap"], figures["defaultsideoverlap"]
+
+
+def mim_overlap(lines, figures):
+    """The double-counted overlap a pair of MIM nets, {(net, net): farads}."""
+    area, fringe = figures
+    pairs = {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or words[0][0].lower() != "x" or words[3].lower() != MIM:
+            continue
+        top, bottom = words[1].lower(), words[2].lower()
+        if top == bottom:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise MeasureError(f"MIM without w and l: {line!r}")
+        width, length = micrometres(sizes["w"]), micrometres(sizes["l"])
+        key = tuple(sorted((top, bottom)))
+        pairs[key] = pairs.get(key, 0.0) + area * width * length + fringe * 2 * (width + length)
+    return pairs
+
+
+def without_mim_overlap(lines, figures):
+    """Lines with each MIM pair's coupling capacitor less the double-counted overlap."""
+    pairs = mim_overlap(lines, figures)
+    output, done = [], set()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0].lower() == "c":
+            key = tuple(sorted((words[1].lower(), words[2].lower())))
+            if key in pairs:
+                value = netlist.number(words[3]) - pairs[key]
+                if value < 0 or key in done:
+                    raise MeasureError(f"coupling of {key[0]} and {key[1]} is below its MIM overlap")
+                done.add(key)
+                line = " ".join(words[:3] + [f"{value:.6e}"] + words[4:])
+        output.append(line)
+    missing = set(pairs) - done
+    if missing:
+        raise MeasureError(f"no coupling capacitor between the plates' nets {sorted(missing)[0]}")
+    return output
 
 
 def micrometres(text):
@@ -52,17 +110,24 @@ def poly_resistors(lines):
         if not models:
             continue
         position = models[0]
+        model = MODELS.match(words[position])
         if position < 3:
             raise MeasureError(f"resistor with fewer than two ends: {line!r}")
+        if words[1].lower() == words[2].lower():
+            # a shorted dummy, which LVS drops too
+            continue
         sizes = {}
         for word in words[position + 1:]:
             if "=" in word:
                 key, value = word.split("=", 1)
                 sizes[key.lower()] = value
+        # the fixed-width models carry their width in the name, as 0p35 for 0.35 um
+        if model.group(1) and "w" not in sizes:
+            sizes["w"] = f"{model.group(2)}.{model.group(3)}"
         if "w" not in sizes or "l" not in sizes:
             raise MeasureError(f"resistor without w and l: {line!r}")
-        found.append((words[0], words[1], words[2], words[position].lower(),
-                      micrometres(sizes["w"]), micrometres(sizes["l"])))
+        base = re.sub(r"_\d+p\d+$", "", words[position].lower())
+        found.append((words[0], words[1], words[2], base, micrometres(sizes["w"]), micrometres(sizes["l"])))
     return found
 
 
@@ -100,8 +165,9 @@ def check_drawn(schematic, drawn):
             raise MeasureError(f"{model}: drawn perimeter {drawn_perimeter:.1f} um against {perimeter:.1f} in the schematic")
 
 
-def with_bodies(text, figures, ground):
-    """The netlist with body capacitors before each subcircuit's .ends."""
+def with_bodies(text, figures, ground, overlap=None):
+    """The netlist with body capacitors before each subcircuit's .ends, and with
+    the MIM overlap taken off where its figures are given."""
     joined = re.sub(r"\n\+", " ", text)
     output, body_lines, inside = [], [], False
     for line in joined.split("\n"):
@@ -109,12 +175,18 @@ def with_bodies(text, figures, ground):
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt":
             inside, body_lines = True, []
+            output.append(line)
         elif inside and keyword.startswith(".ends"):
+            if overlap:
+                body_lines = without_mim_overlap(body_lines, overlap)
+            output.extend(body_lines)
             output.extend(capacitor_lines(poly_resistors(body_lines), figures, ground))
+            output.append(line)
             inside = False
         elif inside:
             body_lines.append(line)
-        output.append(line)
+        else:
+            output.append(line)
     return "\n".join(output) + "\n"
 
 
@@ -127,14 +199,15 @@ def main():
     if len(sys.argv) != 6:
         raise MeasureError("usage: body_capacitance.py TECH EXTRACTED SCHEMATIC OUT_EXTRACTED OUT_SCHEMATIC")
     tech, extracted, schematic, out_extracted, out_schematic = sys.argv[1:]
-    figures = poly_figures(open(tech).read())
+    tech_text = open(tech).read()
+    figures = poly_figures(tech_text)
     extracted_text = open(extracted).read()
     schematic_text = open(schematic).read()
     drawn = all_resistors(extracted_text)
     if not drawn:
         raise MeasureError(f"no poly resistor in {extracted}")
     check_drawn(all_resistors(schematic_text), drawn)
-    open(out_extracted, "w").write(with_bodies(extracted_text, figures, "vss"))
+    open(out_extracted, "w").write(with_bodies(extracted_text, figures, "vss", mim_overlap_figures(tech_text)))
     open(out_schematic, "w").write(with_bodies(schematic_text, figures, "vss"))
     total = sum(body(width, length, figures) for *_, width, length in drawn)
     print(f"{len(drawn)} poly resistors, {total * 1e12:.3f} pF of body capacitance")

@@ -56,3 +56,39 @@ def test_drawn_area_must_match_the_schematic():
         body.check_drawn(schematic, [("x1", "a", "b", "sky130_fd_pr__res_generic_po", 1.0, 235.0)])
     with pytest.raises(MeasureError):
         body.check_drawn(schematic, [("x1", "a", "b", "sky130_fd_pr__res_high_po", 1.0, 470.0)])
+
+
+def test_fixed_width_model_gives_its_width():
+    lines = ["X5 a b vss sky130_fd_pr__res_high_po_0p35 l=100"]
+    (_, end_a, end_b, model, width, length), = body.poly_resistors(lines)
+    assert (end_a, end_b, model) == ("a", "b", "sky130_fd_pr__res_high_po")
+    assert (width, length) == pytest.approx((0.35, 100.0))
+
+
+def test_shorted_dummy_is_left_out():
+    assert body.poly_resistors(["X8 vss vss sky130_fd_pr__res_generic_po w=1 l=470"]) == []
+
+
+OVERLAP = (84.03e-18, 70.52e-18)
+
+
+def test_overlap_figures_from_the_tech_file():
+    text = " defaultoverlap     allm4 metal4 allm3 metal3 84.03\n defaultsideoverlap allm4 metal4 allm3 metal3 70.52\n"
+    assert body.mim_overlap_figures(text) == pytest.approx(OVERLAP)
+    with pytest.raises(MeasureError):
+        body.mim_overlap_figures(" defaultoverlap allm4 metal4 allm3 metal3 84.03\n")
+
+
+def test_mim_overlap_comes_off_the_plates_coupling():
+    # four 17.2 um units: 1183.36 um2 at 84.03 aF plus 275.2 um at 70.52 aF
+    lines = ["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2"] * 4 + ["Cw1 xp ap 1.8819e-13", "Cw2 ap vss 2e-14"]
+    out = body.without_mim_overlap(lines, OVERLAP)
+    assert float(out[4].split()[3]) == pytest.approx(188.19e-15 - 118.85e-15, rel=1e-3)
+    assert out[5] == "Cw2 ap vss 2e-14"
+
+
+def test_mim_without_its_coupling_fails():
+    with pytest.raises(MeasureError):
+        body.without_mim_overlap(["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2", "Cw1 ap vss 1e-12"], OVERLAP)
+    with pytest.raises(MeasureError):
+        body.without_mim_overlap(["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2", "Cw1 ap xp 1e-15"], OVERLAP)

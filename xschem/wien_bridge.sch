@@ -71,14 +71,14 @@ C {devices/lab_pin.sym} -100 30 0 0 {name=l40 lab=sp4}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=R5 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l41 lab=sp4}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l42 lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l43 lab=ap}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l44 lab=xp}
-T {series c 2.41 pF, re-centred with the parasitics; bottom plate on the output node} 130 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C2 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
+T {series c 2.41 pF as four 17.2 um units, re-centred with the parasitics; bottom plate on the output node} 130 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C2 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l46 lab=vss}
-T {parallel c, equal to the series c} 230 110 0 0 0.2 0.2 {}
+T {parallel c, equal to the series c, four units} 230 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} -400 200 0 0 {name=R6 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l47 lab=xp}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l48 lab=op1}
@@ -110,10 +110,10 @@ C {devices/lab_pin.sym} -100 530 0 0 {name=l64 lab=sn4}
 C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=R15 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l65 lab=sn4}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l66 lab=an}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C3 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C3 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 470 0 0 {name=l67 lab=an}
 C {devices/lab_pin.sym} 100 530 0 0 {name=l68 lab=xn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C4 model=cap_mim_m3_1 W=34.6 L=34.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C4 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l69 lab=xn}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} -400 700 0 0 {name=R16 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
@@ -131,76 +131,3 @@ C {devices/lab_pin.sym} -100 730 0 0 {name=l78 lab=on4}
 C {sky130_fd_pr/res_generic_po.sym} 0 700 0 0 {name=R20 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l79 lab=on4}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l80 lab=outn}
-T {estimated body capacitance of the poly, 0.1 fF/um2 with fringe, lumped at the section ends; node x also carries the series c bottom plate, 30 fF} 600 -100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 600 0 0 0 {name=C11 m=1 value=30f}
-C {devices/lab_pin.sym} 600 -30 0 0 {name=l101 lab=dp}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l201 lab=vss}
-C {devices/capa.sym} 700 0 0 0 {name=C12 m=1 value=60f}
-C {devices/lab_pin.sym} 700 -30 0 0 {name=l102 lab=sp1}
-C {devices/lab_pin.sym} 700 30 0 0 {name=l202 lab=vss}
-C {devices/capa.sym} 800 0 0 0 {name=C13 m=1 value=60f}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l103 lab=sp2}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l203 lab=vss}
-C {devices/capa.sym} 900 0 0 0 {name=C14 m=1 value=60f}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l104 lab=sp3}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l204 lab=vss}
-C {devices/capa.sym} 1000 0 0 0 {name=C15 m=1 value=60f}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=l105 lab=sp4}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l205 lab=vss}
-C {devices/capa.sym} 1100 0 0 0 {name=C16 m=1 value=30f}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l106 lab=ap}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l206 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=C17 m=1 value=60f}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l107 lab=xp}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l207 lab=vss}
-C {devices/capa.sym} 700 200 0 0 {name=C18 m=1 value=60f}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l108 lab=op1}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l208 lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=C19 m=1 value=60f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l109 lab=op2}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l209 lab=vss}
-C {devices/capa.sym} 900 200 0 0 {name=C20 m=1 value=60f}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l110 lab=op3}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l210 lab=vss}
-C {devices/capa.sym} 1000 200 0 0 {name=C21 m=1 value=60f}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=l111 lab=op4}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=l211 lab=vss}
-C {devices/capa.sym} 1100 200 0 0 {name=C22 m=1 value=30f}
-C {devices/lab_pin.sym} 1100 170 0 0 {name=l112 lab=outp}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=l212 lab=vss}
-C {devices/capa.sym} 600 400 0 0 {name=C23 m=1 value=30f}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l113 lab=dn}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l213 lab=vss}
-C {devices/capa.sym} 700 400 0 0 {name=C24 m=1 value=60f}
-C {devices/lab_pin.sym} 700 370 0 0 {name=l114 lab=sn1}
-C {devices/lab_pin.sym} 700 430 0 0 {name=l214 lab=vss}
-C {devices/capa.sym} 800 400 0 0 {name=C25 m=1 value=60f}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l115 lab=sn2}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l215 lab=vss}
-C {devices/capa.sym} 900 400 0 0 {name=C26 m=1 value=60f}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l116 lab=sn3}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l216 lab=vss}
-C {devices/capa.sym} 1000 400 0 0 {name=C27 m=1 value=60f}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l117 lab=sn4}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l217 lab=vss}
-C {devices/capa.sym} 1100 400 0 0 {name=C28 m=1 value=30f}
-C {devices/lab_pin.sym} 1100 370 0 0 {name=l118 lab=an}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l218 lab=vss}
-C {devices/capa.sym} 600 600 0 0 {name=C29 m=1 value=60f}
-C {devices/lab_pin.sym} 600 570 0 0 {name=l119 lab=xn}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l219 lab=vss}
-C {devices/capa.sym} 700 600 0 0 {name=C30 m=1 value=60f}
-C {devices/lab_pin.sym} 700 570 0 0 {name=l120 lab=on1}
-C {devices/lab_pin.sym} 700 630 0 0 {name=l220 lab=vss}
-C {devices/capa.sym} 800 600 0 0 {name=C31 m=1 value=60f}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l121 lab=on2}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l221 lab=vss}
-C {devices/capa.sym} 900 600 0 0 {name=C32 m=1 value=60f}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l122 lab=on3}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l222 lab=vss}
-C {devices/capa.sym} 1000 600 0 0 {name=C33 m=1 value=60f}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l123 lab=on4}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l223 lab=vss}
-C {devices/capa.sym} 1100 600 0 0 {name=C34 m=1 value=30f}
-C {devices/lab_pin.sym} 1100 570 0 0 {name=l124 lab=outn}
-C {devices/lab_pin.sym} 1100 630 0 0 {name=l224 lab=vss}
