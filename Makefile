@@ -51,8 +51,8 @@ extracted: build/core/core_extracted.spice
 build/extracted/core.spice: build/layout/core.gds build/core/core.spice
 	signoff extract signoff/core.toml core -D extracted=
 
-build/core/core_extracted.spice build/core/core_body.spice &: build/extracted/core.spice build/core/core.spice layout/body_capacitance.py
-	python3 layout/body_capacitance.py $(TECH) build/extracted/core.spice build/core/core.spice \
+build/core/core_extracted.spice build/core/core_body.spice &: build/extracted/core.spice build/core/core.spice layout/extraction.py
+	python3 layout/extraction.py $(TECH) build/extracted/core.spice build/core/core.spice \
 	  build/core/core_extracted.spice build/core/core_body.spice
 
 # xschem wants its user folder, and runs started in one second can cut a netlist short

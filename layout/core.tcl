@@ -547,7 +547,7 @@ dict for {letter end} $rends {
 }
 
 # cmfb capacitors beside the resistors
-cap_array cm 10 14.0 13.0 510.0 [expr {$yr - 20.0}] {{A B}} {A {cms fbp} B {cms fbn} X {vss vss}} \
+cap_array cm 10 14.0 13.0 510.0 [expr {$yr - 20.0}] {{A B B A} {B A A B}} {A {cms fbp} B {cms fbn} X {vss vss}} \
     {vss -4.8 cms -1.6 fbp 1.6 fbn 4.8} {cms 488.0 fbp 491.0 fbn 494.0 vss 497.0}
 foreach net {cms fbp fbn vss} y {-36.0 -34.0 -32.0 -30.0} {
     set y [expr {$yr + $y}]

@@ -138,11 +138,11 @@ C {sky130_fd_pr/res_high_po.sym} 1500 100 0 0 {name=R4 W=0.35 L=2000 model=res_h
 C {devices/lab_pin.sym} 1500 70 0 0 {name=l82 lab=cms}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l85 lab=cms}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l86 lab=senp}
 T {bypass sense poles} 1130 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l87 lab=cms}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l88 lab=senn}
 T {reference 0.32 vdd} 1700 -40 0 0 0.2 0.2 {}

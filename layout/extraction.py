@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Adds the poly resistors' body capacitance to the core's netlists.
+"""The project's own extraction of the core: Magic's netlist with the poly
+resistors' body capacitance, less the MIM overlap, with parallel fingers merged.
 
 Magic's sky130A tech file extracts nothing from resistor bodies and the kit's
 model carries none, so each poly resistor gets its area and perimeter
@@ -11,6 +12,12 @@ the drawn poly of each resistor model has the same area and perimeter.
 The same tech file also counts metal4 over metal3 under every MIM top plate,
 where the capm plate lies between them and belongs to metal4, so that overlap
 is taken off the coupling between each MIM's two nets in the extracted netlist.
+
+Magic writes every finger as a transistor of its own. Fingers with the same
+nets, model, width and length are merged into one instance with m, which
+halves the whole-circuit run time; their diffusion areas and perimeters are
+averaged, the kit's mismatch is scaled to their number, and their wiring
+capacitance stays on the nets.
 """
 
 import os
@@ -91,6 +98,45 @@ def without_mim_overlap(lines, figures):
     if missing:
         raise MeasureError(f"no coupling capacitor between the plates' nets {sorted(missing)[0]}")
     return output
+
+
+def merged_fingers(lines):
+    """Transistor lines with parallel fingers merged into one instance with m."""
+    output, groups = [], {}
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() != "x" or "fet" not in words[5].lower():
+            output.append(line)
+            continue
+        drain, gate, source, bulk, model = [word.lower() for word in words[1:6]]
+        sizes = {}
+        for word in words[6:]:
+            if "=" not in word:
+                raise MeasureError(f"transistor parameter without a value: {line!r}")
+            key, value = word.split("=", 1)
+            sizes[key.lower()] = value
+        if "m" in sizes or "w" not in sizes or "l" not in sizes:
+            raise MeasureError(f"transistor not as extraction writes it: {line!r}")
+        key = (min(drain, source), gate, max(drain, source), bulk, model, sizes["w"], sizes["l"])
+        if key not in groups:
+            groups[key] = []
+            output.append(key)
+        groups[key].append(sizes)
+    merged = []
+    for item in output:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        fingers = groups[item]
+        end_a, gate, end_b, bulk, model, width, length = item
+        junctions = " ".join(
+            f"{name}={sum(netlist.number(f.get(name, '0')) for f in fingers) / len(fingers):.6g}"
+            for name in ("ad", "pd", "as", "ps"))
+        name = f"xf{len(merged)}"
+        # mult scales the kit's mismatch as for that many fingers
+        count = len(fingers)
+        merged.append(f"{name} {end_a} {gate} {end_b} {bulk} {model} {junctions} w={width} l={length} mult={count} m={count}")
+    return merged
 
 
 def micrometres(text):
@@ -178,7 +224,7 @@ def with_bodies(text, figures, ground, overlap=None):
             output.append(line)
         elif inside and keyword.startswith(".ends"):
             if overlap:
-                body_lines = without_mim_overlap(body_lines, overlap)
+                body_lines = merged_fingers(without_mim_overlap(body_lines, overlap))
             output.extend(body_lines)
             output.extend(capacitor_lines(poly_resistors(body_lines), figures, ground))
             output.append(line)
@@ -197,7 +243,7 @@ def all_resistors(text):
 
 def main():
     if len(sys.argv) != 6:
-        raise MeasureError("usage: body_capacitance.py TECH EXTRACTED SCHEMATIC OUT_EXTRACTED OUT_SCHEMATIC")
+        raise MeasureError("usage: extraction.py TECH EXTRACTED SCHEMATIC OUT_EXTRACTED OUT_SCHEMATIC")
     tech, extracted, schematic, out_extracted, out_schematic = sys.argv[1:]
     tech_text = open(tech).read()
     figures = poly_figures(tech_text)
@@ -217,5 +263,5 @@ if __name__ == "__main__":
     try:
         main()
     except (MeasureError, OSError, ValueError) as error:
-        print(f"body_capacitance: {error}", file=sys.stderr)
+        print(f"extraction: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from layout import body_capacitance as body
+from layout import extraction as body
 from measure.waveform import MeasureError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -92,3 +92,23 @@ def test_mim_without_its_coupling_fails():
         body.without_mim_overlap(["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2", "Cw1 ap vss 1e-12"], OVERLAP)
     with pytest.raises(MeasureError):
         body.without_mim_overlap(["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2", "Cw1 ap xp 1e-15"], OVERLAP)
+
+
+def test_parallel_fingers_merge_with_their_count():
+    lines = [
+        "X4 outp g tail vdd sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=0 ps=0 w=20 l=4.2",
+        "X9 tail g outp vdd sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=5.8 ps=1.912k w=20 l=4.2",
+        "X5 outn g tail vdd sky130_fd_pr__pfet_01v8_lvt ad=5.8 pd=40.58 as=5.8 ps=40.58 w=20 l=4.2",
+        "Cw1 outp vss 1e-15",
+    ]
+    merged = body.merged_fingers(lines)
+    assert len(merged) == 3 and merged[2] == "Cw1 outp vss 1e-15"
+    words = merged[0].split()
+    assert words[1:6] == ["outp", "g", "tail", "vdd", "sky130_fd_pr__pfet_01v8_lvt"]
+    assert "m=2" in words and "mult=2" in words and "ad=4.35" in words and "ps=956" in words
+    assert "m=1" in merged[1].split()
+
+
+def test_finger_without_sizes_fails():
+    with pytest.raises(MeasureError):
+        body.merged_fingers(["X4 d g s b sky130_fd_pr__nfet_01v8 ad=1 w=1"])
