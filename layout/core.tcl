@@ -311,7 +311,7 @@ ptap_ring $ring_left [expr {$ring_bot - 0.4}] [expr {$rx0 + 24 * $rpitch + 4.0}]
 set cpy 20.0
 set cy0 480.0
 set channel {xp 78.0 xn 81.0 vss 84.0 ap 87.0 an 90.0}
-cap_array cb 17.2 22.0 $cpy 104.0 $cy0 {{A B C D} {C D A B} {B A D C} {D C B A}} \
+cap_array cb 15.15 22.0 $cpy 104.0 $cy0 {{A B C D} {C D A B} {B A D C} {D C B A}} \
     {A {ap xp} B {xp vss} C {an xn} D {xn vss} X {vss vss}} \
     {ap -6.4 xp -3.2 vss 0.0 xn 3.2 an 6.4} $channel
 

@@ -71,11 +71,11 @@ C {devices/lab_pin.sym} -100 30 0 0 {name=l40 lab=sp4}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=R5 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l41 lab=sp4}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l42 lab=ap}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.15 L=15.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l43 lab=ap}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l44 lab=xp}
 T {series c 2.41 pF as four 17.2 um units, re-centred with the parasitics; bottom plate on the output node} 130 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C2 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C2 model=cap_mim_m3_1 W=15.15 L=15.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l46 lab=vss}
 T {parallel c, equal to the series c, four units} 230 110 0 0 0.2 0.2 {}
@@ -110,10 +110,10 @@ C {devices/lab_pin.sym} -100 530 0 0 {name=l64 lab=sn4}
 C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=R15 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l65 lab=sn4}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l66 lab=an}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C3 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 500 0 0 {name=C3 model=cap_mim_m3_1 W=15.15 L=15.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 470 0 0 {name=l67 lab=an}
 C {devices/lab_pin.sym} 100 530 0 0 {name=l68 lab=xn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C4 model=cap_mim_m3_1 W=17.2 L=17.2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C4 model=cap_mim_m3_1 W=15.15 L=15.15 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 0 {name=l69 lab=xn}
 C {devices/lab_pin.sym} 200 630 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} -400 700 0 0 {name=R16 W=1 L=470 model=res_generic_po spiceprefix=X mult=1}

@@ -17,11 +17,11 @@ The two half bridges agree within 0.5% on every node, because the track order in
 
 ## Double count under MIM plates
 
-Magic's sky130A extraction rules count m4-to-m3 overlap capacitance (84.03 aF/µm² with 70.52 aF/µm of fringe) under every MIM top plate, in addition to the MIM device itself. In silicon the capm layer lies between the two and belongs to the top plate, so this extra capacitance does not exist. It adds about 30 fF to each 17.2 µm unit and 80 fF to each 27.4 µm unit, which is 4 to 5% of every MIM capacitor (1.26 pF across each Cint, about 120 fF across each series bridge capacitor). It should be subtracted wherever the bridge capacitors are re-centred from the extracted netlist.
+Magic's sky130A extraction rules count m4-to-m3 overlap capacitance (84.03 aF/µm² with 70.52 aF/µm of fringe) under every MIM top plate, in addition to the MIM device itself. In silicon the capm layer lies between the two and belongs to the top plate, so this extra capacitance does not exist. It adds about 30 fF to each 17.2 µm unit and 80 fF to each 27.4 µm unit, which is 4 to 5% of every MIM capacitor (1.26 pF across each Cint, about 120 fF across each series bridge capacitor). The project's extraction (layout/extraction.py) takes it off the coupling between each MIM's two nets, with the tech file's own figures.
 
 ## Loop stability
 
-The stability_int1 testbench gives the following on the extracted core and on the schematic.
+The stability_int1 testbench gave the following on the first extraction, before the poly bodies were added and before the common-mode bypass capacitors grew (see the note on the common-mode loop margin with the poly bodies).
 
 | corner | pm_dm (deg), extracted | ugf_dm (MHz), extracted | pm_cm (deg), extracted | pm_dm, ugf_dm, pm_cm on the schematic |
 | --- | --- | --- | --- | --- |
