@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model core layout extracted run run-schematic test clean
+.PHONY: all netlists logic model core layout extracted picture run run-schematic test clean
 
 all: netlists logic model core layout extracted
 
@@ -42,6 +42,10 @@ build/layout/core.gds: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) </dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout/core.tcl wrote no $@"; exit 1; }
+
+# the committed picture of the layout in doc/figures
+picture: build/layout/core.gds
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/figures/core_layout.png
 
 # magic's netlist plus the poly bodies' capacitance, which its tech file leaves out;
 # the schematic copy with the same bodies serves the schematic runs of the bridge

@@ -132,7 +132,7 @@ def bridge_values(text, core):
         raise MeasureError("the bridge is not four equal resistors in sections and two capacitors a side")
 
     def mean_capacitance(names):
-        return sum(netlist.node_total_capacitance(lines, core.bridge(n)) for n in names) / len(names)
+        return sum(netlist.node_capacitance(lines, core.bridge(n)) for n in names) / len(names)
 
     return {
         "sections": len(resistors) // 4,

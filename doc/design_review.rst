@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it at the worst corner.
 Each finding below names its failing case, the fix that the design carries, and the run that covers it.
 "Exists" means the run is in the project now and is part of ``signoff run``; "later" means it is listed in
-``signoff/pending`` until it is built. Case 14 came from a second reading of the plan.
+``signoff/pending`` until it is built. Case 14 came from a second reading of the plan, and cases 15 to 19 from
+a review of the first landing's clean-clone run and of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +20,7 @@ Each finding below names its failing case, the fix that the design carries, and 
      - At ss, 1.62 V and -20 C a standard-threshold PMOS pair needs about 1.14 V of gate-source voltage, so with vcm at 0.6 V its source would sit above the supply and the tail would collapse.
      - serious
      - The first OTA's pair is pfet_01v8_lvt, and vcm comes from a replica of the pair and its tail in the bias cell, so the tail keeps 0.1 V of margin.
-     - Exists: the ``ota1`` block bench prints the smallest saturation margin at each corner; the ss_cold corner in every row. The cascodes are still 40 to 53 mV inside triode at both ss corners (pending).
+     - Exists: the ``ota1`` block bench prints the smallest saturation margin at each corner; the ss_cold corner in every row. The cascodes of the first cut sat inside triode at both ss corners, which case 15 mends.
    * - 2
      - A self-timed start-up leaves the zero-current state valid at DC, so a bench starting from its operating point can settle there and report a stale figure.
      - serious
@@ -33,7 +34,7 @@ Each finding below names its failing case, the fix that the design carries, and 
    * - 4
      - A standard-threshold pair of 1000 um2 gives 0.69 uV/sqrt(Hz) at 1 Hz, about 5 mK in 10 Hz on its own.
      - serious
-     - pfet_01v8_lvt pair of 1008 um2 each, NMOS loads at L = 20 um with gm near a quarter of the pair's.
+     - pfet_01v8_lvt pair of 1008 um2 each, NMOS loads at L = 20 um. Since case 15 the loads are wider, with gm about 0.55 of the pair's, and the noise row holds at 0.58.
      - Later: the resolution row with its flicker estimate. The ``readout_noise`` row exists but its first-cut referral is not yet the one the row means (pending).
    * - 5
      - Flicker of the first OTA's tail current moves the loading and with it the bridge phase, which a static .noise at the virtual ground cannot see.
@@ -44,7 +45,7 @@ Each finding below names its failing case, the fix that the design carries, and 
      - The kit's poly resistor has no substrate capacitance and Magic extracts none, so schematic, extraction and silicon disagree by 0.04 to 0.06 in the mean.
      - serious
      - Bridge resistors at w = 1 um in five sections each, with the body and MIM bottom-plate capacitance as estimated wire loads. The model reads those capacitances from the simulated netlist.
-     - Exists: the ``modulator`` bench, which prints the model's mean with and without the body capacitance (``mean_model_no_body``, ``body_shift``). Later: the extracted core's decisions rows.
+     - Exists: the ``modulator`` bench, which prints the model's mean with and without the body capacitance (``mean_model_no_body``, ``body_shift``). Exists: the decisions rows on the extracted core, whose poly bodies the project's extraction adds from the drawn sections.
    * - 7
      - Over the operating range the mean spans 0.14 to 0.74, and the corners that pair ss with cold and ff with hot never reach the extremes.
      - moderate
@@ -58,7 +59,7 @@ Each finding below names its failing case, the fix that the design carries, and 
    * - 9
      - With no defined DC state, a few hundred microvolts of offset rail the integrators at the operating point while the model starts from zero.
      - moderate
-     - Reset switches across Cint and C2, closed while rst_n is low.
+     - Reset switches, closed while rst_n is low: across C2, and in the first integrator between the two outputs and between the two virtual grounds (case 15).
      - Exists: the modulator bench starts from reset. The ``decisions_mismatch`` row runs three fixed-seed samples.
    * - 10
      - A 3.6 uA peak bridge current against a 6 uA branch makes the loading nonlinear.
@@ -69,7 +70,7 @@ Each finding below names its failing case, the fix that the design carries, and 
      - At the fast corner the first integrator reaches vcm +-0.26 V on each side.
      - moderate
      - The swing is printed per corner, and Cint is 24 pF.
-     - Exists: the modulator bench prints the peak swing. The OTA gives less than that range at ss_hot (pending).
+     - Exists: the modulator bench prints the peak swing about the outputs' own common mode, and the rows of case 15 hold the range with 50 mV to spare.
    * - 12
      - A power row that counts only the transistors would leave out the control logic running in d_cosim.
      - moderate
@@ -85,3 +86,28 @@ Each finding below names its failing case, the fix that the design carries, and 
      - moderate
      - R was raised from 100 to 120 kohm and the branch current to 18 uA. The common-mode feedback current (2 uA) is counted in the OTA's power.
      - Exists: the modulator bench prints the bridge's peak current and the tail current at every corner. In the clean-clone CI run (schematic) the peak at ff_cold is 4.26 uA against 21.1 uA a branch (20 %), and the power row reads 105.2 uW at tt.
+   * - 15
+     - The first OTA held its output common mode at vcm, and its loads ran at 0.47 to 0.52 V of vdsat, so at ss the NMOS stack did not fit below vcm: the ``ota1`` bench put the cascodes 40 and 53 mV inside triode at ss_cold and ss_hot with no range below vcm, and at ff_hot the range above was 241 mV against a 248 mV peak swing. Reset tied each output to its own virtual ground, so no common mode left every device clear in reset either.
+     - serious
+     - The OTA holds its own output common mode at 0.48 vdd from a divider, the loads are seven times wider, and reset shorts the two outputs together and the two virtual grounds together, so the differential state starts at zero with both common modes defined. Every device keeps 68 mV over its vdsat and the peak swing leaves 69 mV or more on each side at the locked and crossed corners (schematic).
+     - Exists: rows ``ota1_saturation``, ``ota1_spare_high`` and ``ota1_spare_low`` in ``signoff/crossed.toml``; the table in the note on the output range and first-integrator swing.
+   * - 16
+     - The demodulator's switches read 633 ohm at tt and 1287 ohm at ss_hot in the modulator bench (0.53 and 0.86 % of R), and up to 2.1 kohm at the crossing ss_low_hot_lv, against the plan's 0.2 %. They do not track the poly, so they add a loading term of their own.
+     - moderate
+     - lvt switches (nfet W = 32 um, pfet W = 64 um, L = 0.35 um) with equal drivers on both phases. The worst is 0.131 % of R (ss_low_hot_lv), 0.118 % at the locked corners, and the driver power is at most 1.1 uW. Both halves inject the same charge to within 1e-7 fC on the schematic, and the four gates are placed symmetrically in the layout.
+     - Exists: the ``demodulator`` bench and the row ``demodulator_ron`` in ``signoff/crossed.toml`` at every locked and crossed corner.
+   * - 17
+     - The bitstream mean ran from 0.180 (ff_cold) to 0.820 (ss_hot) in the first cut. The poly bodies computed from the drawn sections (102 fF a section, not the 60 fF estimated) and the extracted core's node-x capacitance raised the mean by 0.31 at tt, to 0.713, so the hot, high-passive corners would have left the range.
+     - serious
+     - The bridge capacitors were re-centred from 2.41 to 1.85 pF in the schematic and the layout together. The model's mean with the extracted core's block runs then spans 0.156 (ff_cold, ff_low_cold_lv) to 0.841 (ss_hot, ss_high_hot_hv), inside 0.15 to 0.85 with less than 0.01 to spare. Moving the references to 45 and 135 degrees would give more margin at a cost in slope, and has not been done.
+     - Exists: the row ``bitstream_range`` in ``signoff/crossed.toml``; the modulator bench's model mean at the locked corners; the note on the bridge capacitors re-centred for the drawn core.
+   * - 18
+     - With the core listed with its layout, benches that probed the first OTA's tail device inside the core would find no such device in the extracted netlist, so the start-up row would fail by a crash, not by its figure.
+     - serious
+     - Every bench checks the first OTA's reference current in the bias (1.1 to 3.4 uA), which stays schematic, and names core nets for either netlist. The start-up row reads the same current, and a bias that never reaches its window reports the whole run as its settling time. The benches that must stay on the schematic (noise, ota1, tracking, demodulator) include the schematic with the drawn core's poly bodies themselves.
+     - Exists: the ``startup`` row and its planted fault ``startup_disconnected``; the tests of ``measure/figures.py``.
+   * - 19
+     - With the core extracted and its poly bodies added, the first integrator's common-mode loop read 39.3 deg at ff_cold and 39.8 deg at ff_hot, below the 45 deg of pm_cm1. The sense resistors' body capacitance outweighed the 0.2 pF bypass capacitors across them.
+     - serious
+     - Each bypass capacitor is four 10 um MIM units (0.8 pF) in a common-centroid array. The extracted loop then reads 54.6 deg or more at every corner.
+     - Exists: the ``pm_cm1`` row on the extracted core; the note on the common-mode loop margin with the poly bodies.

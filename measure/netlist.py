@@ -35,20 +35,7 @@ def subcircuit(text, name):
     raise MeasureError(f"no subcircuit {name}")
 
 
-def node_capacitance(lines, node, ground="vss"):
-    """Sum of plain capacitors between node and ground."""
-    total = 0.0
-    for line in lines:
-        words = line.split()
-        if words[0][0].lower() != "c" or len(words) < 4:
-            continue
-        ends = {words[1].lower(), words[2].lower()}
-        if ends == {node.lower(), ground.lower()}:
-            total += number(words[3])
-    return total
-
-
-def node_total_capacitance(lines, node):
+def node_capacitance(lines, node):
     """Sum of plain capacitors with one end on node, whatever the other end."""
     total = 0.0
     for line in lines:

@@ -83,7 +83,7 @@ def test_body_terminal_goes_to_ground():
 
 def test_node_capacitance_counts_each_capacitor_once():
     lines = ["c1 a vss 1f", "c2 b a 2f", "c3 a a 5f", "c4 b vss 7f"]
-    assert netlist.node_total_capacitance(lines, "a") == pytest.approx(3e-15)
+    assert netlist.node_capacitance(lines, "a") == pytest.approx(3e-15)
 
 
 def test_flat_loop_elements():

@@ -1,0 +1,96 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with high passives and fast transistors with low passives. The
+crossings below pair each transistor corner with the other passive corner, at both temperature ends, and the
+aligned pairs with the other supply. Each block's shortest bench was run once at every crossing with
+``signoff sim signoff/crossed.toml BENCH``, outside CI, on the schematic with the poly bodies of the drawn core
+(the ``mean_range`` bench on the extracted core's block runs). The cases that failed there are kept as rows in
+``signoff/crossed.toml``, which ``signoff run`` judges in CI at the corners named in each row.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Resistors and capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - ss_low_cold_lv, ss_low_hot_lv
+     - ss
+     - low
+     - 1.62
+     - -20, 85
+   * - ss_low_cold_hv, ss_low_hot_hv
+     - ss
+     - low
+     - 1.98
+     - -20, 85
+   * - ss_high_cold_hv, ss_high_hot_hv
+     - ss
+     - high
+     - 1.98
+     - -20, 85
+   * - ff_high_cold_lv, ff_high_hot_lv
+     - ff
+     - high
+     - 1.62
+     - -20, 85
+   * - ff_high_cold_hv, ff_high_hot_hv
+     - ff
+     - high
+     - 1.98
+     - -20, 85
+   * - ff_low_cold_lv, ff_low_hot_lv
+     - ff
+     - low
+     - 1.62
+     - -20, 85
+
+Results
+-------
+
+Each figure is the worst over the twelve crossings. The ota2, comparator and bias runs were made on
+2026-12-20 before the first OTA and the demodulator were redesigned; those three cells did not change after.
+The other runs were made after the bridge capacitors were re-centred for the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 18 40
+
+   * - Bench
+     - Figure, worst crossing
+     - Result
+     - What was done
+   * - ota1
+     - every device 68 mV clear of vdsat (ss_low_hot_lv); 69 mV above and 83 mV below to spare over the peak swing (ff_low_hot_lv)
+     - met, 50 mV required
+     - The first cut's stack had no room below vcm at the locked ss corners already. The OTA now holds its own output common mode and has wider loads, and reset shorts the outputs together and the virtual grounds together. Rows ``ota1_saturation``, ``ota1_spare_high`` and ``ota1_spare_low``.
+   * - demodulator
+     - switch resistance 0.131 % of R (ss_low_hot_lv)
+     - met, 0.2 % required
+     - The first cut read 2.1 kohm (1.9 %) at ss_low_hot_lv on this bench. The switches are now lvt devices. Row ``demodulator_ron``.
+   * - mean_range
+     - model mean 0.156 (ff_low_cold_lv) to 0.841 (ss_high_hot_hv)
+     - inside 0.15 to 0.85
+     - With the bridge capacitors at 2.41 pF the mean reached 0.898 at ss_high_hot_hv and ss_hot on the schematic with the poly bodies, and the extracted core adds 0.14 at tt. The capacitors were re-centred to 1.85 pF (the note on the bridge capacitors re-centred for the drawn core). Row ``bitstream_range``, at the two ends of the range, locked and crossed.
+   * - tracking
+     - gm x R 27.4 to 29.9, gm x Rz 0.95 to 1.06
+     - the technique holds
+     - Nothing.
+   * - ota2
+     - phase margin 71.8 deg, common-mode 78.5 deg, 220 mV of centre margin (ss_low_cold_lv)
+     - works
+     - Nothing.
+   * - comparator
+     - decides +-1 mV at every crossing, 4.4 ns at most (ss_low_hot_hv)
+     - works
+     - Nothing.
+   * - bias
+     - one operating point in the supply sweep everywhere; the vcm replica's tail sits 96 mV above its vdsat at ss_low_hot_lv, 4 mV short of its own 100 mV aim
+     - works, aim missed by 4 mV
+     - Not changed. The first OTA's own tail, which the replica stands for, keeps 117 mV at that crossing (ota1), and every device of the OTA keeps more than the 50 mV required.
+
+The tightest crossings are those with low passives, hot and at 1.62 V, where the bias current is highest and the
+supply lowest (ff_low_hot_lv for the first OTA's range, ss_low_hot_lv for its saturation margin and for the
+switches).
