@@ -99,7 +99,7 @@ a review of the first landing's clean-clone run and of the plan for the drawn co
    * - 17
      - The bitstream mean ran from 0.180 (ff_cold) to 0.820 (ss_hot) in the first cut. The poly bodies computed from the drawn sections (102 fF a section, not the 60 fF estimated) and the extracted core's node-x capacitance raised the mean by 0.31 at tt, to 0.713, so the hot, high-passive corners would have left the range.
      - serious
-     - The bridge capacitors were re-centred from 2.41 to 1.85 pF in the schematic and the layout together. The model's mean with the extracted core's block runs then spans 0.156 (ff_cold, ff_low_cold_lv) to 0.841 (ss_hot, ss_high_hot_hv), inside 0.15 to 0.85 with less than 0.01 to spare. Moving the references to 45 and 135 degrees would give more margin at a cost in slope, and has not been done.
+     - The bridge capacitors were re-centred from 2.41 to 1.85 pF in the schematic and the layout together. The model's mean with the extracted core's block runs then spans 0.156 (ff_cold, ff_low_cold_lv) to 0.841 (ss_hot, ss_high_hot_hv) in the ``mean_range`` bench, inside 0.15 to 0.85 with less than 0.01 to spare. Moving the references to 45 and 135 degrees would give more margin at a cost in slope, and has not been done.
      - Exists: the row ``bitstream_range`` in ``signoff/crossed.toml``; the modulator bench's model mean at the locked corners; the note on the bridge capacitors re-centred for the drawn core.
    * - 18
      - With the core listed with its layout, benches that probed the first OTA's tail device inside the core would find no such device in the extracted netlist, so the start-up row would fail by a crash, not by its figure.
@@ -109,5 +109,5 @@ a review of the first landing's clean-clone run and of the plan for the drawn co
    * - 19
      - With the core extracted and its poly bodies added, the first integrator's common-mode loop read 39.3 deg at ff_cold and 39.8 deg at ff_hot, below the 45 deg of pm_cm1. The sense resistors' body capacitance outweighed the 0.2 pF bypass capacitors across them.
      - serious
-     - Each bypass capacitor is four 10 um MIM units (0.8 pF) in a common-centroid array. The extracted loop then reads 54.6 deg or more at every corner.
+     - Each bypass capacitor is four 10 um MIM units (0.8 pF) in a common-centroid array. The extracted loop then reads 52.0 deg (ff_cold) to 60.5 deg in the clean-clone CI run of 2026-12-20.
      - Exists: the ``pm_cm1`` row on the extracted core; the note on the common-mode loop margin with the poly bodies.

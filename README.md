@@ -23,58 +23,104 @@ The first OTA's input pair is biased from a beta multiplier whose resistor is th
 res_generic_po, so its transconductance tracks 1/R and the bridge is loaded by a fixed fraction of R
 at every corner. The zero-cancelling resistor Rz in series with Cint is drawn from the same poly.
 
+The drawn core
+--------------
+
+The core (both half bridges with their drivers, the demodulator, the first OTA, Cint, Rz, the vcm
+resistors and the reset switches) is drawn by one Magic Tcl script, `layout/core.tcl`, with the kit's
+device generators and wires of its own. It is 588 x 615 um, 0.361 mm2 (`core.area_um2`), and passes
+KLayout's and Magic's DRC and netgen's LVS in `signoff/core.toml`.
+
+![The drawn core](doc/figures/core_layout.png)
+
+The picture is made by `make picture` (`layout/picture.py`, KLayout) from the GDS that `make` builds.
+The bridge's twenty poly sections stand in one row at the left, interleaved so that every resistor's
+first moment sits on the centre, with dummies at both ends and in the middle, over a tap ring of their
+own and away from the drivers at the bottom. The bridge capacitors form a Latin square and Cint a
+mirrored array, each inside a ring of dummies. The OTA's devices are drawn finger by finger in
+common-centroid rows with dummies at every row end. The placements and their reasons are in the note
+on the drawn core's matched groups.
+
+Neither the kit's model nor Magic's extraction gives the poly resistors a body capacitance, and
+Magic counts metal 4 over metal 3 under each MIM top plate, which the capm plate shields. The
+project's own extraction (`layout/extraction.py`, run by `make`) therefore adds each drawn resistor's
+area and perimeter capacitance to substrate from the tech file's figures for plain poly, half at each
+end, takes the double-counted overlap off each MIM's plates, and merges parallel fingers into one
+instance with m and mult. signoff simulates that netlist wherever the core is instantiated, and the
+schematic runs of the core's parts include the schematic with the same bodies.
+
 Results
 -------
 
-The figures below come from one clean-clone run of `.ci/run` on 2026-12-19 (its `signoff run`
-report and the benches' logs). All of them are from the schematic with estimated wire loads. The
-decisions rows compare the transistors with the model at the same corner.
+The figures below come from one clean-clone run of `.ci/run` on 2026-12-20 (its `signoff run`
+reports and the benches' logs). The whole-circuit rows, the stability rows, the power and the
+start-up row simulate the extracted core with its poly bodies (the modulator bench prints
+`core_extracted = 1`); signoff's own table labels every row of this kind of configuration "on the
+schematic". The noise row is stated on the schematic and is run there.
 
 | Row | Limit | Figure | Bench | From |
 |---|---|---|---|---|
-| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0005 | modulator | schematic vs model |
-| decisions: the same at every corner | +-0.04 | -0.0063 (ff_cold) to +0.0005 (tt) | modulator | schematic vs model |
-| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0020 to +0.0017 | modulator | schematic vs model |
-| readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.81 | noise | schematic .noise |
+| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0057 | modulator | extracted core vs model |
+| decisions: the same at every corner | +-0.04 | -0.0111 (ss_hot) to +0.0083 (ff_cold) | modulator | extracted core vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0046 to +0.0144 | modulator | extracted core vs model |
+| readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.578 | noise | schematic .noise |
 | resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
-| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 105.2 uW | power | schematic |
-| pm_int1: first-integrator loop | >= 55 deg | 75.9 to 77.9 deg | stability_int1 | schematic |
-| pm_cm1: its common-mode loop | >= 45 deg | 60.2 to 73.1 deg | stability_int1 | schematic |
-| pm_int2: second-integrator loop | >= 45 deg | 65.9 to 71.5 deg | stability_int2 | schematic |
-| pm_cm2: its common-mode loop | >= 45 deg | 88.3 to 92.9 deg | stability_int2 | schematic |
-| startup: bias settled after a 10 us ramp | <= 20 us | 0 to 4.5 us | startup | schematic |
+| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 108.2 uW | power | extracted core |
+| pm_int1: first-integrator loop | >= 55 deg | 80.3 to 81.0 deg | stability_int1 | extracted core |
+| pm_cm1: its common-mode loop | >= 45 deg | 52.0 (ff_cold) to 60.5 deg | stability_int1 | extracted core |
+| pm_int2: second-integrator loop | >= 45 deg | 65.7 to 71.9 deg | stability_int2 | extracted core |
+| pm_cm2: its common-mode loop | >= 45 deg | 87.7 to 92.1 deg | stability_int2 | extracted core |
+| startup: bias settled after a 10 us ramp | <= 20 us | 0 us at every corner | startup | extracted core |
 | logic_bench, logic_reset, flow_routing, flow_slack | | not built | | |
 
-The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 105.2 uW against the
+`signoff/core.toml` passes on the same run: DRC, LVS, the extraction, pm_int1 at the five corners
+(the same figures as above) and the planted layout fault.
+
+The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 108.2 uW against the
 60 uW stretch row.
 
-| Corner | Bitstream mean, transistors | Model | Peak bridge current | First OTA tail | Peak first-integrator swing |
-|---|---|---|---|---|---|
-| tt | 0.508 | 0.507 | 2.88 uA | 35.9 uA | 142 mV |
-| ss_cold | 0.727 | 0.727 | 2.14 uA | 26.1 uA | 91 mV |
-| ss_hot | 0.820 | 0.823 | 1.88 uA | 29.6 uA | 99 mV |
-| ff_cold | 0.180 | 0.186 | 4.26 uA | 42.1 uA | 251 mV |
-| ff_hot | 0.289 | 0.290 | 3.76 uA | 48.2 uA | 248 mV |
+| Corner | Mean, transistors | Model, extracted core | Model, schematic core | Layout shift | Peak bridge current | Peak swing | Output common mode |
+|---|---|---|---|---|---|---|---|
+| tt | 0.508 | 0.502 | 0.349 | +0.153 | 2.63 uA | 120 mV | 0.852 V |
+| ss_cold | 0.742 | 0.734 | 0.588 | +0.147 | 1.96 uA | 93 mV | 0.768 V |
+| ss_hot | 0.828 | 0.839 | 0.685 | +0.154 | 1.73 uA | 81 mV | 0.766 V |
+| ff_cold | 0.164 | 0.156 | 0.000 | (+0.156) | 3.82 uA | 224 mV | 0.937 V |
+| ff_hot | 0.273 | 0.275 | 0.101 | +0.174 | 3.38 uA | 165 mV | 0.936 V |
 
-The technique holds: over the five corners the first OTA's pair gives gm x R = 28.0 to 29.1 and
-gm x Rz = 0.98 to 1.02 (bench `tracking`, schematic), while its tail current moves from 26 to 48 uA.
+Both model columns take their block runs at the same corner and run 16 384 decisions; the schematic
+core carries the same poly bodies as the extracted one. At ff_cold the schematic core's mean is held at
+zero by the loop, so its shift is a lower bound. The peak swing is each side's excursion about the
+outputs' own common mode, over the counted decisions. The first OTA's reference current runs from
+1.49 (ss_cold) to 2.69 uA (ff_hot).
 
-Known shortfalls of this first cut, none of them a row of the specification:
-- The first OTA's cascodes sit 40 to 53 mV inside triode at ss_cold and ss_hot, and its outputs have no
-  downward range there (bench `ota1`). The conversion still agrees with the model at both corners.
-- The demodulator switches reach 1.3 kohm at ss_hot (1.1 % of R), against the plan's 0.2 %. The model
-  takes the measured value.
-- The bitstream mean spans 0.18 (ff_cold) to 0.82 (ss_hot), inside the plan's 0.15 to 0.85 but close
-  to both edges.
-- The peak first-integrator swing reaches 251 mV at ff_cold, where the first OTA's upward range is
-  about 440 mV and its downward range 470 mV (bench `ota1`).
+The layout moves the model's long-record mean by +0.147 to +0.174 over the corners (`layout_shift`, extracted core's block
+runs against the schematic's with the same poly bodies). Most of it comes from the node between each
+half bridge's series and parallel capacitor, which carries about 345 fF in the extraction against 51 fF
+in the schematic (the bottom plate and the tracks across the capacitor array). The bridge capacitors
+were re-centred to 1.85 pF with the layout in place, as the note on the bridge capacitors re-centred
+for the drawn core explains.
 
-The model puts the estimated body capacitance of the bridge poly at +0.11 to +0.12 in the mean
-(`body_shift`, every corner), which is why the bridge capacitors were re-centred with it in place.
+The technique holds: over the five corners the first OTA's pair gives gm x R = 28.2 to 29.0 and
+gm x Rz = 0.98 to 1.03 (bench `tracking`, schematic), and over the twelve crossed corners 27.4 to 29.9
+and 0.95 to 1.06, while the reference current moves from 1.49 to 2.69 uA.
 
-Every figure above comes from the schematic with estimated wire loads, or from the model where it
-says so. Nothing is drawn or extracted yet. Rows that are not met are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+The first OTA holds its own output common mode at 0.48 vdd, and every device keeps at least 68 mV over
+its vdsat, with 69 mV or more to spare between the peak swing and the end of its range on each side, at
+the locked and crossed corners (bench `ota1`, schematic with the poly bodies). The demodulator's
+switches stay below 0.131 % of R everywhere (bench `demodulator`). The crossings of transistor and
+passive corners are in `doc/crossed_corners.rst`.
+
+Known shortfalls, none of them a row of the specification:
+- The model's mean spans 0.156 (ff_cold) to 0.841 (ss_hot), inside 0.15 to 0.85 with less than 0.01 to
+  spare at either end. References at 45 and 135 degrees would widen the margin and lower the slope.
+- The first OTA's loads run at about 0.55 of the pair's gm, against the plan's quarter. The noise row
+  holds (0.58), and the flicker budget is open until the resolution row is built.
+- The vcm replica in the bias keeps its tail 96 mV above vdsat at ss_low_hot_lv, 4 mV short of its own
+  aim; the first OTA's tail keeps 117 mV there.
+- The poly resistors get no flicker noise from the kit, and ngspice's .noise cannot see a clocked
+  circuit's noise, as the specification states.
+
+Rows that are not met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 Sign-off
 --------
@@ -82,8 +128,11 @@ Sign-off
 The project needs `signoff`, the sign-off command installed on the machine, and is judged by it.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list. The locked specification is `signoff/pastel_bridge.limits.toml`, included by the
-configuration `signoff/pastel_bridge.toml`, which lists the leaf cells, the benches and the planted
-faults.
+configuration `signoff/pastel_bridge.toml`, which lists the drawn core and the leaf cells outside it,
+the benches and the planted faults. `signoff/core.toml` includes the locked `signoff/core.limits.toml`
+and judges the drawn core alone: DRC, LVS, its extraction and the first-integrator phase margin at the
+five corners, with the planted layout fault. `signoff/crossed.toml` is the project's own: it holds the
+cases that failed at the crossed corners as rows on the blocks' short benches.
 
 Use
 ---
@@ -92,11 +141,12 @@ On a fresh machine of this kind, two commands do all the set-up and work:
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists the leaf cells, synthesises the control logic, compiles the model, then runs the whole circuit against the model at the typical corner |
-| `make test` | the same build, then the tests of the measurement code, the model and the netlist converter (installs pytest if it is missing) |
+| `make run` | netlists the leaf cells, synthesises the control logic, compiles the model, draws and extracts the core, then runs the whole circuit on the extracted core against the model at the typical corner |
+| `make run-schematic` | the same run with the schematic core and its poly bodies |
+| `make test` | the same build, then the tests of the measurement code, the extraction, the model and the netlist converter (installs pytest if it is missing) |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+configuration in `signoff/` side by side with the block benches, and prints `signoff/pending`.
 
 Files
 -----
@@ -105,27 +155,30 @@ Files
 |---|---|
 | `xschem/` | leaf cells: wien_bridge, demodulator, ota_telescopic, ota_miller, comparator, bias |
 | `spice/` | hand-written levels above them: core (the bridge and integrator1, the first integrator from the bridge outputs on), integrator2, pastel_bridge |
+| `layout/` | the core's Magic Tcl script, the project's extraction and the picture script |
 | `rtl/control.sv` | conversion control |
 | `logic/` | Yosys script and the converter that makes the control logic a transistor-level SPICE netlist of kit cells |
 | `model/pastel_model.sv` | real-number model of the bridge and the loop |
 | `benches/` | ngspice decks and the scripts that read them |
 | `measure/` | readers and figure extraction used by the benches |
-| `tests/` | tests of the measurement code, the model and the converter; planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the extraction, the model and the converter; planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the findings of the design review and what covers each |
+| `doc/crossed_corners.rst` | the blocks at the crossed corners |
 | `doc/notes/` | design failures met on the way, with cause and fix |
 
 Run time
 --------
 
 The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisions after 2 us of reset)
-takes about 3.1 s of CPU a decision at tt on one thread, about 8.5 minutes a run (the bench's
-`cpu_per_decision_s` in the clean-clone CI run; 2.8 to 3.1 s over the corners). With the block runs
-and two model runs it is about 10 minutes a corner. `signoff run` ran the five corners and three
-mismatch samples side by side, and its spec check took 17 minutes on 8 cores. The whole of `.ci/run`
-took 19 minutes there.
+on the extracted core takes 4.7 s of CPU a decision at tt when it runs alone, and 6.2 to 6.8 s
+(`cpu_per_decision_s`) in the clean-clone CI run, where all eight runs share the machine with the
+other configurations. With the block runs on both netlists and three model runs, each of the eight runs
+took 25 to 27 minutes there. The power bench, the next longest, took 6 minutes. The whole of `.ci/run`
+took 36.6 minutes on 8 cores, above the 30 minutes that CI aims at. The longest single run is the
+modulator's; making it shorter needs fewer or cheaper whole-circuit runs, which has not been done.
 
 Tools
 -----
 
-ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Yosys with read_slang, the sky130A kit under
-`$PDK_ROOT`, Python 3 with pytest.
+ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Yosys with read_slang, Magic, netgen and KLayout,
+the sky130A kit under `$PDK_ROOT`, Python 3 with pytest.
