@@ -150,6 +150,20 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # substrate tap ring in li, strips of width w
+# supply drops from the bus to a group's m3 channel, and its clocked input
+# from the bottom edge; end picks the track ends that face the bus
+proc bottom_drops {channel group clock end} {
+    global span
+    foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
+        set x [dict get $channel $net]
+        vwire metal3 $x $y [tcl::mathfunc::$end {*}[dict get $span $group/$net]] 0.4
+        stack $x $y 3 $hi
+    }
+    set x [dict get $channel $clock]
+    vwire metal3 $x -1.0 [tcl::mathfunc::$end {*}[dict get $span $group/$clock]] 0.4
+    pin $clock metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
+}
+
 proc ptap_ring {x1 y1 x2 y2 w} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
                            $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
@@ -466,14 +480,7 @@ foreach net {outp outn} y {104.0 102.0} to {vgp vgn} {
     hwire metal4 $x $xc $y 1.0
     vwire metal4 $xc $y 300.0 1.4
 }
-foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
-    set x [dict get $mch $net]
-    vwire metal3 $x $y [tcl::mathfunc::max {*}[dict get $span mm/$net]] 0.4
-    stack $x $y 3 $hi
-}
-set x [dict get $mch dem]
-vwire metal3 $x -1.0 [tcl::mathfunc::max {*}[dict get $span mm/dem]] 0.4
-pin dem metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
+bottom_drops $mch mm dem max
 
 # first OTA
 # nmos loads at the bottom up to the cmfb pair, every net on an m3 vertical
@@ -611,14 +618,7 @@ foreach net {outp outn} y {45.0 47.0} {
     vwire metal3 $xo $y [tcl::mathfunc::min {*}[dict get $span mo/$net]] 0.4
     pin $net metal3 [expr {$xo - 0.2}] [expr {$y + 1.0}] [expr {$xo + 0.2}] [expr {$y + 1.8}]
 }
-foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
-    set x [dict get $rch $net]
-    vwire metal3 $x $y [tcl::mathfunc::min {*}[dict get $span ms/$net]] 0.4
-    stack $x $y 3 $hi
-}
-set x [dict get $rch reset]
-vwire metal3 $x -1.0 [tcl::mathfunc::min {*}[dict get $span ms/reset]] 0.4
-pin reset metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
+bottom_drops $rch ms reset min
 
 # vss spine from the bus to the resistor ring and the capacitor arrays
 set xv 4.0
