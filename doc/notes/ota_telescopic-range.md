@@ -4,7 +4,7 @@ The output common mode of ota_telescopic is set by its own reference and no long
 
 ## Table
 
-Every figure below comes from the `ota1` bench on the schematic, with the bias cell supplying ib and vcm. The range is the output excursion from the output common mode at which the first device comes within 50 mV of its vdsat. The swing is the peak first-integrator excursion per side, from the loop run on the bridge's slot charges (see below). The spare is the range minus the swing. The first five rows are the locked corners, the others the crossed corners.
+Every figure below comes from the `ota1` bench on the schematic, with the bias cell supplying ib and vcm, run on 2026-12-20 before the poly bodies were added to the schematic runs and before the bridge capacitors were re-centred. The same bench afterwards (`signoff run signoff/crossed.toml`, schematic with the drawn core's poly bodies) reads the smallest saturation margin as 68 mV (ss_low_hot_lv) and the smallest spare as 69 mV above and 83 mV below (ff_low_hot_lv). The range is the output excursion from the output common mode at which the first device comes within 50 mV of its vdsat. The swing is the peak first-integrator excursion per side, from the loop run on the bridge's slot charges (see below). The spare is the range minus the swing. The first five rows are the locked corners, the others the crossed corners.
 
 | Corner | vcm (mV) | Output CM (mV) | Sat. margin (mV) | Range above (mV) | Range below (mV) | Swing (mV) | Spare above (mV) | Spare below (mV) | Tail (µA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The tightest corner is ff_low_hot_lv, where the bias current is highest (low pol
 
 ## Swing estimate
 
-The bench drives the real wien_bridge into integrator1 with the demodulator held, samples the differential output at the 16 clock slots of one settled drive period, and runs the second-order loop slot by slot on those steps, with the references, selection and decision timing of the conversion control and the coefficients of integrator2 (R2 = Rff = 1 MΩ, C2 = 4 pF). The peak over 1200 decisions, including the excursion within each slot and the output common-mode ripple, is multiplied by 1.3. The factor covers what the loop leaves out, mainly the drop across Rz, which flips with dem. With it, the estimate bounds the whole-circuit peak swing of the first cut at every locked corner.
+The bench drives the real wien_bridge into integrator1 with the demodulator held, samples the differential output at the 16 clock slots of one settled drive period, and runs the second-order loop slot by slot on those steps, with the references, selection and decision timing of the conversion control and the coefficients of integrator2 (R2 = Rff = 1 MΩ, C2 = 4 pF). The peak over 1200 decisions, including the excursion within each slot and the output common-mode ripple, is multiplied by 1.3. The factor covers what the loop leaves out, mainly the drop across Rz, which flips with dem. With it, the estimate bounds the whole-circuit peak swing of the first cut at every locked corner. The factor was fitted at the locked corners, not derived, and the loop in the bench repeats what the model does. On the drawn core the estimate still bounds the clean-clone run of 2026-12-20 (extracted core): 185 against 120 mV at tt, 129 against 93 at ss_cold, 129 against 81 at ss_hot, 268 against 224 at ff_cold and 245 against 165 at ff_hot.
 
 | Corner | Loop estimate ×1.3 (mV) | Whole circuit, first cut (mV) |
 |---|---|---|
