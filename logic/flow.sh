@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# usage: logic/flow.sh [work folder, default build/flow]
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-$root/build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# the stock DRC deck asks KLayout for four threads
+sed 's/^threads(4)$/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
+grep -q '^threads(1)$' "$work/sky130hd.lydrc"
+
+cat > "$work/config.mk" <<CONFIG
+export DESIGN_NAME = control
+export PLATFORM = sky130hd
+export VERILOG_FILES = $root/rtl/control.sv
+export SDC_FILE = $root/logic/flow.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 10 10 70 70
+
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+export OR_SEED = 1
+export KLAYOUT_DRC_FILE = $work/sky130hd.lydrc
+CONFIG
+
+# abc hangs where TERM is unset and TMPDIR is long
+export TMPDIR=/tmp
+
+# every run starts from synthesis, because make does not see a changed config.mk
+cd "$work"
+rm -rf logs objects reports results
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work" NUM_CORES=1 finish drc
