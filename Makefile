@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model core layout extracted picture run run-schematic test clean
+.PHONY: all netlists logic model core layout extracted picture plots run run-schematic test clean
 
 all: netlists logic model core layout extracted
 
@@ -46,6 +46,10 @@ build/layout/core.gds: layout/core.tcl
 # the committed picture of the layout in doc/figures
 picture: build/layout/core.gds
 	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/figures/core_layout.png
+
+# the datasheet's curves from the bench outputs of the last signoff run
+plots:
+	python3 doc/plots.py build/signoff/pastel_bridge
 
 # magic's netlist plus the poly bodies' capacitance, which its tech file leaves out;
 # the schematic copy with the same bodies serves the schematic runs of the bridge

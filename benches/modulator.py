@@ -14,13 +14,13 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import figures, netlist, waveform  # noqa: E402
+from measure import blockfit, figures, netlist, waveform  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 CLOCK = 125e-9
 PERIOD = 16 * CLOCK
 RESET = 2e-6
-WARMUP = 32
+WARMUP = 8
 COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
@@ -55,6 +55,16 @@ def includes(header, cells, schematic):
     ])
 
 
+def is_sample(header):
+    """True in a mismatch sample, where the kit's mismatch switch is on."""
+    text = open(header).read().lower().replace(" ", "")
+    if ".parammc_mm_switch=1" in text:
+        return True
+    if ".parammc_mm_switch=0" in text:
+        return False
+    raise MeasureError("the header sets no mismatch switch")
+
+
 def is_flat(text):
     """True where the core in this netlist is the extracted one, with no subcircuits."""
     try:
@@ -83,10 +93,16 @@ def loop_elements(text, core):
             if line[0].lower() == "x" and "cap_mim_m3_1" in line.lower() and set(line.lower().split()[1:3]) == ends]
     second = netlist.subcircuit(open(os.path.join(ROOT, "spice/integrator2.spice")).read(), "integrator2")
     named = {line.split()[0].lower(): line for line in second}
-    if not cint or not {"xr2p", "xc2p", "xrffp"} <= set(named):
-        raise MeasureError("no Cint, R2, C2 or Rff in the netlists")
+
+    # the vcm resistor as the schematic gives it, because the layout draws it as
+    # a serpentine of many pieces, which LVS matches to this one device
+    schematic = netlist.subcircuit(open(CORE_BODY).read(), "integrator1")
+    vcm = [line for line in schematic if line[0].lower() == "x" and "res_high_po" in line.lower()
+           and set(line.lower().split()[1:3]) == {"vcm", "vgp"}]
+    if not cint or not vcm or not {"xr2p", "xc2p", "xrffp"} <= set(named):
+        raise MeasureError("no Cint, vcm resistor, R2, C2 or Rff in the netlists")
     return {"cint": cint, "r2": two_terminal(named["xr2p"]), "c2": two_terminal(named["xc2p"]),
-            "rff": two_terminal(named["xrffp"])}
+            "rff": two_terminal(named["xrffp"]), "rvcm": two_terminal(vcm[0])}
 
 
 class Core:
@@ -139,7 +155,8 @@ def bridge_values(text, core):
         "resistor": resistors[0].split(None, 3)[3],
         "series": [line.split(None, 3)[3] for line in series],
         "parallel": [line.split(None, 3)[3] for line in parallel],
-        "c_section": mean_capacitance([f"{side}{half}{k}" for side in "so" for half in "pn" for k in range(1, 5)]),
+        "c_section": mean_capacitance([f"{side}{half}{k}" for side in "so" for half in "pn"
+                                       for k in range(1, len(resistors) // 4)]),
         "c_end": mean_capacitance(["ap", "an"]),
         "c_node_x": mean_capacitance(["xp", "xn"]),
         "c_node_out": mean_capacitance(["outp", "outn"]),
@@ -157,6 +174,7 @@ def block_runs(work, tag, deck_includes, values, loop, temp, core):
     parallel = "\n".join(f"xcp{k} cp 0 {unit}" for k, unit in enumerate(values["parallel"]))
     probes = [core.net(path) for path in ("xbridge.dp", "xbridge.sp1", "xbridge.op4")] + ["xdut.xcore.bp"]
     probes += [core.net("xbridge.on4"), "xdut.xcore.bn", core.net("xint1.vgp"), core.net("xint1.vgn"), "drive"]
+    probes += ["xdut.out1p", "xdut.out1n"]
     saved = " ".join(f"v({probe})" for probe in probes)
     deck = f"""* block runs for the model
 {deck_includes}
@@ -176,6 +194,8 @@ xloopr2 lr2 0 {loop['r2']}
 ilr2 0 lr2 1u
 xlooprff lrf 0 {loop['rff']}
 ilrf 0 lrf 1u
+xloopvcm lvcm 0 {loop['rvcm']}
+ilvcm 0 lvcm 1u
 
 * the sensor at signal level: drive toggling, dem held high, eval and reset low
 vdrive drive_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
@@ -190,13 +210,23 @@ echo "reference = $&reference"
 let r_meas = v(r0) / 1u
 let r_2 = v(lr2) / 1u
 let r_ff = v(lrf) / 1u
+let r_vcm = v(lvcm) / 1u
 echo "r_meas = $&r_meas"
 echo "r_2 = $&r_2"
 echo "r_ff = $&r_ff"
+echo "r_vcm = $&r_vcm"
 option temp={temp + 1}
 op
 let r_plus = v(r0) / 1u
 echo "r_plus = $&r_plus"
+option temp=-20
+op
+let r_cold = v(r0) / 1u
+echo "r_cold = $&r_cold"
+option temp=85
+op
+let r_hot = v(r0) / 1u
+echo "r_hot = $&r_hot"
 option temp={temp}
 ac lin 1 500k 500k
 let c_series = imag(-i(vcs)) / (2 * pi * 500k)
@@ -209,7 +239,7 @@ echo "c_int = $&c_int"
 echo "c_2 = $&c_2"
 
 save {saved}
-tran 1n {24 * PERIOD} 0 1n
+tran 1n {16 * PERIOD} 0 2n
 wrdata {work}/core_{tag}.txt {saved}
 .endc
 .end
@@ -220,9 +250,12 @@ wrdata {work}/core_{tag}.txt {saved}
     reference_ua = figures.read_figure(text, "reference") * 1e6
     figures.check_bias(reference_ua)
     r_total = figures.read_figure(text, "r_meas")
-    r_plus = figures.read_figure(text, "r_plus")
+    alpha, alpha_square = blockfit.temperature_coefficients(r_total, [
+        (1.0, figures.read_figure(text, "r_plus")),
+        (-20.0 - temp, figures.read_figure(text, "r_cold")),
+        (85.0 - temp, figures.read_figure(text, "r_hot"))])
 
-    names = ["dp", "sp1", "op4", "outp", "on4", "outn", "vgp", "vgn", "drive"]
+    names = ["dp", "sp1", "op4", "outp", "on4", "outn", "vgp", "vgn", "drive", "out1p", "out1n"]
     data = waveform.read_wrdata(os.path.join(work, f"core_{tag}.txt"), names)
     r_section = r_total / sections
     times = data["op4"][0]
@@ -231,13 +264,19 @@ wrdata {work}/core_{tag}.txt {saved}
     difference = (times, [a - b for a, b in zip(current_p[1], current_n[1])])
     virtual = (times, [a - b for a, b in zip(data["vgp"][1], data["vgn"][1])])
     bridge_side = (times, [a - b for a, b in zip(data["outp"][1], data["outn"][1])])
-    start = 16 * PERIOD
+    start = 8 * PERIOD
     f0 = 1 / PERIOD
     current = waveform.fundamental(difference, f0, start, 8)
 
     # the load that the bridge sees, switches included, at signal level
     impedance = waveform.fundamental(bridge_side, f0, start, 8) / current
     switch = impedance - waveform.fundamental(virtual, f0, start, 8) / current
+
+    # for the first OTA's offset: the virtual grounds' and the integrator's
+    # mean differences over whole periods, with dem held so that nothing is chopped
+    virtual_mean = waveform.average(virtual, start, start + 8 * PERIOD)
+    state = (times, [a - b for a, b in zip(data["out1p"][1], data["out1n"][1])])
+    state_mean = waveform.average(state, start, start + 8 * PERIOD)
 
     # drive resistance: the driver's drop against the first section's current,
     # least squares over both halves of the period away from the edges
@@ -256,7 +295,11 @@ wrdata {work}/core_{tag}.txt {saved}
     return {
         "reference_ua": reference_ua,
         "r_total": r_total,
-        "alpha": (r_plus - r_total) / r_total,
+        "alpha": alpha,
+        "alpha_square": alpha_square,
+        "virtual_mean": virtual_mean,
+        "state_mean": state_mean,
+        "r_vcm": figures.read_figure(text, "r_vcm"),
         "c_series": figures.read_figure(text, "c_series"),
         "c_parallel": figures.read_figure(text, "c_parallel"),
         "c_int": figures.read_figure(text, "c_int"),
@@ -271,10 +314,111 @@ wrdata {work}/core_{tag}.txt {saved}
     }
 
 
+def gain_runs(work, deck_includes):
+    """DC gains of the two OTAs as inverting amplifiers of ten, and the
+    comparator's threshold from its decisions on a slow ramp. The OTAs are the
+    schematic ones: extraction adds only capacitance, which no DC gain sees."""
+    cycles = 48
+    deck = f"""* gains and threshold for the model
+{deck_includes}
+vdd vdd 0 {{vdd}}
+xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+vstep step 0 0
+
+* first OTA about vcm
+b1p s1p 0 v=v(vcm)+v(step)/2
+b1n s1n 0 v=v(vcm)-v(step)/2
+r1ip s1p a1p 100k
+r1in s1n a1n 100k
+r1fp o1n a1p 1meg
+r1fn o1p a1n 1meg
+xota1 a1p a1n o1p o1n o1p o1n ib_ota1 vdd 0 ota_telescopic
+
+* second OTA about the first one's output common mode
+b2p s2p 0 v=(v(o1p)+v(o1n))/2+v(step)/2
+b2n s2n 0 v=(v(o1p)+v(o1n))/2-v(step)/2
+r2ip s2p a2p 100k
+r2in s2n a2n 100k
+r2fp o2n a2p 1meg
+r2fn o2p a2n 1meg
+xota2 a2p a2n o2p o2n o2p o2n ib_ota2 vdd 0 ota_miller
+
+* comparator about the second OTA's output common mode, -15 to 15 mV over {cycles}
+* decisions, wide enough for a mismatch sample's own offset
+vramp ramp 0 pwl(0 -15m 1u -15m {cycles + 1}u 15m)
+bcp cip 0 v=(v(o2p)+v(o2n))/2+v(ramp)/2
+bcn cin 0 v=(v(o2p)+v(o2n))/2-v(ramp)/2
+rcp cip cp 10k
+rcn cin cn 10k
+veval eval_src 0 pulse(0 {{vdd}} 1.1u 0.2n 0.2n 250n 1u)
+reval eval_src eval 100
+xcomp cp cn eval compp compn ib_comp vdd 0 comparator
+.control
+set wr_singlescale
+save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
+dc vstep -0.01 0.01 0.02
+let reference = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id][0]
+echo "reference = $&reference"
+let out1 = v(o1p) - v(o1n)
+let in1 = v(a1p) - v(a1n)
+let out2 = v(o2p) - v(o2n)
+let in2 = v(a2p) - v(a2n)
+let out1_low = out1[0]
+let out1_high = out1[1]
+let in1_low = in1[0]
+let in1_high = in1[1]
+let out2_low = out2[0]
+let out2_high = out2[1]
+let in2_low = in2[0]
+let in2_high = in2[1]
+echo "out1 = $&out1_low $&out1_high"
+echo "in1 = $&in1_low $&in1_high"
+echo "out2 = $&out2_low $&out2_high"
+echo "in2 = $&in2_low $&in2_high"
+save v(ramp) v(eval) v(compp) v(compn)
+tran 2n {cycles + 2}u 0 5n
+wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
+.endc
+.end
+"""
+    path = os.path.join(work, "gains.sp")
+    open(path, "w").write(deck)
+    text = ngspice(path, os.path.join(work, "gains.log"))
+
+    def pair(name):
+        for line in text.split("\n"):
+            words = line.split()
+            if len(words) == 4 and words[0] == name and words[1] == "=":
+                return [float(words[2]), float(words[3])]
+        raise MeasureError(f"no {name} printed")
+
+    figures.check_bias(figures.read_figure(text, "reference") * 1e6)
+    gain_first = blockfit.gain(pair("out1"), pair("in1"))
+    gain_second = blockfit.gain(pair("out2"), pair("in2"))
+
+    # one decision a cycle, read just before eval falls; a level so close to the
+    # threshold that the latch has not decided by then tells nothing and is left out
+    data = waveform.read_wrdata(os.path.join(work, "threshold.txt"), ["ramp", "eval", "compp", "compn"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels, bits = [], []
+    for edge in waveform.rising_edges(*data["eval"], vdd / 2):
+        sample = edge + 240e-9
+        high = waveform.value_at(*data["compp"], sample) > vdd / 2
+        low = waveform.value_at(*data["compn"], sample) > vdd / 2
+        if high != low:
+            levels.append(waveform.value_at(*data["ramp"], edge))
+            bits.append(int(high))
+    if len(levels) < cycles - 2:
+        raise MeasureError(f"the comparator decided {len(levels)} of {cycles} times on the ramp")
+    return {"gain_first": gain_first, "gain_second": gain_second,
+            "offset_comparator": blockfit.ramp_threshold(levels, bits)}
+
+
 def circuit_run(work, deck_includes, core):
     stop = RESET + (DECISIONS + 1) * PERIOD
     half = float(os.environ["SIGNOFF_VDD"]) / 2
     drive_net, dem_net = core.net("xbridge.dp"), core.net("xint1.xdemod.dem_d")
+    vgp_net, vgn_net = core.net("xint1.vgp"), core.net("xint1.vgn")
     deck = f"""* whole circuit, conversion control through d_cosim
 {deck_includes}
 vdd vdd 0 {{vdd}}
@@ -300,15 +444,15 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) {REFERENCE}
+save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE}
 tran 2n {stop} 0 5n
 meas tran reference_start find {REFERENCE} at=1.5u
 meas tran tclk when v(clk)={half} rise=1 td=100u
 meas tran tdrive when v({drive_net})={half} rise=1 td=100u
 meas tran tdem when v({dem_net})={half} rise=1 td=100u
 meas tran tdemf when v({dem_net})={half} fall=1 td=100u
-linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
-wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm)
+linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net})
+wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net})
 .endc
 .end
 """
@@ -328,7 +472,7 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     skew_dem = (figures.read_figure(text, "tdem") - tclk) % CLOCK
     skew_dem_fall = (figures.read_figure(text, "tdemf") - tclk) % CLOCK
 
-    names = ["bs", "strobe", "out1p", "out1n", "vcm"]
+    names = ["bs", "strobe", "out1p", "out1n", "vcm", "vgp", "vgn"]
     data = waveform.read_wrdata(os.path.join(work, "circuit.txt"), names)
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = waveform.decisions(data["strobe"], data["bs"], vdd / 2, CLOCK / 2)
@@ -341,7 +485,16 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     swing = waveform.peak_deviation(half, 0.0, window_start, times[-1])
     common = [(p + n) / 2 for p, n in zip(high, low)]
     output_cm = sum(common) / len(common)
+
+    # the virtual grounds' and the first integrator's mean differences over the
+    # counted window, whole periods, for the first OTA's offset
+    window_stop = window_start + COUNTED * PERIOD
+    state = waveform.average((times, [p - n for p, n in zip(high, low)]), window_start, window_stop)
+    virtual = waveform.average((times, [p - n for p, n in zip(data["vgp"][1], data["vgn"][1])]),
+                               window_start, window_stop)
     return {
+        "state_mean": state,
+        "virtual_mean": virtual,
         "reference_ua": reference_ua,
         "mean": mean,
         "swing": swing,
@@ -361,16 +514,32 @@ def model_run(work, parameters):
     open(os.path.join(work, "model.log"), "w").write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError("model run failed, see model.log")
-    return {name: figures.read_figure(result.stdout, name) for name in ("mu_model", "mu_model_window", "current_peak", "swing_model")}
+    printed = {}
+    for line in result.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+    for name in ("mu_model", "mu_model_window", "current_peak", "swing_model", "slope_per_k", "alpha_multiple",
+                 "offset_mu", "offset_k", "conductance_baseband", "mu_balance"):
+        if name not in printed:
+            raise MeasureError(f"the model printed no {name}")
+    return printed
 
 
-def model_parameters(values, blocks, circuit):
+def model_parameters(values, blocks, gains, circuit):
     return {
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "clock_period": CLOCK,
         "r_series": blocks["r_total"],
         "r_output": blocks["r_total"],
         "alpha": blocks["alpha"],
+        "alpha_square": blocks["alpha_square"],
+        "r_vcm": blocks["r_vcm"],
+        "offset_first": blocks["offset_first"],
+        "gain_first": gains["gain_first"],
+        "gain_second": gains["gain_second"],
+        "offset_comparator": gains["offset_comparator"],
         "c_series": blocks["c_series"],
         "c_parallel": blocks["c_parallel"],
         "c_section": values["c_section"],
@@ -389,6 +558,8 @@ def model_parameters(values, blocks, circuit):
         "r_ff": blocks["r_ff"],
         "sections": values["sections"],
         "decisions": MODEL_DECISIONS,
+        "warmup": WARMUP,
+        "window_first": WARMUP + 1,
     }
 
 
@@ -405,9 +576,15 @@ def main():
     core_text = cells_text if core.flat else open(CORE_BODY).read()
     values = bridge_values(core_text, core)
     blocks = block_runs(work, "simulated", simulated, values, loop_elements(core_text, core), temp, core)
+    gains = gain_runs(work, includes(header, cells, schematic=True))
+
+    # the first OTA's offset: the virtual grounds' mean less what the
+    # integrator's mean state puts there through the OTA's gain
+    blocks["offset_first"] = blocks["virtual_mean"] - blocks["state_mean"] / gains["gain_first"]
     if "--model-only" in sys.argv:
-        # the crossed corners' range: no transistor run, so no measured skew
-        parameters = model_parameters(values, blocks, {"skew_drive": 0.0, "skew_dem": 0.0})
+        # the crossed corners' range: no transistor run, so no measured skew,
+        # and the offset from the block run
+        parameters = model_parameters(values, blocks, gains, {"skew_drive": 0.0, "skew_dem": 0.0})
         model = model_run(work, parameters)
         print(f"ib_ota1_ua = {blocks['reference_ua']:.4f}")
         print(f"mean_model = {model['mu_model']:.6f}")
@@ -415,17 +592,25 @@ def main():
         print(f"bridge_peak_ua = {blocks['current_peak'] * 1e6:.3f}")
         return
     circuit = circuit_run(work, simulated, core)
-    parameters = model_parameters(values, blocks, circuit)
-    model = model_run(work, parameters)
+
+    # the offset again in the run itself, so that a mismatch sample's own draw
+    # is the one that counts
+    blocks["offset_first"] = circuit["virtual_mean"] - circuit["state_mean"] / gains["gain_first"]
+    parameters = model_parameters(values, blocks, gains, circuit)
+    # a mismatch sample needs only its mean; the layout's and the bodies' shifts
+    # and the temperature sweep are corner figures
+    sample = is_sample(header)
+    model = model_run(work, dict(parameters, sweep=0 if sample else 1))
 
     # the schematic core's block runs, for the difference that the layout makes
-    if core.flat:
+    if core.flat and not sample:
         schematic_core = Core(False)
         schematic_text = open(CORE_BODY).read()
         schematic_values = bridge_values(schematic_text, schematic_core)
         schematic_blocks = block_runs(work, "schematic", includes(header, cells, schematic=True), schematic_values,
                                       loop_elements(schematic_text, schematic_core), temp, schematic_core)
-        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, circuit))
+        schematic_blocks["offset_first"] = blocks["offset_first"]
+        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, gains, circuit))
     else:
         model_schematic = model
 
@@ -433,7 +618,7 @@ def main():
     # series capacitor's bottom plate, which is what it carries beyond a body end
     bare = dict(parameters, c_section=0.0, c_end=0.0, c_node_out=0.0,
                 c_node_x=values["c_node_x"] - values["c_end"])
-    model_bare = model_run(work, bare)
+    model_bare = model if sample else model_run(work, bare)
 
     print(f"core_extracted = {int(core.flat)}")
     print(f"ib_ota1_ua = {circuit['reference_ua']:.4f}")
@@ -455,14 +640,28 @@ def main():
     print(f"mean_transistor = {circuit['mean']:.6f}")
     print(f"mean_model = {model['mu_model']:.6f}")
     print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
-    print(f"mean_model_schematic = {model_schematic['mu_model']:.6f}")
-    print(f"layout_shift = {model['mu_model'] - model_schematic['mu_model']:.6f}")
-    print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
-    print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
+    if not sample:
+        print(f"mean_model_schematic = {model_schematic['mu_model']:.6f}")
+        print(f"layout_shift = {model['mu_model'] - model_schematic['mu_model']:.6f}")
+        print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
+        print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")
     print(f"output_cm_v = {circuit['output_cm']:.4f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
     print(f"cpu_per_decision_s = {circuit['cpu_per_decision']:.3f}")
+    print(f"alpha_square_ppm = {blocks['alpha_square'] * 1e6:.4f}")
+    print(f"gain_first = {gains['gain_first']:.1f}")
+    print(f"gain_second = {gains['gain_second']:.1f}")
+    print(f"offset_first_uv = {blocks['offset_first'] * 1e6:.2f}")
+    print(f"offset_comparator_mv = {gains['offset_comparator'] * 1e3:.3f}")
+    print(f"slope_per_k = {model['slope_per_k']:.4e}")
+    print(f"alpha_multiple = {model['alpha_multiple']:.4f}")
+    print(f"offset_mu = {model['offset_mu']:.6f}")
+    print(f"offset_k = {model['offset_k']:.4f}")
+    print(f"conductance_baseband_us = {model['conductance_baseband'] * 1e6:.4f}")
+    for name in sorted(model):
+        if name.startswith(("mu_at_", "slope_at_", "multiple_at_")):
+            print(f"{name} = {model[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -8,12 +8,13 @@ readout noise at the first integrator input, referred to the bridge
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
 
-* the bridge as its thermal source at f0: each half is 1.2 R of the same poly
-* (the real part of its output impedance there), so at 1 kHz, where the OTA's
-* noise is white, the readout sees the source resistance that it sees at f0;
-* a test source at the p input refers the output to the differential input
-xrsrcp vcm sp sky130_fd_pr__res_generic_po W=1 L=2820 m=1
-xrsrcn vcm bn sky130_fd_pr__res_generic_po W=1 L=2820 m=1
+* the bridge as its thermal source at f0: each half is 123 kohm of the same
+* poly, the real part of its output impedance there with its drivers and the
+* poly bodies (resolution bench, tt), so at 1 kHz, where the OTA's noise is
+* white, the readout sees the source resistance that it sees at f0; a test
+* source at the p input refers the output to the differential input
+xrsrcp vcm sp sky130_fd_pr__res_generic_po W=1 L=2410 m=1
+xrsrcn vcm bn sky130_fd_pr__res_generic_po W=1 L=2410 m=1
 vtest sp bp dc 0 ac 1
 xint1 bp bn vdd 0 outp outn outp outn ib_ota1 vcm vdd 0 integrator1
 xint2 outp outn 0 out2p out2n out2p out2n ib_ota2 vdd 0 integrator2

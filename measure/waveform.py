@@ -123,6 +123,18 @@ def fundamental(signal, frequency, start, periods):
     return complex(2 * real / samples, 2 * imaginary / samples)
 
 
+def average(signal, start, stop):
+    """Time average over start..stop of a piecewise-linear signal."""
+    times, values = signal
+    if stop <= start or times[0] > start or times[-1] < stop:
+        raise MeasureError("record does not hold the interval to average")
+    points = [(start, value_at(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def largest_deviation(signals, center, start, stop):
     """Largest |v - center| over several signals, and the name of the one that has it."""
     if not signals:

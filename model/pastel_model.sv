@@ -3,8 +3,9 @@
 // Real-number model of the Wien bridge and the second-order phase-domain loop.
 // The bridge is integrated in time with the square drive, so every harmonic is
 // kept. Its steady-state period is then demodulated clock slot by clock slot by
-// the same selection sequence as the conversion control.
-module pastel_model;
+// the same selection sequence as the conversion control. Instantiated with
+// Standalone = 0, its tasks serve a testbench that closes the loop itself.
+module pastel_model #(parameter int Standalone = 1);
 
   localparam int MaxSections = 16;
   localparam int MaxSteps = 32768;
@@ -33,19 +34,40 @@ module pastel_model;
   real r_2 = 1e6;
   real c_2 = 4e-12;
   real r_ff = 1e6;
+  real r_vcm = 2e6;
+  real gain_first = 0.0;
+  real gain_second = 0.0;
+  real offset_first = 0.0;
+  real offset_comparator = 0.0;
+  real alpha_square = 0.0;
+  real temperature = 27.0;
   int sections = 5;
   int steps = 4096;
-  int settle_periods = 12;
   int decisions = 16384;
   int warmup = 32;
   int window_first = 33;
   int window_length = 128;
+  int sweep = 0;
+  int fast = 0;
   real probe_time = -1.0;
+  string noise_file = "";
+  string bits_file = "";
 
   real period, dt;
+  real r_series_0, r_output_0, r_input_0;
   real current_p[MaxSteps];
   real charge[Phases];
   real charge_ref1, charge_ref2, current_peak;
+
+  // charge of one slot for a unit differential voltage at the virtual grounds,
+  // chopped by dem into the bridge and back, with either reference selected
+  real offset_charge[2][Phases];
+  real end_voltage[MaxSteps];
+
+  // loop state
+  real x1, x2, y, polarity;
+  bit select_ref2;
+  real injected[];
 
   // bridge state: node voltages of the series ladder's inner nodes, node a,
   // node x and the output ladder's inner nodes; node o at the switch is solved
@@ -55,6 +77,8 @@ module pastel_model;
   real next_voltage[MaxNodes];
   real step_matrix[MaxNodes][MaxNodes];
   real drive_vector[MaxNodes];
+  real end_vector[MaxNodes];
+  real period_matrix[MaxNodes][MaxNodes];
   real work_matrix[MaxNodes][2*MaxNodes];
   int nodes, node_a, node_x, node_last;
   real r_last;
@@ -131,6 +155,7 @@ module pastel_model;
     end
     for (int i = 0; i < nodes; i++) begin
       drive_vector[i] = work_matrix[i][nodes] * g_drive;
+      end_vector[i] = work_matrix[i][nodes+node_last] / r_last;
       for (int j = 0; j < nodes; j++) begin
         step_matrix[i][j] = 0.0;
         for (int k = 0; k < nodes; k++) step_matrix[i][j] += work_matrix[i][nodes+k] * capacitance[k][j];
@@ -138,25 +163,62 @@ module pastel_model;
     end
   endtask
 
-  task automatic step_bridge(input real t);
+  task automatic step_bridge(input real t, input real drive_scale, input real end_level);
     real drive;
-    drive = drive_level(t + dt / 2.0);
+    drive = drive_scale * drive_level(t + dt / 2.0);
     for (int i = 0; i < nodes; i++) begin
-      next_voltage[i] = drive_vector[i] * drive;
+      next_voltage[i] = drive_vector[i] * drive + end_vector[i] * end_level;
       for (int j = 0; j < nodes; j++) next_voltage[i] += step_matrix[i][j] * voltage[j];
     end
     for (int i = 0; i < nodes; i++) voltage[i] = next_voltage[i];
   endtask
 
-  // steady-state period of the p half's output current
-  task automatic bridge_period();
-    build_step();
+  // state after one period from zero, then the periodic start v0 = (I - M^steps)^-1 v1;
+  // steps is a power of two, so M^steps comes from repeated squaring
+  task automatic periodic_start(input real drive_scale);
+    real forced[MaxNodes];
+    real squared[MaxNodes][MaxNodes];
+    real pivot, factor;
+    int power;
     for (int k = 0; k < nodes; k++) voltage[k] = 0.0;
-    for (int p = 0; p < settle_periods; p++)
-      for (int n = 0; n < steps; n++) begin
-        step_bridge((p * steps + n) * dt);
-        if (p == settle_periods - 1) current_p[n] = voltage[node_last] / r_last;
-      end
+    for (int n = 0; n < steps; n++) step_bridge(n * dt, drive_scale, end_voltage[n]);
+    for (int k = 0; k < nodes; k++) forced[k] = voltage[k];
+    for (int i = 0; i < nodes; i++)
+      for (int j = 0; j < nodes; j++) period_matrix[i][j] = step_matrix[i][j];
+    for (power = 1; power < steps; power *= 2) begin
+      for (int i = 0; i < nodes; i++)
+        for (int j = 0; j < nodes; j++) begin
+          squared[i][j] = 0.0;
+          for (int k = 0; k < nodes; k++) squared[i][j] += period_matrix[i][k] * period_matrix[k][j];
+        end
+      for (int i = 0; i < nodes; i++)
+        for (int j = 0; j < nodes; j++) period_matrix[i][j] = squared[i][j];
+    end
+    for (int i = 0; i < nodes; i++) begin
+      for (int j = 0; j < nodes; j++) work_matrix[i][j] = ((i == j) ? 1.0 : 0.0) - period_matrix[i][j];
+      work_matrix[i][nodes] = forced[i];
+    end
+    for (int col = 0; col < nodes; col++) begin
+      pivot = work_matrix[col][col];
+      for (int j = 0; j <= nodes; j++) work_matrix[col][j] /= pivot;
+      for (int i = 0; i < nodes; i++)
+        if (i != col) begin
+          factor = work_matrix[i][col];
+          for (int j = 0; j <= nodes; j++) work_matrix[i][j] -= factor * work_matrix[col][j];
+        end
+    end
+    for (int k = 0; k < nodes; k++) voltage[k] = work_matrix[k][nodes];
+  endtask
+
+  // steady-state period of the p half's output current, driven by the square
+  // wave, by the end voltage at the switch, or both
+  task automatic bridge_period(input real drive_scale);
+    build_step();
+    periodic_start(drive_scale);
+    for (int n = 0; n < steps; n++) begin
+      step_bridge(n * dt, drive_scale, end_voltage[n]);
+      current_p[n] = (voltage[node_last] - end_voltage[n]) / r_last;
+    end
   endtask
 
   // p half minus n half; the n half is the p half inverted and shifted by the
@@ -169,10 +231,20 @@ module pastel_model;
     return current_p[n] + current_p[index];
   endfunction
 
-  // charge into the integrator in each clock slot, slots aligned to dem edges
-  task automatic slot_charges();
-    int slot;
+  function automatic bit reference_high(input bit ref2, input int slot);
+    return ((slot - (ref2 ? 5 : 3) + Phases) % Phases) < 8;
+  endfunction
+
+  // clock slot of time step n, slots aligned to dem edges
+  function automatic int slot_of(input int n);
     real t;
+    t = (n + 0.5) * dt - skew_dem;
+    t = t - period * $floor(t / period);
+    return $rtoi($floor(t / clock_period)) % Phases;
+  endfunction
+
+  // charge into the integrator in each clock slot
+  task automatic slot_charges();
     real ac_mean;
     ac_mean = 0.0;
     for (int n = 0; n < steps; n++) ac_mean += current_p[n] / steps;
@@ -180,54 +252,146 @@ module pastel_model;
     current_peak = 0.0;
     for (int k = 0; k < Phases; k++) charge[k] = 0.0;
     for (int n = 0; n < steps; n++) begin
-      t = (n + 0.5) * dt - skew_dem;
-      t = t - period * $floor(t / period);
-      slot = $rtoi($floor(t / clock_period)) % Phases;
-      charge[slot] += current_difference(n) * dt;
+      charge[slot_of(n)] += current_difference(n) * dt;
       if (current_p[n] > current_peak) current_peak = current_p[n];
       if (-current_p[n] > current_peak) current_peak = -current_p[n];
     end
     charge_ref1 = 0.0;
     charge_ref2 = 0.0;
     for (int k = 0; k < Phases; k++) begin
-      charge_ref1 += (((k - 3 + Phases) % Phases) < 8) ? charge[k] : -charge[k];
-      charge_ref2 += (((k - 5 + Phases) % Phases) < 8) ? charge[k] : -charge[k];
+      charge_ref1 += reference_high(0, k) ? charge[k] : -charge[k];
+      charge_ref2 += reference_high(1, k) ? charge[k] : -charge[k];
     end
   endtask
 
-  // the loop, slot by slot, with the control's phase, selection and capture
-  task automatic run_loop(output real mu_long, output real mu_window, output real swing_peak);
-    int phase, count_long, count_window, ones_long, ones_window, decision_index;
-    bit select_ref2, bs, dem;
-    real x1, x2, y, polarity;
-    phase = 0;
-    select_ref2 = 0;
-    bs = 0;
+  // a unit differential voltage at the virtual grounds, chopped by dem onto
+  // the bridge's outputs and its current demodulated back, plus the direct
+  // path through the vcm resistors; the n half mirrors the p half
+  task automatic offset_charges();
+    for (int ref2 = 0; ref2 < 2; ref2++) begin
+      for (int n = 0; n < steps; n++) end_voltage[n] = reference_high(ref2, slot_of(n)) ? 0.5 : -0.5;
+      bridge_period(0.0);
+      for (int k = 0; k < Phases; k++) offset_charge[ref2][k] = -clock_period / r_vcm;
+      for (int n = 0; n < steps; n++)
+        offset_charge[ref2][slot_of(n)] += 2.0 * end_voltage[n] * 2.0 * current_p[n] * dt;
+    end
+    for (int n = 0; n < steps; n++) end_voltage[n] = 0.0;
+  endtask
+
+  // the resistors and, with gm tracking 1/R, the input resistance at an
+  // offset from the corner's temperature
+  task automatic set_temperature(input real delta);
+    real scale;
+    scale = 1.0 + alpha * delta + alpha_square * delta * delta;
+    r_series = r_series_0 * scale;
+    r_output = r_output_0 * scale;
+    r_input = r_input_0 * scale;
+  endtask
+
+  task automatic bridge_signal(input real delta);
+    set_temperature(delta);
+    bridge_period(1.0);
+    slot_charges();
+  endtask
+
+  // every charge of the loop at the corner's own temperature
+  task automatic prepare();
+    set_temperature(0.0);
+    offset_charges();
+    bridge_signal(0.0);
+  endtask
+
+  function automatic real offset_total(input bit ref2);
+    offset_total = 0.0;
+    for (int k = 0; k < Phases; k++) offset_total += offset_charge[ref2][k];
+  endfunction
+
+  // the mean at which the two references' charges balance, with the first
+  // OTA's offset if asked
+  function automatic real balance(input bit with_offset);
+    real q1, q2;
+    q1 = charge_ref1 + (with_offset ? offset_first * offset_total(0) : 0.0);
+    q2 = charge_ref2 + (with_offset ? offset_first * offset_total(1) : 0.0);
+    return q1 / (q1 - q2);
+  endfunction
+
+  // phase of the differential current's fundamental against the drive's, in
+  // radians, so that a lagging current has a negative phase
+  function automatic real fundamental_phase();
+    real in_phase, quadrature, angle;
+    in_phase = 0.0;
+    quadrature = 0.0;
+    for (int n = 0; n < steps; n++) begin
+      angle = 2.0 * 3.14159265358979 * (n + 0.5) / steps;
+      in_phase += current_difference(n) * $cos(angle);
+      quadrature += current_difference(n) * $sin(angle);
+    end
+    return $atan2(-quadrature, in_phase);
+  endfunction
+
+  task automatic loop_start();
     x1 = 0.0;
     x2 = 0.0;
     y = 0.0;
+    select_ref2 = 0;
     polarity = (charge_ref1 > charge_ref2) ? 1.0 : -1.0;
+  endtask
+
+  // one clock slot: the demodulated bridge charge, the charge that the virtual
+  // grounds' own voltage (offset, and the output over the first OTA's gain)
+  // drives through the bridge and the vcm resistors, an injected current, and
+  // the second integrator with its own leak
+  task automatic loop_slot(input bit dem, input int slot, input real current);
+    real virtual_ground;
+
+    // the references differ in slots 3 and 4, so dem there tells the selection
+    if (slot == 4) select_ref2 = !dem;
+    virtual_ground = offset_first + ((gain_first > 0.0) ? x1 / gain_first : 0.0);
+    x1 += ((dem ? 1.0 : -1.0) * charge[slot] + offset_charge[select_ref2][slot] * virtual_ground
+           + current * clock_period) / c_int;
+    if (gain_second > 0.0)
+      x2 += (x1 - x2 / gain_second) * clock_period / (r_2 * c_2) * gain_second / (1.0 + gain_second);
+    else
+      x2 += x1 * clock_period / (r_2 * c_2);
+    y = x2 + r_ff / r_2 * x1;
+  endtask
+
+  function automatic bit decision();
+    return polarity * (y - offset_comparator) > 0.0;
+  endfunction
+
+  // the loop, slot by slot, with the control's phase, selection and capture
+  task automatic run_loop(output real mu_long, output real mu_window, output real swing_peak);
+    int phase, count_long, count_window, ones_long, ones_window, decision_index, file;
+    bit selected, bs, dem;
+    real current;
+    loop_start();
+    phase = 0;
+    selected = 0;
+    bs = 0;
     count_long = 0;
     ones_long = 0;
     count_window = 0;
     ones_window = 0;
     decision_index = 0;
     swing_peak = 0.0;
+    file = 0;
+    if (bits_file != "") file = $fopen(bits_file, "w");
     while (decision_index < decisions + warmup) begin
       phase = (phase + 1) % Phases;
-      if (phase == 6) select_ref2 = bs;
-      dem = select_ref2 ? (((phase - 5 + Phases) % Phases) < 8) : (((phase - 3 + Phases) % Phases) < 8);
-      x1 += (dem ? 1.0 : -1.0) * charge[phase] / c_int;
-      x2 += x1 * clock_period / (r_2 * c_2);
+      if (phase == 6) selected = bs;
+      dem = reference_high(selected, phase);
+      current = (decision_index < injected.size()) ? injected[decision_index] : 0.0;
+      loop_slot(dem, phase, current);
       if (x1 / 2.0 > swing_peak) swing_peak = x1 / 2.0;
       if (-x1 / 2.0 > swing_peak) swing_peak = -x1 / 2.0;
       if (phase == 2) begin
-        y = x2 + r_ff / r_2 * x1;
-        bs = (polarity * y > 0.0);
+        bs = decision();
         decision_index++;
         if (decision_index > warmup) begin
           count_long++;
           ones_long += bs;
+          if (file != 0) $fwrite(file, "%0d\n", bs);
         end
         if (decision_index >= window_first && decision_index < window_first + window_length) begin
           count_window++;
@@ -235,17 +399,128 @@ module pastel_model;
         end
       end
     end
+    if (file != 0) $fclose(file);
     mu_long = real'(ones_long) / count_long;
     mu_window = real'(ones_window) / count_window;
   endtask
 
-  initial begin
-    real mu_long, mu_window, swing_peak;
+  // The same loop a decision at a time: between two decisions the slots are
+  // linear in the state and the injected current, so each window is an affine
+  // map set by the last three selections (the selection the offset charge
+  // follows lags dem's by one decision at slot 3).
+  real window_matrix[8][2][2];
+  real window_constant[8][2];
+  real window_current[8][2];
+
+  task automatic window_slots(input int code, input real x1_start, input real x2_start, input real current,
+                              output real x1_end, output real x2_end);
+    int slot;
+    x1 = x1_start;
+    x2 = x2_start;
+    select_ref2 = code[2];
+    for (int n = 3; n < 3 + Phases; n++) begin
+      slot = n % Phases;
+      loop_slot(reference_high((n < 6) ? code[1] : code[0], slot), slot, current);
+    end
+    x1_end = x1;
+    x2_end = x2;
+  endtask
+
+  task automatic window_maps();
+    real base1, base2, end1, end2;
+    for (int code = 0; code < 8; code++) begin
+      window_slots(code, 0.0, 0.0, 0.0, base1, base2);
+      window_constant[code][0] = base1;
+      window_constant[code][1] = base2;
+      window_slots(code, 1.0, 0.0, 0.0, end1, end2);
+      window_matrix[code][0][0] = end1 - base1;
+      window_matrix[code][1][0] = end2 - base2;
+      window_slots(code, 0.0, 1.0, 0.0, end1, end2);
+      window_matrix[code][0][1] = end1 - base1;
+      window_matrix[code][1][1] = end2 - base2;
+      window_slots(code, 0.0, 0.0, 1.0, end1, end2);
+      window_current[code][0] = end1 - base1;
+      window_current[code][1] = end2 - base2;
+    end
+  endtask
+
+  task automatic run_fast(output real mu_long);
+    int decision_index, ones_long, count_long, code, file;
+    bit older, old, bs;
+    real current, next1, next2;
+    window_maps();
+    loop_start();
+
+    // slots 1 and 2 before the first decision, as in the slot loop
+    current = (injected.size() > 0) ? injected[0] : 0.0;
+    for (int slot = 1; slot <= 2; slot++) loop_slot(reference_high(0, slot), slot, current);
+    bs = decision();
+    decision_index = 1;
+    older = 0;
+    old = 0;
+    ones_long = 0;
+    count_long = 0;
+    file = 0;
+    if (bits_file != "") file = $fopen(bits_file, "w");
+    if (decision_index > warmup) begin
+      count_long++;
+      ones_long += bs;
+      if (file != 0) $fwrite(file, "%0d\n", bs);
+    end
+    while (decision_index < decisions + warmup) begin
+      code = {older, old, bs};
+      current = (decision_index < injected.size()) ? injected[decision_index] : 0.0;
+      next1 = window_matrix[code][0][0] * x1 + window_matrix[code][0][1] * x2 + window_constant[code][0]
+              + window_current[code][0] * current;
+      next2 = window_matrix[code][1][0] * x1 + window_matrix[code][1][1] * x2 + window_constant[code][1]
+              + window_current[code][1] * current;
+      x1 = next1;
+      x2 = next2;
+      y = x2 + r_ff / r_2 * x1;
+      older = old;
+      old = bs;
+      bs = decision();
+      decision_index++;
+      if (decision_index > warmup) begin
+        count_long++;
+        ones_long += bs;
+        if (file != 0) $fwrite(file, "%0d\n", bs);
+      end
+    end
+    if (file != 0) $fclose(file);
+    mu_long = real'(ones_long) / count_long;
+  endtask
+
+  // one equivalent current a decision, in amperes, from the warm-up on
+  task automatic read_injected();
+    int file, count;
+    real value;
+    file = $fopen(noise_file, "r");
+    if (file == 0) begin
+      $display("model_error = 1");
+      $fatal(1, "pastel_model: no noise file %s", noise_file);
+    end
+    injected = new[decisions + warmup];
+    count = 0;
+    while (count < decisions + warmup && $fscanf(file, "%f", value) == 1) begin
+      injected[count] = value;
+      count++;
+    end
+    $fclose(file);
+    if (count < decisions + warmup) begin
+      $display("model_error = 1");
+      $fatal(1, "pastel_model: %0d values in %s, %0d needed", count, noise_file, decisions + warmup);
+    end
+  endtask
+
+  task automatic setup();
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("clock_period=%f", clock_period));
     void'($value$plusargs("r_series=%f", r_series));
     void'($value$plusargs("r_output=%f", r_output));
     void'($value$plusargs("alpha=%f", alpha));
+    void'($value$plusargs("alpha_square=%f", alpha_square));
+    void'($value$plusargs("temperature=%f", temperature));
     void'($value$plusargs("delta_temperature=%f", delta_temperature));
     void'($value$plusargs("c_series=%f", c_series));
     void'($value$plusargs("c_parallel=%f", c_parallel));
@@ -263,37 +538,98 @@ module pastel_model;
     void'($value$plusargs("r_2=%f", r_2));
     void'($value$plusargs("c_2=%f", c_2));
     void'($value$plusargs("r_ff=%f", r_ff));
+    void'($value$plusargs("r_vcm=%f", r_vcm));
+    void'($value$plusargs("gain_first=%f", gain_first));
+    void'($value$plusargs("gain_second=%f", gain_second));
+    void'($value$plusargs("offset_first=%f", offset_first));
+    void'($value$plusargs("offset_comparator=%f", offset_comparator));
     void'($value$plusargs("probe_time=%f", probe_time));
     void'($value$plusargs("sections=%d", sections));
     void'($value$plusargs("steps=%d", steps));
-    void'($value$plusargs("settle_periods=%d", settle_periods));
     void'($value$plusargs("decisions=%d", decisions));
+    void'($value$plusargs("warmup=%d", warmup));
+    void'($value$plusargs("window_first=%d", window_first));
+    void'($value$plusargs("sweep=%d", sweep));
+    void'($value$plusargs("fast=%d", fast));
+    void'($value$plusargs("noise_file=%s", noise_file));
+    void'($value$plusargs("bits_file=%s", bits_file));
 
-    // a ladder needs two sections, and capacitances are never negative
-    if (sections < 2 || sections >= MaxSections || steps > MaxSteps || c_section < 0.0 ||
-        c_end < 0.0 || c_node_x < 0.0 || c_node_out < 0.0 || c_series <= 0.0 || c_parallel <= 0.0 ||
-        r_series <= 0.0 || r_output <= 0.0) begin
+    // a ladder needs two sections, the period a power of two of steps, and
+    // capacitances are never negative
+    if (sections < 2 || sections >= MaxSections || steps > MaxSteps || steps < 64 || (steps & (steps - 1)) != 0 ||
+        c_section < 0.0 || c_end < 0.0 || c_node_x < 0.0 || c_node_out < 0.0 || c_series <= 0.0 ||
+        c_parallel <= 0.0 || r_series <= 0.0 || r_output <= 0.0 || r_vcm <= 0.0 || gain_first < 0.0 ||
+        gain_second < 0.0) begin
       $display("model_error = 1");
       $fatal(1, "pastel_model: parameters out of range");
     end
-
-    // the resistors away from the corner's own temperature, for slopes
-    r_series = r_series * (1.0 + alpha * delta_temperature);
-    r_output = r_output * (1.0 + alpha * delta_temperature);
+    if (noise_file != "") read_injected();
 
     period = Phases * clock_period;
     dt = period / steps;
-    bridge_period();
-    slot_charges();
-    run_loop(mu_long, mu_window, swing_peak);
-    if (probe_time >= 0.0) $display("current_probe = %e", current_p[($rtoi(probe_time / dt + 0.5) - 1 + steps) % steps]);
-    $display("charge_ref1 = %e", charge_ref1);
-    $display("charge_ref2 = %e", charge_ref2);
-    $display("current_peak = %e", current_peak);
-    $display("mu_model = %.6f", mu_long);
-    $display("mu_model_window = %.6f", mu_window);
-    $display("swing_model = %e", swing_peak);
-    $finish;
+    for (int n = 0; n < steps; n++) end_voltage[n] = 0.0;
+
+    // the resistors away from the corner's own temperature, for slopes
+    r_series_0 = r_series * (1.0 + alpha * delta_temperature + alpha_square * delta_temperature ** 2);
+    r_output_0 = r_output * (1.0 + alpha * delta_temperature + alpha_square * delta_temperature ** 2);
+    r_input_0 = r_input;
+  endtask
+
+  if (Standalone) begin : conversion
+    initial begin
+      real mu_long, mu_window, swing_peak, mu_cold, mu_warm, phase_cold, phase_warm, slope;
+      real mu_previous, phase_previous, mu_here, phase_here;
+      string name, previous_name;
+      setup();
+
+      // slope and phase multiple about the corner's temperature
+      bridge_signal(-1.0);
+      mu_cold = balance(0);
+      phase_cold = fundamental_phase();
+      bridge_signal(1.0);
+      mu_warm = balance(0);
+      phase_warm = fundamental_phase();
+      slope = (mu_warm - mu_cold) / 2.0;
+
+      prepare();
+      if (fast > 0) run_fast(mu_long);
+      else run_loop(mu_long, mu_window, swing_peak);
+      if (probe_time >= 0.0) $display("current_probe = %e", current_p[($rtoi(probe_time / dt + 0.5) - 1 + steps) % steps]);
+      $display("charge_ref1 = %e", charge_ref1);
+      $display("charge_ref2 = %e", charge_ref2);
+      $display("current_peak = %e", current_peak);
+      $display("mu_model = %.6f", mu_long);
+      if (fast == 0) $display("mu_model_window = %.6f", mu_window);
+      $display("mu_balance = %.6f", balance(0));
+      if (fast == 0) $display("swing_model = %e", swing_peak);
+      $display("slope_per_k = %e", slope);
+      $display("alpha_multiple = %.5f", (alpha != 0.0) ? (phase_warm - phase_cold) / 2.0 / alpha : 0.0);
+      $display("conductance_baseband = %e", -offset_total(0) / period);
+      $display("offset_mu = %.6f", balance(1) - balance(0));
+      $display("offset_k = %.4f", (slope != 0.0) ? (balance(1) - balance(0)) / slope : 0.0);
+
+      // the whole range, each point's slope and multiple from its neighbours
+      if (sweep > 0)
+        for (int celsius = -20; celsius <= 85; celsius += 15) begin
+          bridge_signal(celsius - temperature);
+          mu_here = balance(0);
+          phase_here = fundamental_phase();
+          if (celsius < 0) name = $sformatf("m%0d", -celsius);
+          else name = $sformatf("%0d", celsius);
+          $display("mu_at_%s = %.6f", name, mu_here);
+
+          // slope and multiple over each 15 K step, named by its lower end
+          if (celsius > -20) begin
+            $display("slope_at_%s = %e", previous_name, (mu_here - mu_previous) / 15.0);
+            $display("multiple_at_%s = %.5f", previous_name,
+                     (alpha != 0.0) ? (phase_here - phase_previous) / 15.0 / alpha : 0.0);
+          end
+          mu_previous = mu_here;
+          phase_previous = phase_here;
+          previous_name = name;
+        end
+      $finish;
+    end
   end
 
 endmodule

@@ -21,14 +21,14 @@ def test_missing_tech_figure_fails():
 
 def test_bridge_section_known_answer():
     # 470 um2 at 106.13 aF plus 942 um at 55.27 aF
-    assert body.body(1.0, 470.0, FIGURES) == pytest.approx(101.94e-15, rel=1e-3)
+    assert body.body(1.0, 470.0, FIGURES) == pytest.approx(101.94e-15, rel=1e-3, abs=0)
 
 
 def test_half_at_each_end_on_its_own_nodes():
     lines = ["xr1 sp1 dp sky130_fd_pr__res_generic_po W=1 L=470 m=1", "xm1 a b c d sky130_fd_pr__nfet_01v8 W=1 L=0.15"]
     caps = body.capacitor_lines(body.poly_resistors(lines), FIGURES, "vss")
     assert [c.split()[1:3] for c in caps] == [["sp1", "vss"], ["dp", "vss"]]
-    assert float(caps[0].split()[3]) == pytest.approx(50.97e-15, rel=1e-3)
+    assert float(caps[0].split()[3]) == pytest.approx(50.97e-15, rel=1e-3, abs=0)
 
 
 def test_extracted_sizes_in_metres():
@@ -83,7 +83,7 @@ def test_mim_overlap_comes_off_the_plates_coupling():
     # four 17.2 um units: 1183.36 um2 at 84.03 aF plus 275.2 um at 70.52 aF
     lines = ["X1 ap xp sky130_fd_pr__cap_mim_m3_1 l=17.2 w=17.2"] * 4 + ["Cw1 xp ap 1.8819e-13", "Cw2 ap vss 2e-14"]
     out = body.without_mim_overlap(lines, OVERLAP)
-    assert float(out[4].split()[3]) == pytest.approx(188.19e-15 - 118.85e-15, rel=1e-3)
+    assert float(out[4].split()[3]) == pytest.approx(188.19e-15 - 118.85e-15, rel=1e-3, abs=0)
     assert out[5] == "Cw2 ap vss 2e-14"
 
 

@@ -112,7 +112,7 @@ def test_body_capacitance_raises_the_mean(executable):
 
 
 def test_mean_rises_with_capacitance(executable):
-    common = NETWORK[:3] + NETWORK[5:] + ["+decisions=1024", "+steps=2048", "+settle_periods=8"]
+    common = NETWORK[:3] + NETWORK[5:] + ["+decisions=1024", "+steps=2048"]
     low = figure(run(executable, "+c_series=2.3e-12", "+c_parallel=2.3e-12", *common)[1], "mu_model")
     high = figure(run(executable, "+c_series=2.6e-12", "+c_parallel=2.6e-12", *common)[1], "mu_model")
     assert 0.15 < low < high < 0.85
@@ -121,9 +121,128 @@ def test_mean_rises_with_capacitance(executable):
 def test_warmer_resistors_raise_the_mean(executable):
     # a larger R lags the bridge, so the loop picks the later reference more often,
     # as the transistors do from ss_cold to ss_hot
-    common = NETWORK + ["+alpha=8.9e-4", "+decisions=2048", "+steps=2048", "+settle_periods=8"]
+    common = NETWORK + ["+alpha=8.9e-4", "+decisions=2048", "+steps=2048"]
     cold = figure(run(executable, *common, "+delta_temperature=-20")[1], "mu_model")
     warm = figure(run(executable, *common, "+delta_temperature=20")[1], "mu_model")
     assert warm > cold
     # about 8e-4 per kelvin of the plan, here with the loading and parasitics
     assert 3e-4 < (warm - cold) / 40 < 3e-3
+
+
+def output_admittance(s):
+    """Admittance into one half bridge's output end, the drive at ground, by the
+    same chain matrices turned round."""
+    section = R / SECTIONS
+    parts = [series(section + R_INPUT)]
+    for k in reversed(range(SECTIONS - 1)):
+        parts.append(shunt(s * (C_SECTION + (C_NODE_OUT if k == SECTIONS - 2 else 0))))
+        parts.append(series(section))
+    parts.append(shunt(s * (C + C_NODE_X)))
+    parts.append(series(1 / (s * C)))
+    for k in reversed(range(SECTIONS)):
+        parts.append(shunt(s * (C_END if k == SECTIONS - 1 else C_SECTION)))
+        parts.append(series(section))
+    a, b, c, d = chain(*parts)
+    return d / b
+
+
+QUICK = ["+steps=1024", "+decisions=2048"]
+
+
+def test_baseband_conductance_is_the_chopped_output_admittance(executable):
+    # a square wave chopped onto the bridge and back weighs harmonic n by 8/(pi n)^2
+    r_vcm = 2e6
+    code, text = run(executable, *NETWORK, *QUICK, f"+r_vcm={r_vcm}")
+    assert code == 0
+    expected = 1 / r_vcm + sum(8 / (math.pi * n) ** 2 * output_admittance(2j * math.pi * n / PERIOD).real
+                               for n in range(1, 4001, 2))
+    assert figure(text, "conductance_baseband") == pytest.approx(expected, rel=0.02, abs=0)
+
+
+def test_phase_multiple_matches_the_hand_network(executable):
+    # the model scales R and the input resistance together, as gm tracks 1/R
+    global R, R_INPUT
+    alpha = 8.9e-4
+    code, text = run(executable, *NETWORK, *QUICK, f"+alpha={alpha}")
+    assert code == 0
+    nominal = (R, R_INPUT)
+    phases = []
+    try:
+        for scale in (1 - alpha, 1 + alpha):
+            R, R_INPUT = nominal[0] * scale, nominal[1] * scale
+            phases.append(cmath.phase(transfer(2j * math.pi / PERIOD)))
+    finally:
+        R, R_INPUT = nominal
+    expected = (phases[1] - phases[0]) / 2 / alpha
+    assert -1.0 < expected < -0.3
+    assert figure(text, "alpha_multiple") == pytest.approx(expected, rel=0.02)
+
+
+def test_offset_moves_the_mean_by_its_charge(executable):
+    plus = run(executable, *NETWORK, *QUICK, "+alpha=8.9e-4", "+offset_first=1e-3")[1]
+    minus = run(executable, *NETWORK, *QUICK, "+alpha=8.9e-4", "+offset_first=-1e-3")[1]
+    q1, q2 = figure(plus, "charge_ref1"), figure(plus, "charge_ref2")
+    conductance = figure(plus, "conductance_baseband")
+    expected = -1e-3 * conductance * PERIOD / (q1 - q2)
+    assert figure(plus, "offset_mu") == pytest.approx(expected, rel=0.05)
+    assert figure(minus, "offset_mu") == pytest.approx(-expected, rel=0.05)
+    slope = figure(plus, "slope_per_k")
+    assert 3e-4 < slope < 3e-3
+    assert figure(plus, "offset_k") == pytest.approx(figure(plus, "offset_mu") / slope, rel=0.01)
+
+
+def test_injected_current_shifts_the_mean(tmp_path, executable):
+    current = 2e-7
+    decisions = 4096
+    path = tmp_path / "noise.txt"
+    path.write_text(f"{current}\n" * (decisions + 32))
+    bits = tmp_path / "bits.txt"
+    code, text = run(executable, *NETWORK, "+steps=1024", f"+decisions={decisions}", f"+noise_file={path}",
+                     f"+bits_file={bits}")
+    assert code == 0
+    q1, q2 = figure(text, "charge_ref1"), figure(text, "charge_ref2")
+    expected = (q1 + current * PERIOD) / (q1 - q2)
+    assert figure(text, "mu_model") == pytest.approx(expected, abs=2e-3)
+    assert abs(expected - figure(text, "mu_balance")) > 0.02
+    values = [int(line) for line in bits.read_text().split()]
+    assert len(values) == decisions
+    assert sum(values) / decisions == pytest.approx(figure(text, "mu_model"), abs=1e-6)
+
+
+def test_short_or_missing_noise_file_fails(tmp_path, executable):
+    path = tmp_path / "noise.txt"
+    path.write_text("1e-9\n" * 10)
+    code, text = run(executable, "+steps=1024", "+decisions=64", f"+noise_file={path}")
+    assert code != 0 and "model_error = 1" in text
+    code, text = run(executable, "+steps=1024", "+decisions=64", f"+noise_file={tmp_path / 'none.txt'}")
+    assert code != 0 and "model_error = 1" in text
+
+
+def test_second_integrator_leak_keeps_the_mean(executable):
+    # a leaky second integrator still balances the first one's charge
+    ideal = figure(run(executable, *NETWORK, *QUICK)[1], "mu_model")
+    leaky = figure(run(executable, *NETWORK, *QUICK, "+gain_second=30")[1], "mu_model")
+    assert leaky == pytest.approx(ideal, abs=0.01)
+
+
+def test_first_integrator_gain_drains_the_state(executable):
+    # a first OTA with little gain lets the virtual grounds carry the output,
+    # so the state's charge drains through the bridge and the swing shrinks
+    ideal = figure(run(executable, *NETWORK, *QUICK)[1], "swing_model")
+    weak = figure(run(executable, *NETWORK, *QUICK, "+gain_first=2")[1], "swing_model")
+    assert weak < 0.9 * ideal
+
+
+def test_decision_at_a_time_loop_gives_the_same_bits(tmp_path, executable):
+    decisions = 3000
+    noise = tmp_path / "noise.txt"
+    noise.write_text("".join(f"{3e-7 * math.sin(k / 7.0):.6e}\n" for k in range(decisions + 32)))
+    common = [*NETWORK, "+steps=512", f"+decisions={decisions}", "+offset_first=2e-3", "+gain_first=60",
+              "+gain_second=500", "+offset_comparator=1e-3", f"+noise_file={noise}"]
+    slow, fast = tmp_path / "slow.txt", tmp_path / "fast.txt"
+    assert run(executable, *common, f"+bits_file={slow}")[0] == 0
+    code, text = run(executable, *common, f"+bits_file={fast}", "+fast=1")
+    assert code == 0
+    assert "swing_model" not in text
+    assert fast.read_text() == slow.read_text()
+    assert 0.3 < sum(int(bit) for bit in fast.read_text().split()) / decisions < 0.7

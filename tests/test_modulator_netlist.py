@@ -56,16 +56,17 @@ def test_flat_bridge_values():
     assert len(values["series"]) == 2 and len(values["parallel"]) == 1
     assert values["resistor"].startswith("sky130_fd_pr__res_generic_po")
     # sp1 holds 10 fF to ground and 2 fF to sn1, sn1 30 fF and the same 2 fF;
-    # the other inner nodes hold nothing, so the mean over eight is 44 fF / 8
-    assert values["c_section"] == pytest.approx(44e-15 / 8)
-    assert values["c_node_x"] == pytest.approx(50e-15)
+    # op1 and on1, the other inner nodes of two sections, hold nothing, so the
+    # mean over four is 44 fF / 4
+    assert values["c_section"] == pytest.approx(44e-15 / 4, rel=1e-6, abs=0)
+    assert values["c_node_x"] == pytest.approx(50e-15, rel=1e-6, abs=0)
 
 
 def test_hierarchical_bridge_values():
     values = modulator.bridge_values(HIERARCHICAL, modulator.Core(False))
     assert values["sections"] == 2
     assert values["series"] == ["sky130_fd_pr__cap_mim_m3_1 W=34.6 L=34.6 MF=1 m=1"]
-    assert values["c_section"] == pytest.approx(100e-15 / 8)
+    assert values["c_section"] == pytest.approx(100e-15 / 4, rel=1e-6, abs=0)
 
 
 def test_bridge_without_capacitors_fails():
@@ -83,10 +84,21 @@ def test_body_terminal_goes_to_ground():
 
 def test_node_capacitance_counts_each_capacitor_once():
     lines = ["c1 a vss 1f", "c2 b a 2f", "c3 a a 5f", "c4 b vss 7f"]
-    assert netlist.node_capacitance(lines, "a") == pytest.approx(3e-15)
+    assert netlist.node_capacitance(lines, "a") == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 def test_flat_loop_elements():
     loop = modulator.loop_elements(flat_text(), modulator.Core(True))
     assert loop["cint"] == ["sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4"] * 2
     assert loop["r2"].startswith("0 sky130_fd_pr__res_high_po")
+
+
+def test_mismatch_sample_read_from_the_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* run\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert modulator.is_sample(str(path))
+    path.write_text("* run\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n")
+    assert not modulator.is_sample(str(path))
+    path.write_text("* run\n.param MC_PR_SWITCH=1\n")
+    with pytest.raises(MeasureError):
+        modulator.is_sample(str(path))

@@ -33,9 +33,9 @@ def test_ascii_raw_rejects_garbled(tmp_path, text):
 
 
 def test_spice_numbers():
-    assert netlist.number("60f") == pytest.approx(60e-15)
+    assert netlist.number("60f") == pytest.approx(60e-15, rel=1e-6, abs=0)
     assert netlist.number("2.5MEG") == pytest.approx(2.5e6)
-    assert netlist.number("1e-12") == pytest.approx(1e-12)
+    assert netlist.number("1e-12") == pytest.approx(1e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         netlist.number("abc")
 
@@ -49,7 +49,7 @@ XC4 a vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 .ends
 """
     lines = netlist.subcircuit(text, "cell")
-    assert netlist.node_capacitance(lines, "a") == pytest.approx(50e-15)
-    assert netlist.node_capacitance(lines, "b") == pytest.approx(10e-15)
+    assert netlist.node_capacitance(lines, "a") == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert netlist.node_capacitance(lines, "b") == pytest.approx(10e-15, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         netlist.subcircuit(text, "other")

@@ -83,3 +83,19 @@ def test_read_wrdata_rejects_missing_or_garbled(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         waveform.read_wrdata(str(tmp_path / "none.txt"), ["a"])
+
+
+def test_average_of_a_square_wave_and_an_offset_sine():
+    times, values = square(1e-6, 0.25, 5e-6, 1e-9)
+    assert waveform.average((times, values), 1e-6, 4e-6) == pytest.approx(0.45, rel=1e-3)
+    times = [k * 1e-8 for k in range(1001)]
+    sine = [2e-4 + math.sin(2 * math.pi * t / 1e-6) for t in times]
+    assert waveform.average((times, sine), 2e-6, 7e-6) == pytest.approx(2e-4, abs=1e-6)
+
+
+def test_average_outside_the_record_fails():
+    times, values = square(1e-6, 0.5, 2e-6, 1e-8)
+    with pytest.raises(MeasureError):
+        waveform.average((times, values), 1e-6, 3e-6)
+    with pytest.raises(MeasureError):
+        waveform.average((times, values), 1e-6, 1e-6)

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Resolution at 27 C: each noise source's .noise spectrum of the schematic,
+referred to temperature through the model of the simulated core and integrated through an ideal
+sinc^2 filter of 10 Hz noise bandwidth from 0.01 Hz; a seeded time-domain run
+of the model with the same spectra cross-checks the integral above one over
+its record length. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the figure is an estimate from .noise."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import modulator  # noqa: E402
+import noise_spectra  # noqa: E402
+from measure import figures, resolution  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+
+PERIOD = modulator.PERIOD
+RATE = 1.0 / PERIOD
+RECORD = 2 ** 20
+SEED = 20261220
+
+
+def harmonic_weights(harmonics):
+    """Share of a square wave's power at each odd harmonic, 8 / (pi n)^2."""
+    if not harmonics or any(n % 2 == 0 or n < 1 for n in harmonics):
+        raise MeasureError("the bridge's harmonics must be odd and positive")
+    return numpy.array([8.0 / (math.pi * n) ** 2 for n in harmonics])
+
+
+def baseband_currents(spectra, conductance):
+    """Differential baseband current density of each source, A^2/Hz, as the
+    demodulator hands it to the integrator.
+
+    A voltage between the virtual grounds is chopped onto the bridge and its
+    current chopped back: at baseband it sees the chopped conductance (plus
+    the vcm resistors), and its white part near each harmonic folds down
+    through |Y(n f0)|^2. The bridge's own current noise folds down from the
+    harmonics, each half on its own."""
+    weights = harmonic_weights(spectra["harmonics"])
+    admittance = numpy.asarray(spectra["bridge_admittance"], dtype=complex)
+    chopped = float(numpy.sum(weights * admittance.real))
+    folded = float(numpy.sum(weights * numpy.abs(admittance) ** 2)) - chopped ** 2
+    if folded < 0:
+        raise MeasureError("the bridge's admittance folds less power than its real part carries")
+    frequency = numpy.asarray(spectra["frequency"], dtype=float)
+    currents = {}
+    for group, density in spectra["voltage"].items():
+        density = numpy.asarray(density, dtype=float)
+        currents[f"ota_{group}"] = conductance ** 2 * density + folded * density[-1]
+    bridge = 2.0 * float(numpy.sum(weights * numpy.asarray(spectra["bridge_current"], dtype=float)))
+    currents["bridge"] = numpy.full(len(frequency), bridge)
+    currents["vcm"] = numpy.asarray(spectra["vcm_current"], dtype=float)
+    return currents
+
+
+def model_figures(work, parameters, tag, **extra):
+    """One model run with its own log."""
+    executable = os.path.join(work, "model.vvp")
+    if not os.path.exists(executable):
+        subprocess.run(["iverilog", "-g2012", "-o", executable, os.path.join(ROOT, "model/pastel_model.sv")], check=True)
+    arguments = dict(parameters, **extra)
+    command = ["vvp", "-n", executable] + [f"+{k}={v:.9g}" if isinstance(v, float) else f"+{k}={v}"
+                                           for k, v in arguments.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    open(os.path.join(work, f"model_{tag}.log"), "w").write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"model run {tag} failed, see model_{tag}.log")
+    printed = {}
+    for line in result.stdout.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+    for name in ("charge_ref1", "charge_ref2", "slope_per_k", "mu_balance", "conductance_baseband", "mu_model"):
+        if name not in printed:
+            raise MeasureError(f"model run {tag} printed no {name}")
+    return printed
+
+
+def bits_mean(path, count):
+    bits = numpy.loadtxt(path, dtype=float)
+    if bits.ndim != 1 or len(bits) != count or not numpy.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{path} does not hold {count} decisions")
+    return bits
+
+
+def main():
+    work = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    cells = os.environ["SIGNOFF_NETLIST"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    deck_includes = modulator.includes(header, cells, schematic=True)
+
+    # the model at this corner from the block runs of the simulated core (the
+    # extracted one where it is drawn), as the modulator bench builds it
+    cells_text = open(cells).read()
+    core = modulator.Core(modulator.is_flat(cells_text))
+    core_text = cells_text if core.flat else open(modulator.CORE_BODY).read()
+    values = modulator.bridge_values(core_text, core)
+    blocks = modulator.block_runs(work, "simulated", modulator.includes(header, cells, schematic=not core.flat),
+                                  values, modulator.loop_elements(core_text, core), temp, core)
+    gains = modulator.gain_runs(work, deck_includes)
+    blocks["offset_first"] = blocks["virtual_mean"] - blocks["state_mean"] / gains["gain_first"]
+    parameters = modulator.model_parameters(values, blocks, gains, {"skew_drive": 0.0, "skew_dem": 0.0})
+    base = model_figures(work, parameters, "base")
+
+    # the loading: the input resistance that gm sets moves as gm does
+    step = 0.01
+    loaded = model_figures(work, dict(parameters, r_input=parameters["r_input"] * (1 + step)), "loading")
+    slope = base["slope_per_k"]
+    swing = abs(base["charge_ref1"] - base["charge_ref2"])
+    if slope <= 0 or swing <= 0:
+        raise MeasureError("the model gives no slope or no charge between the references")
+    kelvin_per_amp = PERIOD / (swing * slope)
+    r_gm = blocks["r_input"] - blocks["r_switch"]
+
+    spectra = noise_spectra.spectra(work, deck_includes)
+    kelvin_per_tail = (loaded["mu_balance"] - base["mu_balance"]) / (step * parameters["r_input"]) \
+        * spectra["gm_exponent"] * r_gm / slope
+    frequency = numpy.asarray(spectra["frequency"], dtype=float)
+
+    # every source in K^2/Hz
+    temperature = {name: density * kelvin_per_amp ** 2
+                   for name, density in baseband_currents(spectra, base["conductance_baseband"]).items()}
+    for group, density in spectra["tail"].items():
+        temperature[f"tail_current_{group}"] = numpy.asarray(density, dtype=float) * kelvin_per_tail ** 2
+    contributions = {name: math.sqrt(resolution.filtered_power(frequency, density))
+                     for name, density in temperature.items()}
+    total = math.sqrt(sum(value ** 2 for value in contributions.values()))
+
+    # the same spectra as one equivalent current a decision through the model
+    lowest = RATE / RECORD
+    above_record = math.sqrt(sum(resolution.filtered_power(frequency, density, low=lowest)
+                                 for density in temperature.values()))
+    current_density = sum(temperature.values()) / kelvin_per_amp ** 2
+    warmup = parameters["warmup"]
+    samples = resolution.record(frequency, current_density, 2 * RECORD, RATE, SEED)[:RECORD + warmup]
+    samples[:warmup] = 0.0
+    noise_path = os.path.join(work, "noise_record.txt")
+    numpy.savetxt(noise_path, samples, fmt="%.6e")
+    outputs = {}
+    for tag, extra in (("noisy", {"noise_file": noise_path}), ("quiet", {})):
+        bits_path = os.path.join(work, f"bits_{tag}.txt")
+        model_figures(work, parameters, tag, decisions=RECORD, bits_file=bits_path, fast=1, **extra)
+        filtered = resolution.sinc2_output(bits_mean(bits_path, RECORD), RATE)
+        outputs[tag] = resolution.rms(filtered) / slope
+
+    with open(os.path.join(work, "resolution_spectra.csv"), "w") as table:
+        names = sorted(temperature)
+        table.write("frequency_hz," + ",".join(f"{name}_mk_rthz" for name in names) + "\n")
+        for k, f in enumerate(frequency):
+            table.write(f"{f:.6g}," + ",".join(f"{math.sqrt(temperature[n][k]) * 1e3:.6g}" for n in names) + "\n")
+
+    print(f"core_extracted = {int(core.flat)}")
+    print(f"ib_ota1_ua = {blocks['reference_ua']:.4f}")
+    print(f"mean_model = {base['mu_model']:.6f}")
+    print(f"slope_per_k = {slope:.4e}")
+    print(f"mk_per_uv = {kelvin_per_amp * base['conductance_baseband'] * 1e-3:.4f}")
+    print(f"k_per_unit_tail = {kelvin_per_tail:.3f}")
+    print(f"gm_exponent = {spectra['gm_exponent']:.3f}")
+    for name in sorted(contributions):
+        print(f"{name}_mk = {contributions[name] * 1e3:.4f}")
+    print(f"resolution_mk = {total * 1e3:.4f}")
+    print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")
+    print(f"resolution_time_mk = {outputs['noisy'] * 1e3:.4f}")
+    print(f"quantization_time_mk = {outputs['quiet'] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    figures.run(main, "resolution bench", (subprocess.CalledProcessError,))
