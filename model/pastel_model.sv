@@ -360,23 +360,47 @@ module pastel_model #(parameter int Standalone = 1);
     return polarity * (y - offset_comparator) > 0.0;
   endfunction
 
+  // the counted decisions, with the bits file if one is asked for
+  int ones_long, count_long, ones_window, count_window, bits_handle;
+
+  task automatic record_start();
+    ones_long = 0;
+    count_long = 0;
+    ones_window = 0;
+    count_window = 0;
+    bits_handle = (bits_file != "") ? $fopen(bits_file, "w") : 0;
+  endtask
+
+  task automatic record(input bit bs, input int index);
+    if (index > warmup) begin
+      count_long++;
+      ones_long += bs;
+      if (bits_handle != 0) $fwrite(bits_handle, "%0d\n", bs);
+    end
+    if (index >= window_first && index < window_first + window_length) begin
+      count_window++;
+      ones_window += bs;
+    end
+  endtask
+
+  task automatic record_end(output real mu_long, output real mu_window);
+    if (bits_handle != 0) $fclose(bits_handle);
+    mu_long = real'(ones_long) / count_long;
+    mu_window = (count_window > 0) ? real'(ones_window) / count_window : 0.0;
+  endtask
+
   // the loop, slot by slot, with the control's phase, selection and capture
   task automatic run_loop(output real mu_long, output real mu_window, output real swing_peak);
-    int phase, count_long, count_window, ones_long, ones_window, decision_index, file;
+    int phase, decision_index;
     bit selected, bs, dem;
     real current;
     loop_start();
+    record_start();
     phase = 0;
     selected = 0;
     bs = 0;
-    count_long = 0;
-    ones_long = 0;
-    count_window = 0;
-    ones_window = 0;
     decision_index = 0;
     swing_peak = 0.0;
-    file = 0;
-    if (bits_file != "") file = $fopen(bits_file, "w");
     while (decision_index < decisions + warmup) begin
       phase = (phase + 1) % Phases;
       if (phase == 6) selected = bs;
@@ -388,20 +412,10 @@ module pastel_model #(parameter int Standalone = 1);
       if (phase == 2) begin
         bs = decision();
         decision_index++;
-        if (decision_index > warmup) begin
-          count_long++;
-          ones_long += bs;
-          if (file != 0) $fwrite(file, "%0d\n", bs);
-        end
-        if (decision_index >= window_first && decision_index < window_first + window_length) begin
-          count_window++;
-          ones_window += bs;
-        end
+        record(bs, decision_index);
       end
     end
-    if (file != 0) $fclose(file);
-    mu_long = real'(ones_long) / count_long;
-    mu_window = real'(ones_window) / count_window;
+    record_end(mu_long, mu_window);
   endtask
 
   // The same loop a decision at a time: between two decisions the slots are
@@ -445,28 +459,21 @@ module pastel_model #(parameter int Standalone = 1);
   endtask
 
   task automatic run_fast(output real mu_long);
-    int decision_index, ones_long, count_long, code, file;
+    int decision_index, code;
     bit older, old, bs;
-    real current, next1, next2;
+    real current, next1, next2, mu_window;
     window_maps();
     loop_start();
+    record_start();
 
     // slots 1 and 2 before the first decision, as in the slot loop
     current = (injected.size() > 0) ? injected[0] : 0.0;
     for (int slot = 1; slot <= 2; slot++) loop_slot(reference_high(0, slot), slot, current);
     bs = decision();
     decision_index = 1;
+    record(bs, decision_index);
     older = 0;
     old = 0;
-    ones_long = 0;
-    count_long = 0;
-    file = 0;
-    if (bits_file != "") file = $fopen(bits_file, "w");
-    if (decision_index > warmup) begin
-      count_long++;
-      ones_long += bs;
-      if (file != 0) $fwrite(file, "%0d\n", bs);
-    end
     while (decision_index < decisions + warmup) begin
       code = {older, old, bs};
       current = (decision_index < injected.size()) ? injected[decision_index] : 0.0;
@@ -481,14 +488,9 @@ module pastel_model #(parameter int Standalone = 1);
       old = bs;
       bs = decision();
       decision_index++;
-      if (decision_index > warmup) begin
-        count_long++;
-        ones_long += bs;
-        if (file != 0) $fwrite(file, "%0d\n", bs);
-      end
+      record(bs, decision_index);
     end
-    if (file != 0) $fclose(file);
-    mu_long = real'(ones_long) / count_long;
+    record_end(mu_long, mu_window);
   endtask
 
   // one equivalent current a decision, in amperes, from the warm-up on
