@@ -317,7 +317,10 @@ wrdata {work}/core_{tag}.txt {saved}
 def gain_runs(work, deck_includes):
     """DC gains of the two OTAs as inverting amplifiers of ten, and the
     comparator's threshold from its decisions on a slow ramp. The OTAs are the
-    schematic ones: extraction adds only capacitance, which no DC gain sees."""
+    schematic ones: extraction adds only capacitance, which no DC gain sees.
+    The feedback resistors are 100 Mohm, so that they load the outputs far less
+    than the first OTA's 2 Mohm common-mode sense does; in the integrators no
+    resistor loads either output at DC."""
     cycles = 48
     deck = f"""* gains and threshold for the model
 {deck_includes}
@@ -328,19 +331,19 @@ vstep step 0 0
 * first OTA about vcm
 b1p s1p 0 v=v(vcm)+v(step)/2
 b1n s1n 0 v=v(vcm)-v(step)/2
-r1ip s1p a1p 100k
-r1in s1n a1n 100k
-r1fp o1n a1p 1meg
-r1fn o1p a1n 1meg
+r1ip s1p a1p 10meg
+r1in s1n a1n 10meg
+r1fp o1n a1p 100meg
+r1fn o1p a1n 100meg
 xota1 a1p a1n o1p o1n o1p o1n ib_ota1 vdd 0 ota_telescopic
 
 * second OTA about the first one's output common mode
 b2p s2p 0 v=(v(o1p)+v(o1n))/2+v(step)/2
 b2n s2n 0 v=(v(o1p)+v(o1n))/2-v(step)/2
-r2ip s2p a2p 100k
-r2in s2n a2n 100k
-r2fp o2n a2p 1meg
-r2fn o2p a2n 1meg
+r2ip s2p a2p 10meg
+r2in s2n a2n 10meg
+r2fp o2n a2p 100meg
+r2fn o2p a2n 100meg
 xota2 a2p a2n o2p o2n o2p o2n ib_ota2 vdd 0 ota_miller
 
 * comparator about the second OTA's output common mode, -15 to 15 mV over {cycles}

@@ -19,12 +19,12 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
 save i(vdd) v(vdd) @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
-tran 2n 28u 0 5n
+tran 2n 14u 0 5n
 meas tran reference find @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id] at=1.5u
 meas tran supply find v(vdd) at=1.5u
 
-* eight whole drive periods after the bridge has settled
-meas tran current avg i(vdd) from=12u to=28u
+* four whole drive periods after the bridge has settled
+meas tran current avg i(vdd) from=6u to=14u
 let ib_ota1_ua = reference * 1e6
 let outside = (ib_ota1_ua lt 1.1) + (ib_ota1_ua gt 3.4)
 if outside

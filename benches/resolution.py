@@ -109,11 +109,13 @@ def main():
     gains = modulator.gain_runs(work, deck_includes)
     blocks["offset_first"] = blocks["virtual_mean"] - blocks["state_mean"] / gains["gain_first"]
     parameters = modulator.model_parameters(values, blocks, gains, {"skew_drive": 0.0, "skew_dem": 0.0})
-    base = model_figures(work, parameters, "base")
+    base = model_figures(work, parameters, "base", fast=1)
 
-    # the loading: the input resistance that gm sets moves as gm does
+    # the loading: the input resistance that gm sets moves as gm does; only
+    # the balance is read, so the loop runs few decisions
     step = 0.01
-    loaded = model_figures(work, dict(parameters, r_input=parameters["r_input"] * (1 + step)), "loading")
+    loaded = model_figures(work, dict(parameters, r_input=parameters["r_input"] * (1 + step), decisions=64),
+                           "loading")
     slope = base["slope_per_k"]
     swing = abs(base["charge_ref1"] - base["charge_ref2"])
     if slope <= 0 or swing <= 0:
@@ -145,11 +147,13 @@ def main():
     samples[:warmup] = 0.0
     noise_path = os.path.join(work, "noise_record.txt")
     numpy.savetxt(noise_path, samples, fmt="%.6e")
+    # the record with the noise, and a quarter as long without it for the
+    # quantization alone
     outputs = {}
-    for tag, extra in (("noisy", {"noise_file": noise_path}), ("quiet", {})):
+    for tag, length, extra in (("noisy", RECORD, {"noise_file": noise_path}), ("quiet", RECORD // 4, {})):
         bits_path = os.path.join(work, f"bits_{tag}.txt")
-        model_figures(work, parameters, tag, decisions=RECORD, bits_file=bits_path, fast=1, **extra)
-        filtered = resolution.sinc2_output(bits_mean(bits_path, RECORD), RATE)
+        model_figures(work, parameters, tag, decisions=length, bits_file=bits_path, fast=1, **extra)
+        filtered = resolution.sinc2_output(bits_mean(bits_path, length), RATE)
         outputs[tag] = resolution.rms(filtered) / slope
 
     with open(os.path.join(work, "resolution_spectra.csv"), "w") as table:

@@ -144,9 +144,11 @@ On a fresh machine of this kind, two commands do all the set-up and work:
 | `make run` | netlists the leaf cells, synthesises the control logic, compiles the model, draws and extracts the core, then runs the whole circuit on the extracted core against the model at the typical corner |
 | `make run-schematic` | the same run with the schematic core and its poly bodies |
 | `make test` | the same build, then the tests of the measurement code, the extraction, the model and the netlist converter (installs pytest if it is missing) |
+| `make plots` | the datasheet's curves from the bench outputs of the last `signoff run` of `signoff/pastel_bridge.toml` (needs matplotlib) |
 
-CI runs `.ci/run`, which installs what it needs, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` side by side with the block benches, and prints `signoff/pending`.
+CI runs `.ci/run`, which installs what it needs, builds everything, runs `signoff run` on every
+configuration in `signoff/` side by side with the block benches and `make test`, and prints
+`signoff/pending`.
 
 Files
 -----
@@ -157,11 +159,12 @@ Files
 | `spice/` | hand-written levels above them: core (the bridge and integrator1, the first integrator from the bridge outputs on), integrator2, pastel_bridge |
 | `layout/` | the core's Magic Tcl script, the project's extraction and the picture script |
 | `rtl/control.sv` | conversion control |
-| `logic/` | Yosys script and the converter that makes the control logic a transistor-level SPICE netlist of kit cells |
+| `logic/` | the control's closed-loop and reset testbenches, its stock OpenROAD flow script and constraints, the Yosys script and the converter that makes it a transistor-level SPICE netlist of kit cells |
 | `model/pastel_model.sv` | real-number model of the bridge and the loop |
 | `benches/` | ngspice decks and the scripts that read them |
 | `measure/` | readers and figure extraction used by the benches |
 | `tests/` | tests of the measurement code, the extraction, the model and the converter; planted faults in `tests/faults/` |
+| `doc/datasheet.rst` | the datasheet, with its curves in `doc/figures/` made by `doc/plots.py` |
 | `doc/design_review.rst` | the findings of the design review and what covers each |
 | `doc/crossed_corners.rst` | the blocks at the crossed corners |
 | `doc/notes/` | design failures met on the way, with cause and fix |
@@ -180,5 +183,6 @@ modulator's; making it shorter needs fewer or cheaper whole-circuit runs, which 
 Tools
 -----
 
-ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Yosys with read_slang, Magic, netgen and KLayout,
-the sky130A kit under `$PDK_ROOT`, Python 3 with pytest.
+ngspice 45 with d_cosim and Icarus Verilog 13, xschem, Yosys with read_slang, Magic, netgen, KLayout,
+OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`,
+Python 3 with NumPy and pytest, and matplotlib for `make plots`.
