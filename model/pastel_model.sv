@@ -288,6 +288,11 @@ module pastel_model #(parameter int Standalone = 1);
     r_input = r_input_0 * scale;
   endtask
 
+  // the resistors' own coefficient at an offset from the corner's temperature
+  function automatic real local_alpha(input real delta);
+    return (alpha + 2.0 * alpha_square * delta) / (1.0 + alpha * delta + alpha_square * delta * delta);
+  endfunction
+
   task automatic bridge_signal(input real delta);
     set_temperature(delta);
     bridge_period(1.0);
@@ -624,7 +629,8 @@ module pastel_model #(parameter int Standalone = 1);
           if (celsius > -20) begin
             $display("slope_at_%s = %e", previous_name, (mu_here - mu_previous) / 15.0);
             $display("multiple_at_%s = %.5f", previous_name,
-                     (alpha != 0.0) ? (phase_here - phase_previous) / 15.0 / alpha : 0.0);
+                     (alpha != 0.0) ? (phase_here - phase_previous) / 15.0 / local_alpha(celsius - 7.5 - temperature)
+                                    : 0.0);
           end
           mu_previous = mu_here;
           phase_previous = phase_here;

@@ -246,3 +246,17 @@ def test_decision_at_a_time_loop_gives_the_same_bits(tmp_path, executable):
     assert "swing_model" not in text
     assert fast.read_text() == slow.read_text()
     assert 0.3 < sum(int(bit) for bit in fast.read_text().split()) / decisions < 0.7
+
+
+def test_phase_multiple_holds_over_the_range_from_either_end(executable):
+    # alpha and its square as at the cold and the hot corner, each about its own temperature
+    cold = run(executable, *NETWORK, "+steps=1024", "+decisions=64", "+sweep=1", "+temperature=-20",
+               "+alpha=8.5e-4", "+alpha_square=8.3e-7")[1]
+    scale = 1 + 8.5e-4 * 105 + 8.3e-7 * 105 ** 2
+    hot_alpha = (8.5e-4 + 2 * 8.3e-7 * 105) / scale
+    hot = run(executable, *NETWORK, "+steps=1024", "+decisions=64", "+sweep=1", "+temperature=85",
+              f"+alpha={hot_alpha}", f"+alpha_square={8.3e-7 / scale}")[1]
+    for name in ("multiple_at_m20", "multiple_at_70"):
+        assert figure(cold, name) == pytest.approx(figure(hot, name), rel=0.01)
+    assert figure(cold, "multiple_at_m20") == pytest.approx(figure(cold, "multiple_at_70"), rel=0.02)
+    assert figure(cold, "slope_at_70") > figure(cold, "slope_at_m20") > 0
