@@ -600,13 +600,14 @@ def main():
     # is the one that counts
     blocks["offset_first"] = circuit["virtual_mean"] - circuit["state_mean"] / gains["gain_first"]
     parameters = model_parameters(values, blocks, gains, circuit)
-    # a mismatch sample needs only its mean; the layout's and the bodies' shifts
-    # and the temperature sweep are corner figures
+    # a mismatch sample needs only its mean; the temperature sweep is a corner
+    # figure, and the layout's and the bodies' shifts are read at tt
     sample = is_sample(header)
     model = model_run(work, dict(parameters, sweep=0 if sample else 1))
+    shifts = not sample and os.environ["SIGNOFF_CORNER"] == "tt"
 
     # the schematic core's block runs, for the difference that the layout makes
-    if core.flat and not sample:
+    if core.flat and shifts:
         schematic_core = Core(False)
         schematic_text = open(CORE_BODY).read()
         schematic_values = bridge_values(schematic_text, schematic_core)
@@ -621,7 +622,7 @@ def main():
     # series capacitor's bottom plate, which is what it carries beyond a body end
     bare = dict(parameters, c_section=0.0, c_end=0.0, c_node_out=0.0,
                 c_node_x=values["c_node_x"] - values["c_end"])
-    model_bare = model if sample else model_run(work, bare)
+    model_bare = model_run(work, bare) if shifts else model
 
     print(f"core_extracted = {int(core.flat)}")
     print(f"ib_ota1_ua = {circuit['reference_ua']:.4f}")
@@ -643,7 +644,7 @@ def main():
     print(f"mean_transistor = {circuit['mean']:.6f}")
     print(f"mean_model = {model['mu_model']:.6f}")
     print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
-    if not sample:
+    if shifts:
         print(f"mean_model_schematic = {model_schematic['mu_model']:.6f}")
         print(f"layout_shift = {model['mu_model'] - model_schematic['mu_model']:.6f}")
         print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")

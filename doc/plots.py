@@ -68,15 +68,18 @@ def noise_spectrum(run):
     if not rows:
         raise MeasureError(f"{path} holds no rows")
     frequency = [float(row["frequency_hz"]) for row in rows]
+    densities = {name[:-len("_mk_rthz")]: [float(row[name]) for row in rows] for name in rows[0]
+                 if name != "frequency_hz"}
+    largest = max(max(values) for values in densities.values())
+
+    # sources a thousand times below the largest would only stretch the axis
+    shown = {name: values for name, values in densities.items() if max(values) > 1e-3 * largest}
+    colours = plot.get_cmap("tab10")
     figure, axes = plot.subplots(figsize=SIZE)
-    for name in rows[0]:
-        if name == "frequency_hz":
-            continue
-        density = [float(row[name]) for row in rows]
-        if max(density) <= 0:
-            continue
-        axes.loglog(frequency, density, label=name[:-len("_mk_rthz")], linewidth=1)
+    for index, (name, values) in enumerate(sorted(shown.items())):
+        axes.loglog(frequency, values, label=name, linewidth=1, color=colours(index % 10))
     axes.set_xlim(0.01, 1e4)
+    axes.set_ylim(1e-3 * largest, 2 * largest)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("mK/sqrt(Hz)")
     axes.set_title("noise referred to temperature, schematic .noise at 27 C", fontsize=9)

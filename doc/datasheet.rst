@@ -1,0 +1,452 @@
+pastel-bridge datasheet
+=======================
+
+pastel-bridge is a temperature sensor for SKY130 at 1.8 V. A Wien bridge of n+ poly resistors and MIM
+capacitors is driven by square waves at f0 = 500 kHz, and its phase, which follows the resistors'
+temperature coefficient, is read by a phase-domain second-order delta-sigma modulator. The output is a
+bitstream at 500 kHz whose mean follows die temperature at about 1e-3 per kelvin. A decimation filter
+and the trim are the system's.
+
+The design is a port of A High-Resolution, Resistor-Based Smart Temperature Sensor (Luo, 2015),
+Chapters 3 and 4, whose reasons for each block still hold. What changed, and why, is given at the end.
+
+Operation
+---------
+
+Each half bridge is a series R and C from its driver to node x, a parallel C from node x to ground and
+an output R from node x to a virtual ground of the first integrator. Complementary inverters drive the
+two halves with square waves at f0 = 1/(2 pi R C), so the output currents are opposite and lag or lead
+the drive by a phase that moves with R. A switch demodulator steers both currents into the first
+integrator's virtual grounds with the polarity of dem, a square wave at f0 that rises 3 clock slots
+(67.5 degrees) or 5 slots (112.5 degrees) after the drive. The integrator therefore collects, each
+period, the bridge charge demodulated against one of two reference phases, and the comparator's
+decision on the second integrator's output chooses the reference for the next period. The loop keeps
+the integrated charge bounded, so the fraction mu of periods on the later reference settles where the
+two references' charges balance:
+
+    mu = Q1 / (Q1 - Q2)
+
+Q1 and Q2 are the charges that the bridge delivers in one period against each reference. Near
+mu = 0.5 the two references sit 22.5 degrees either side of quadrature with the current, and
+d mu / d phi = 1 / (2 tan 22.5 deg) = 1.21 per radian.
+
+The first integrator is active-RC on a telescopic OTA with continuous common-mode feedback, with Rz in
+series with each Cint near 1/gm of the pair's half circuit to cancel the right-half-plane zero. The
+second integrator is a Miller OTA with input resistors R2 and a feedforward resistor Rff in series with
+C2, so the comparator sees the second integrator's state plus Rff/R2 of the first's. The comparator has
+two preamplifier stages and a dynamic latch.
+
+A beta multiplier on the bridge's own poly biases every block. The first OTA's pair therefore has a
+transconductance that follows 1/R over temperature and process, and its input impedance loads the
+bridge as a fixed fraction k of R (about 0.04). This keeps the phase slope a fixed multiple of alpha.
+The pair's gm times R is 28.2 to 29.0 over the five corners and gm times Rz is 0.98 to 1.03 (bench
+`tracking`, schematic).
+
+::
+
+   clk 8 MHz --> control --drive--> wien_bridge --bp/bn--> demodulator --> vgp/vgn
+   rst_n -->        |  ^                                                     |
+                    |  +-- compp/compn <-- comparator <-- integrator2 <-- core OTA, Cint, Rz
+                    +--dem (67.5 or 112.5 deg, by bs) --> demodulator
+                    +--eval --> comparator
+                    +--reset --> core, integrator2
+                    +--bs, strobe --> output
+   bias (beta multiplier on the bridge's poly, start-up, vcm replica) --> every block
+
+Ports
+-----
+
+The analog macro is the SPICE subcircuit pastel_bridge. Its inputs come from the conversion control
+(rtl/control.sv) through sky130_fd_sc_hd__buf_2 buffers, and the clock reaches the control through a
+kit inverter.
+
++---------+--------+--------------------------------------------------------------------------+
+| Port    | Dir    | Function                                                                 |
++=========+========+==========================================================================+
+| drive   | in     | bridge drive, clk / 16 with a 50 % duty cycle, CMOS levels               |
++---------+--------+--------------------------------------------------------------------------+
+| dem     | in     | demodulation phase, high for 8 slots from slot 3 (bs = 0) or 5 (bs = 1)  |
++---------+--------+--------------------------------------------------------------------------+
+| eval    | in     | comparator evaluate, high in slots 1 and 2                               |
++---------+--------+--------------------------------------------------------------------------+
+| reset   | in     | high: both integrators' differential states are shorted to zero          |
++---------+--------+--------------------------------------------------------------------------+
+| compp,  | out    | comparator decision, both high while eval is low                         |
+| compn   |        |                                                                          |
++---------+--------+--------------------------------------------------------------------------+
+| vdd,    | supply | 1.62 to 1.98 V, one supply for the analog blocks and the bridge drivers  |
+| vss     |        |                                                                          |
++---------+--------+--------------------------------------------------------------------------+
+
+The conversion control's own ports are the ones a user of the IP connects:
+
++---------+--------+--------------------------------------------------------------------------+
+| Port    | Dir    | Function                                                                 |
++=========+========+==========================================================================+
+| clk     | in     | 8 MHz, 50 % duty cycle; 16 slots of 22.5 degrees make one drive period   |
++---------+--------+--------------------------------------------------------------------------+
+| rst_n   | in     | asserted low asynchronously, released through two flip-flops             |
++---------+--------+--------------------------------------------------------------------------+
+| bs      | out    | the decision of the last period, 1 selects the later reference           |
++---------+--------+--------------------------------------------------------------------------+
+| strobe  | out    | high for one clock a decision, in slot 3; bs changes at its rising edge  |
++---------+--------+--------------------------------------------------------------------------+
+
+Every output of the control is registered. Slot 0 begins at the clock edge where drive rises. While
+rst_n is low, drive, eval, strobe and bs are low, dem is low and reset is high; reset falls on the
+second clock edge after rst_n rises, and drive first rises one slot later. The selection between the
+references changes only at slot 6, where both references are high, so dem never glitches.
+
++------+-------+------------------+-------------------------------------------------+
+| Slot | drive | eval             | Event                                           |
++======+=======+==================+=================================================+
+| 0    | rises | low              |                                                 |
++------+-------+------------------+-------------------------------------------------+
+| 1, 2 | high  | high             | comparator decides at eval's rising edge        |
++------+-------+------------------+-------------------------------------------------+
+| 3    | high  | low              | bs captured, strobe high; dem rises if bs was 0 |
++------+-------+------------------+-------------------------------------------------+
+| 5    | high  | low              | dem rises if bs was 1                           |
++------+-------+------------------+-------------------------------------------------+
+| 6    | high  | low              | the new selection takes effect                  |
++------+-------+------------------+-------------------------------------------------+
+| 8    | falls | low              |                                                 |
++------+-------+------------------+-------------------------------------------------+
+
+Operating conditions
+--------------------
+
++-----------------------------+------------------------------------------+
+| Parameter                   | Range                                    |
++=============================+==========================================+
+| supply                      | 1.62 to 1.98 V                           |
++-----------------------------+------------------------------------------+
+| die temperature             | -20 to 85 C, the bridge at the die's     |
++-----------------------------+------------------------------------------+
+| clock                       | 8 MHz from outside, f0 = 500 kHz         |
++-----------------------------+------------------------------------------+
+| process                     | SKY130 tt, ss and ff with resistor and   |
+|                             | capacitor corners moving together        |
++-----------------------------+------------------------------------------+
+
+Transfer function
+-----------------
+
+With the output held at a virtual ground through the front end's input resistance kR, one half
+bridge passes the current
+
+    I / V = 1 / (Z1 + Z2 + s C Z1 Z2),   Z1 = R + 1/(s C),   Z2 = (1 + k) R
+
+At u = omega R C its phase is
+
+    phi = -atan( ((1 + k) u - 1/u) / (3 + 2k) )
+
+R follows the die temperature as R0 (1 + alpha dT), so du/dT = alpha u, while k stays fixed because
+the first OTA's gm follows 1/R. At u = 1 the slope of the fundamental's phase is therefore
+
+    d phi / dT = -alpha (2 + k) / (3 + 2k) / (1 + (k / (3 + 2k))^2)
+
+which is -(2/3) alpha for the unloaded bridge (Luo, Eq. 3.13) and -0.662 alpha for the loading here
+(k = 0.038, from the core's input resistance of 4.59 kohm at f0, modulator bench at tt). With
+d mu / d phi = 1.21 per radian and alpha = 891.6 ppm/K this gives d mu / dT = 7.1e-4 per kelvin for the
+fundamental of a lumped bridge.
+
+The model (model/pastel_model.sv) integrates the drawn bridge in time: every resistor is five RC
+sections with the body capacitance that the layout gives it (106 fF a section), node x carries the
+320 fF of the extraction, and the drivers, switches and skews are those of the block runs. It gives a
+fundamental phase slope of -0.829 alpha at tt, a quarter steeper than the lumped derivation, because
+the bodies' distributed capacitance adds phase that grows with R. Its bitstream slope, with every
+harmonic of the square drive demodulated, is 9.95e-4 per kelvin at tt (modulator bench, extracted
+core's block runs); the fundamental alone would give 1.21 x 0.829 x 891.6e-6 = 8.9e-4.
+
+Changes from the 180 nm original
+--------------------------------
+
+The original (A High-Resolution, Resistor-Based Smart Temperature Sensor, Luo, Sections 3.2 to 3.4
+and 5.1) used silicided p+ poly with alpha of about 0.28 %/K, R = 32 kohm and a 1.8 V supply, and drew
+about 9 uA in the bridge and 52 uA in the readout.
+
++----------------------+--------------------------+---------------------------------------------------+
+| Item                 | Here                     | Reason                                            |
++======================+==========================+===================================================+
+| resistor             | res_generic_po, n+ poly, | The kit's silicided poly is not a resistor        |
+|                      | 48.2 ohm/sq,             | device. Of its poly resistors, n+ poly has about  |
+|                      | alpha = 891.6 ppm/K      | twice the coefficient of p+ poly; the p- poly     |
+|                      |                          | loses its coefficient in ngspice. The cost is     |
+|                      |                          | area (2500 squares a resistor) and a coefficient  |
+|                      |                          | three times lower than the original's, which      |
+|                      |                          | lowers the slope and raises every noise source    |
+|                      |                          | referred to temperature by the same factor.       |
++----------------------+--------------------------+---------------------------------------------------+
+| bridge R             | 120 kohm a resistor      | Raised from 32 kohm so that the bridge and its    |
+|                      |                          | drivers stay within the power row, and then so    |
+|                      |                          | that its peak output current stays within a       |
+|                      |                          | quarter of the first OTA's branch current at ff   |
+|                      |                          | and -20 C, which keeps the loading linear. The    |
+|                      |                          | bridge's thermal noise in temperature grows as    |
+|                      |                          | the square root of R, so the raise costs a factor |
+|                      |                          | of 1.9 on that line (0.58 mK here).               |
++----------------------+--------------------------+---------------------------------------------------+
+| supply               | 1.8 V, held over 1.62 to | The original was designed at 1.8 V alone. At      |
+|                      | 1.98 V                   | 1.62 V and -20 C a standard-threshold input pair  |
+|                      |                          | leaves its tail no headroom, so the first OTA's   |
+|                      |                          | pair is pfet_01v8_lvt and vcm comes from a        |
+|                      |                          | replica of the pair and its tail.                 |
++----------------------+--------------------------+---------------------------------------------------+
+| first OTA bias       | beta multiplier on the   | As in the original (Section 4.2.9), so the pair's |
+|                      | bridge's own poly, with  | gm follows 1/R; the start-up stays connected and  |
+|                      | a start-up that senses   | is cut off by the core current instead of an      |
+|                      | the core current         | external switch.                                  |
++----------------------+--------------------------+---------------------------------------------------+
+| capacitors           | cap_mim_m3_1, 1.87 pF    | C re-centred with the poly bodies and the drawn   |
+|                      | each                     | node capacitance so that the mean at tt stays     |
+|                      |                          | near 0.5.                                         |
++----------------------+--------------------------+---------------------------------------------------+
+
+Limits of the estimates
+-----------------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so every
+noise figure here is an estimate from .noise runs of the schematic at the operating point, referred to
+temperature through the model. The kit gives the poly resistors no flicker noise, so the bridge's
+excess noise, which limited the original's measured resolution (Luo, Section 5.2.1), is not in the
+estimate. The white noise of the virtual grounds that folds down from the drive's harmonics is counted
+up to the fifteenth harmonic (7.5 MHz). The offsets are those of a block run without mismatch at each
+corner and of three fixed-seed mismatch samples at tt, not a distribution.
+
+Performance
+-----------
+
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run` on
+`signoff/pastel_bridge.toml`, its reports and the benches' logs), unless its line names another run.
+"Extracted" means that the drawn core was simulated from its extraction with the poly bodies, the
+other blocks from their schematics; signoff labels every row of this kind of configuration "on the
+schematic".
+
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| Row                    | Limit      | tt      | ss_cold | ss_hot  | ff_cold | ff_hot  | From      |
++========================+============+=========+=========+=========+=========+=========+===========+
+| decisions_tt: mean of  | +-0.025    | +0.0055 |         |         |         |         | extracted |
+| 128 decisions minus    |            |         |         |         |         |         | and model |
+| the model's            |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| decisions: the same    | +-0.04     | +0.0055 | +0.0003 | -0.0034 | +0.0082 | +0.0058 | extracted |
+|                        |            |         |         |         |         |         | and model |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| decisions_mismatch:    | +-0.04     | -0.0024, +0.0145, +0.0059 (three samples)   | extracted |
+| the same, fixed seeds  |            |                                             | and model |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| readout_noise: readout | <= 1       | 0.601   |         |         |         |         | schematic |
+| over the bridge's      |            |         |         |         |         |         | .noise    |
+| thermal noise, 1 kHz   |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| resolution, 10 Hz      | <= 5 mK    | 4.00 mK |         |         |         |         | model and |
+| sinc2 (stretch 2 mK)   |            |         |         |         |         |         | schematic |
+|                        |            |         |         |         |         |         | .noise    |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| power at 1.8 V, logic  | <= 120 uW  | 108.1   |         |         |         |         | extracted |
+| as kit cells (stretch  |            | uW      |         |         |         |         |           |
+| 60 uW)                 |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| pm_int1, first         | >= 55 deg  | 80.7    | 81.0    | 80.7    | 80.7    | 80.3    | extracted |
+| integrator             |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| pm_cm1, its common     | >= 45 deg  | 55.8    | 60.2    | 60.5    | 52.0    | 52.4    | extracted |
+| mode                   |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| pm_int2, second        | >= 45 deg  | 68.9    | 71.9    | 69.0    | 68.0    | 65.7    | extracted |
+| integrator             |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| pm_cm2, its common     | >= 45 deg  | 90.6    | 87.7    | 87.8    | 92.1    | 91.9    | extracted |
+| mode                   |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| startup: bias within   | <= 20 us   | 0       | 0       | 0       | 0       | 0       | extracted |
+| 5 % after a 10 us ramp |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| logic_bench: failures  | 0          | 0                                           | RTL and   |
+| of the closed loop     |            |                                             | model     |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| logic_reset: unknown   | 0          | 0                                           | RTL       |
+| outputs after reset    |            |                                             |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| flow_routing:          | 0          | 0                                           | routed    |
+| violations             |            |                                             | control   |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| flow_slack: worst at   | >= 0 ns    | +0.089 ns (hold, fast corner)               | routed    |
+| slow and fast, 5 %     |            |                                             | control   |
+| derate                 |            |                                             |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+
+The stretch rows are printed and gate nothing: the resolution is 4.00 mK against 2 mK, and the power
+108.1 uW against 60 uW. The drawn core's own configuration (`signoff/core.toml`) passes DRC, LVS and
+its extraction in the same run, with pm_int1 as above.
+
+Bitstream mean against temperature
+----------------------------------
+
+.. image:: figures/mean_temperature.png
+
+The model sweeps each corner's bridge over the whole range with the resistors' first and second
+temperature coefficients from that corner's block runs and the input resistance following R. The
+mean and its slope, model with the extracted core's block runs:
+
++---------+-------------+-------------+-------------+--------------------+---------------------+
+| Corner  | mu at -20 C | mu at 25 C  | mu at 85 C  | slope, per K       | transistors at the  |
+|         |             |             |             | (-20 to 85 C)      | corner's own temp.  |
++=========+=============+=============+=============+====================+=====================+
+| tt      | 0.456       | 0.500       | 0.561       | 9.6e-4 to 1.03e-3  | 0.508 at 27 C       |
++---------+-------------+-------------+-------------+--------------------+---------------------+
+| ss_cold | 0.734       | 0.777       | 0.838       | 9.4e-4 to 1.04e-3  | 0.734 at -20 C      |
++---------+-------------+-------------+-------------+--------------------+---------------------+
+| ss_hot  | 0.735       | 0.778       | 0.839       | 9.4e-4 to 1.04e-3  | 0.836 at 85 C       |
++---------+-------------+-------------+-------------+--------------------+---------------------+
+| ff_cold | 0.155       | 0.206       | 0.274       | 1.11e-3 to 1.15e-3 | 0.164 at -20 C      |
++---------+-------------+-------------+-------------+--------------------+---------------------+
+| ff_hot  | 0.157       | 0.207       | 0.275       | 1.10e-3 to 1.15e-3 | 0.281 at 85 C       |
++---------+-------------+-------------+-------------+--------------------+---------------------+
+
+ss_cold and ss_hot differ only in the temperature that the other blocks see, and their sweeps agree
+within 0.001; so do ff_cold and ff_hot. The spread between process corners (0.30 in mean at 25 C) is
+the resistor and capacitor corners moving RC by about 25 %, and is what the trim removes. The mean
+stays inside 0.15 to 0.85, where the loop is linear, with 0.006 to spare at ff_cold and 0.011 at ss_hot
+(the model's means at those corners, 0.156 and 0.839); at the crossed corners the `mean_range` bench,
+which has no measured skews, reads 0.154 to 0.839.
+
+Resolution
+----------
+
+Each source's spectrum comes from a .noise run of the schematic at 27 C, from 0.01 Hz to 100 kHz
+(benches/noise_spectra.py). The resolution bench refers each spectrum to the baseband current that the
+demodulator hands to the first integrator, and that current to temperature through the model of the
+extracted core at tt, then integrates it through an ideal sinc2 filter of 10 Hz noise bandwidth (two
+cascaded averages of 33.3 ms) from 0.01 Hz. A voltage between the virtual grounds counts 2.94 mK per
+uV at baseband, and dI/I of the first OTA's tail current counts 18.1 K per unit through the loading.
+
++-------------------------------------------------------------+---------+
+| Source                                                      | mK rms  |
++=============================================================+=========+
+| bridge thermal noise, folded down from the harmonics of f0  | 0.58    |
++-------------------------------------------------------------+---------+
+| first OTA loads (XM9, XM10 and the CMFB-driven XM17, XM18)  | 3.08    |
++-------------------------------------------------------------+---------+
+| first OTA input pair                                        | 2.06    |
++-------------------------------------------------------------+---------+
+| first OTA cascodes and their bias                           | 0.18    |
++-------------------------------------------------------------+---------+
+| first OTA common-mode feedback                              | 0.01    |
++-------------------------------------------------------------+---------+
+| vcm resistors                                               | 0.17    |
++-------------------------------------------------------------+---------+
+| tail current through the loading, from the bias cell        | 1.34    |
++-------------------------------------------------------------+---------+
+| tail current through the loading, from the tail devices     | 0.31    |
++-------------------------------------------------------------+---------+
+| total, root sum of squares (row 5 mK, stretch 2 mK)         | 4.00    |
++-------------------------------------------------------------+---------+
+
+.. image:: figures/resolution_spectrum.png
+
+Flicker noise of the first OTA's loads and pair dominates: together they are 518 nV/sqrt(Hz) at
+1 Hz, against 0.4 uV/sqrt(Hz) in the plan, because the loads run at about 0.55 of the pair's gm. The
+stretch row of 2 mK needs the first integrator chopped, which is later work.
+
+A seeded time-domain run of the model cross-checks the integral. The spectra, summed as one current,
+drive the model's loop for 2^20 decisions (2.1 s) and the bitstream passes through the same sinc2
+filter. Its rms is 3.42 mK against 3.00 mK for the integral above one over the record's length
+(0.48 Hz); a record of 2.1 s holds only some sixty independent outputs of the filter, so the two
+agree within their scatter. The quantization noise alone, from 2^18 decisions with no noise, is
+0.03 mK.
+
+Offsets before trim
+-------------------
+
+The first OTA's offset is read in the whole-circuit run itself, as the virtual grounds' mean
+difference less the integrator state's share through the OTA's gain, and the model turns it into mean
+and temperature. The comparator's threshold comes from a separate fixture whose mismatch draw is its
+own; its effect on the mean is shaped by both integrators and stays below 2e-5.
+
++--------------+----------------+---------------+-------------+---------------------+
+| Run          | first OTA (uV) | in mean       | in kelvin   | comparator (mV)     |
++==============+================+===============+=============+=====================+
+| tt           | -27.1          | +0.00008      | +0.08       | -0.25               |
++--------------+----------------+---------------+-------------+---------------------+
+| ss_cold      | +30.2          | -0.00010      | -0.11       | -0.56               |
++--------------+----------------+---------------+-------------+---------------------+
+| ss_hot       | +9.2           | -0.00003      | -0.03       | -0.25               |
++--------------+----------------+---------------+-------------+---------------------+
+| ff_cold      | -31.3          | +0.00008      | +0.08       | +1.31               |
++--------------+----------------+---------------+-------------+---------------------+
+| ff_hot       | -28.0          | +0.00008      | +0.06       | +0.06               |
++--------------+----------------+---------------+-------------+---------------------+
+| tt, sample 1 | +969           | -0.0028       | -2.85       | +10.38              |
++--------------+----------------+---------------+-------------+---------------------+
+| tt, sample 2 | -117           | +0.00034      | +0.34       | +7.56               |
++--------------+----------------+---------------+-------------+---------------------+
+| tt, sample 3 | -181           | +0.00053      | +0.53       | +6.00               |
++--------------+----------------+---------------+-------------+---------------------+
+
+The corners' offsets are systematic. A baseband voltage at the virtual grounds reaches the integrator
+unchopped through the bridge's chopped conductance (6.9 uS at tt) and the vcm resistors, so 1 mV of
+first-OTA offset moves the reading by about 2.9 K; chopping the first integrator removes it. The
+first OTA's DC gain, 155 to 181 over the corners with its 2 Mohm common-mode sense on the outputs,
+lets its output state leak through the same path, which the model carries as a leak of the first
+integrator; the second OTA's gain is 1440 to 1920.
+
+Power and area
+--------------
+
+The power row's figure is the supply current of the whole running circuit, the control logic as kit
+cells from Yosys, averaged over four drive periods at tt and 1.8 V. The blocks' own shares come from
+their block benches at tt: the first OTA from bench `ota1` (a `signoff sim` run at tt on 2026-12-20,
+schematic with the poly bodies), the others from the block benches that CI runs.
+
++------------------------------------------------------------+-----------+
+| Block                                                      | uW at tt  |
++============================================================+===========+
+| first OTA, 18 uA a branch, with its common-mode feedback   | 72.9      |
++------------------------------------------------------------+-----------+
+| second integrator's Miller OTA                             | 9.1       |
++------------------------------------------------------------+-----------+
+| bias, start-up and vcm replica                             | 6.8       |
++------------------------------------------------------------+-----------+
+| comparator                                                 | 3.6       |
++------------------------------------------------------------+-----------+
+| bridge and its drivers, switch drivers, buffers and logic, | 15.7      |
+| the rest of the whole-circuit figure                       |           |
++------------------------------------------------------------+-----------+
+| total (power row)                                          | 108.1     |
++------------------------------------------------------------+-----------+
+
+The drawn core (both half bridges with their drivers, the demodulator, the first OTA, Cint, Rz, the
+vcm resistors and the reset switches) is 588 x 615 um, 0.361 mm2. The conversion control through the
+stock flow is 50 cells and 618 um2 of cell area on an 80 x 80 um die. The bias, the second integrator
+and the comparator are not drawn, so the macro's whole area is not stated.
+
+Stability and start-up
+----------------------
+
+.. image:: figures/loop_gain_int1.png
+
+Each feedback loop is opened at the OTA's output with Tian's probe, in the extracted core for the
+first integrator, and loaded by its next stages. The phase margin is read at the last downward 0 dB
+crossing, because the vcm resistors and the open integrator give a second, rising crossing at low
+frequency (near 100 Hz here). The first integrator's loop gain peaks at about 35 dB near 10 kHz, where
+the OTA's DC gain of about 170 and the feedback factor set it, and falls through 0 dB between 3.8 and
+5.9 MHz over the corners. After a 10 us supply
+ramp the bias is within 5 % of its final value at the ramp's end at every corner, with its start-up
+sensing the core current and staying connected at DC.
+
+Layout
+------
+
+.. image:: figures/core_layout.png
+
+The core is drawn by one Magic Tcl script, `layout/core.tcl`, with the kit's device generators. The
+bridge's twenty poly sections stand in one row, interleaved so that every resistor's first moment sits
+on the centre, with dummies. The bridge capacitors form a Latin square and Cint a mirrored array, each
+inside a ring of dummies, and the OTA's devices are drawn in common-centroid rows with dummies at
+every row end. The project's extraction adds each drawn resistor's body capacitance to substrate,
+which Magic's tech file leaves out, and removes the metal-4 over metal-3 overlap that Magic counts under
+each MIM top plate. The layout moves the model's mean at tt by +0.153 against the schematic with the
+same bodies, mostly through node x's capacitance (320 fF extracted), and C was re-centred with the
+layout in place.

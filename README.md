@@ -56,49 +56,59 @@ The figures below come from one clean-clone run of `.ci/run` on 2026-12-20 (its 
 reports and the benches' logs). The whole-circuit rows, the stability rows, the power and the
 start-up row simulate the extracted core with its poly bodies (the modulator bench prints
 `core_extracted = 1`); signoff's own table labels every row of this kind of configuration "on the
-schematic". The noise row is stated on the schematic and is run there.
+schematic". The noise row is stated on the schematic and is run there, and the resolution is the
+model's estimate from the schematic's .noise spectra. All three configurations end in SIGNOFF PASS.
 
 | Row | Limit | Figure | Bench | From |
 |---|---|---|---|---|
-| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0057 | modulator | extracted core vs model |
-| decisions: the same at every corner | +-0.04 | -0.0111 (ss_hot) to +0.0083 (ff_cold) | modulator | extracted core vs model |
-| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0046 to +0.0144 | modulator | extracted core vs model |
-| readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.578 | noise | schematic .noise |
-| resolution in 10 Hz, sinc2 | <= 5 mK | not built | | model |
-| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 108.2 uW | power | extracted core |
+| decisions_tt: mean over 128 decisions, transistors minus model, tt | +-0.025 | +0.0055 | modulator | extracted core vs model |
+| decisions: the same at every corner | +-0.04 | -0.0034 (ss_hot) to +0.0082 (ff_cold) | modulator | extracted core vs model |
+| decisions_mismatch: three fixed-seed samples at tt | +-0.04 | -0.0024 to +0.0145 | modulator | extracted core vs model |
+| readout_noise: readout over bridge thermal noise at 1 kHz | <= 1 | 0.601 | noise | schematic .noise |
+| resolution in 10 Hz, sinc2 | <= 5 mK | 4.00 mK | resolution | model, schematic .noise |
+| power at tt, 1.8 V, logic as kit cells | <= 120 uW | 108.1 uW | power | extracted core |
 | pm_int1: first-integrator loop | >= 55 deg | 80.3 to 81.0 deg | stability_int1 | extracted core |
 | pm_cm1: its common-mode loop | >= 45 deg | 52.0 (ff_cold) to 60.5 deg | stability_int1 | extracted core |
 | pm_int2: second-integrator loop | >= 45 deg | 65.7 to 71.9 deg | stability_int2 | extracted core |
 | pm_cm2: its common-mode loop | >= 45 deg | 87.7 to 92.1 deg | stability_int2 | extracted core |
 | startup: bias settled after a 10 us ramp | <= 20 us | 0 us at every corner | startup | extracted core |
-| logic_bench, logic_reset, flow_routing, flow_slack | | not built | | |
+| logic_bench: failures of the closed loop with the model | 0 | 0 | logic | RTL in Icarus |
+| logic_reset: unknown outputs after reset | 0 | 0 | logic | RTL in Icarus |
+| flow_routing: violations after the stock flow | 0 | 0 | flow | routed control |
+| flow_slack: worst slack, slow and fast, 5 % derate | >= 0 ns | +0.089 ns | flow | routed control |
 
 `signoff/core.toml` passes on the same run: DRC, LVS, the extraction, pm_int1 at the five corners
-(the same figures as above) and the planted layout fault.
+(the same figures as above) and the planted layout fault. The three planted faults of
+`signoff/pastel_bridge.toml` (the start-up disconnected, the control's selection moved to a slot
+where the references differ, and the first OTA's reference mirror drawn at a tiny area) are each
+caught by their rows.
 
-The stretch rows (2 mK, 60 uW) are printed and gate nothing. Power at tt is 108.2 uW against the
-60 uW stretch row.
+The stretch rows (2 mK, 60 uW) are printed and gate nothing: the resolution is 4.00 mK and the power
+108.1 uW. The datasheet, `doc/datasheet.rst`, gives every row at every corner, the resolution by
+source, the offsets before trim and the derivation of the phase slope.
 
-| Corner | Mean, transistors | Model, extracted core | Model, schematic core | Layout shift | Peak bridge current | Peak swing | Output common mode |
-|---|---|---|---|---|---|---|---|
-| tt | 0.508 | 0.502 | 0.349 | +0.153 | 2.63 uA | 120 mV | 0.852 V |
-| ss_cold | 0.742 | 0.734 | 0.588 | +0.147 | 1.96 uA | 93 mV | 0.768 V |
-| ss_hot | 0.828 | 0.839 | 0.685 | +0.154 | 1.73 uA | 81 mV | 0.766 V |
-| ff_cold | 0.164 | 0.156 | 0.000 | (+0.156) | 3.82 uA | 224 mV | 0.937 V |
-| ff_hot | 0.273 | 0.275 | 0.101 | +0.174 | 3.38 uA | 165 mV | 0.936 V |
+| Corner | Mean, transistors | Model, extracted core | Peak bridge current | Peak swing | Output common mode |
+|---|---|---|---|---|---|
+| tt | 0.508 | 0.502 | 2.63 uA | 123 mV | 0.852 V |
+| ss_cold | 0.734 | 0.734 | 1.96 uA | 93 mV | 0.768 V |
+| ss_hot | 0.836 | 0.839 | 1.73 uA | 95 mV | 0.766 V |
+| ff_cold | 0.164 | 0.156 | 3.82 uA | 211 mV | 0.937 V |
+| ff_hot | 0.281 | 0.275 | 3.37 uA | 165 mV | 0.936 V |
 
-Both model columns take their block runs at the same corner and run 16 384 decisions; the schematic
-core carries the same poly bodies as the extracted one. At ff_cold the schematic core's mean is held at
-zero by the loop, so its shift is a lower bound. The peak swing is each side's excursion about the
-outputs' own common mode, over the counted decisions. The first OTA's reference current runs from
-1.49 (ss_cold) to 2.69 uA (ff_hot).
+The model takes its block runs at the same corner and runs 16 384 decisions. Besides the bridge's
+values, the parasitics, the loading, the switch resistance and the skews, it takes the first and
+second OTAs' DC gains (169 and 1708 at tt, in fixtures of the schematic OTAs), the first OTA's offset
+as read in the whole-circuit run itself, and the comparator's threshold. The peak swing is each
+side's excursion about the outputs' own common mode, over the counted decisions. The first OTA's
+reference current runs from 1.49 (ss_cold) to 2.69 uA (ff_hot).
 
-The layout moves the model's long-record mean by +0.147 to +0.174 over the corners (`layout_shift`, extracted core's block
-runs against the schematic's with the same poly bodies). Most of it comes from the node between each
-half bridge's series and parallel capacitor, which carries about 345 fF in the extraction against 51 fF
-in the schematic (the bottom plate and the tracks across the capacitor array). The bridge capacitors
-were re-centred to 1.85 pF with the layout in place, as the note on the bridge capacitors re-centred
-for the drawn core explains.
+The layout moves the model's long-record mean at tt by +0.153 (`layout_shift`, the extracted core's
+block runs against the schematic's with the same poly bodies). Most of it comes from the node between
+each half bridge's series and parallel capacitor, which carries 320 fF in the extraction at tt
+(`c_node_x_ff`), mostly the series capacitor's bottom plate and the tracks across the capacitor array,
+against about 51 fF in the schematic. The bridge
+capacitors were re-centred to 1.85 pF with the layout in place, as the note on the bridge capacitors
+re-centred for the drawn core explains.
 
 The technique holds: over the five corners the first OTA's pair gives gm x R = 28.2 to 29.0 and
 gm x Rz = 0.98 to 1.03 (bench `tracking`, schematic), and over the twelve crossed corners 27.4 to 29.9
@@ -111,10 +121,15 @@ switches stay below 0.131 % of R everywhere (bench `demodulator`). The crossings
 passive corners are in `doc/crossed_corners.rst`.
 
 Known shortfalls, none of them a row of the specification:
-- The model's mean spans 0.156 (ff_cold) to 0.841 (ss_hot), inside 0.15 to 0.85 with less than 0.01 to
-  spare at either end. References at 45 and 135 degrees would widen the margin and lower the slope.
-- The first OTA's loads run at about 0.55 of the pair's gm, against the plan's quarter. The noise row
-  holds (0.58), and the flicker budget is open until the resolution row is built.
+- The model's mean spans 0.154 (ff_cold) to 0.839 (ss_hot) over the locked and crossed corners
+  (bench `mean_range`, which has no transistor run and so no measured skews; the modulator bench gives
+  0.156 at ff_cold), inside 0.15 to 0.85 with 0.004 to spare at the low end. References at 45 and 135
+  degrees would widen the margin and lower the slope.
+- The first OTA's loads run at about 0.55 of the pair's gm, against the plan's quarter, and their
+  flicker noise is the largest line of the resolution (3.08 of 4.00 mK). The OTA's flicker, loads and
+  pair together, is 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz).
+- The first OTA's DC gain is only about 170, set by its 2 Mohm common-mode sense resistors on the
+  outputs, so the first integrator leaks; the model carries the leak.
 - The vcm replica in the bias keeps its tail 96 mV above vdsat at ss_low_hot_lv, 4 mV short of its own
   aim; the first OTA's tail keeps 117 mV there.
 - The poly resistors get no flicker noise from the kit, and ngspice's .noise cannot see a clocked
@@ -172,13 +187,14 @@ Files
 Run time
 --------
 
-The whole-circuit run of the modulator bench (32 warm-up and 128 counted decisions after 2 us of reset)
-on the extracted core takes 4.7 s of CPU a decision at tt when it runs alone, and 6.2 to 6.8 s
+The whole-circuit run of the modulator bench (8 warm-up and 128 counted decisions after 2 us of reset)
+on the extracted core takes 4.7 s of CPU a decision at tt when it runs alone, and 6.9 to 7.4 s
 (`cpu_per_decision_s`) in the clean-clone CI run, where all eight runs share the machine with the
-other configurations. With the block runs on both netlists and three model runs, each of the eight runs
-took 25 to 27 minutes there. The power bench, the next longest, took 6 minutes. The whole of `.ci/run`
-took 36.6 minutes on 8 cores, above the 30 minutes that CI aims at. The longest single run is the
-modulator's; making it shorter needs fewer or cheaper whole-circuit runs, which has not been done.
+other configurations. With its block runs and model runs each of the eight took 21 to 23 minutes
+there, and the whole of `.ci/run` took 28.5 minutes on 8 cores, within the 30 minutes that CI aims at.
+The resolution bench takes about 3 minutes and the power bench about 4 minutes at tt alone. The
+layout's and the bodies' shifts are read at tt only, and the mismatch samples skip the temperature
+sweep, to keep the whole-circuit runs short.
 
 Tools
 -----
