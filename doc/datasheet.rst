@@ -233,8 +233,8 @@ schematic".
 | decisions: the same    | +-0.04     | +0.0055 | +0.0003 | -0.0034 | +0.0082 | +0.0058 | extracted |
 |                        |            |         |         |         |         |         | and model |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| decisions_mismatch:    | +-0.04     | -0.0024, +0.0145, +0.0059 (three samples)   | extracted |
-| the same, fixed seeds  |            |                                             | and model |
+| decisions_mismatch:    | +-0.04     | -0.0024, +0.0145, +0.0059 (three samples)       | extracted |
+| the same, fixed seeds  |            |                                                 | and model |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | readout_noise: readout | <= 1       | 0.601   |         |         |         |         | schematic |
 | over the bridge's      |            |         |         |         |         |         | .noise    |
@@ -263,18 +263,18 @@ schematic".
 | startup: bias within   | <= 20 us   | 0       | 0       | 0       | 0       | 0       | extracted |
 | 5 % after a 10 us ramp |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| logic_bench: failures  | 0          | 0                                           | RTL and   |
-| of the closed loop     |            |                                             | model     |
+| logic_bench: failures  | 0          | 0                                               | RTL and   |
+| of the closed loop     |            |                                                 | model     |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| logic_reset: unknown   | 0          | 0                                           | RTL       |
-| outputs after reset    |            |                                             |           |
+| logic_reset: unknown   | 0          | 0                                               | RTL       |
+| outputs after reset    |            |                                                 |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| flow_routing:          | 0          | 0                                           | routed    |
-| violations             |            |                                             | control   |
+| flow_routing:          | 0          | 0                                               | routed    |
+| violations             |            |                                                 | control   |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| flow_slack: worst at   | >= 0 ns    | +0.089 ns (hold, fast corner)               | routed    |
-| slow and fast, 5 %     |            |                                             | control   |
-| derate                 |            |                                             |           |
+| flow_slack: worst at   | >= 0 ns    | +0.089 ns (hold, fast corner)                   | routed    |
+| slow and fast, 5 %     |            |                                                 | control   |
+| derate                 |            |                                                 |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 
 The stretch rows are printed and gate nothing: the resolution is 4.00 mK against 2 mK, and the power
