@@ -8,7 +8,7 @@ bitstream at 500 kHz whose mean follows die temperature at about 1e-3 per kelvin
 and the trim are the system's.
 
 The design is a port of A High-Resolution, Resistor-Based Smart Temperature Sensor (Luo, 2015),
-Chapters 3 and 4, whose reasons for each block still hold. What changed, and why, is given at the end.
+Chapters 3 and 4, whose reasons for each block still hold. What changed, and why, has its own section below.
 
 Operation
 ---------
@@ -129,91 +129,6 @@ Operating conditions
 |                             | capacitor corners moving together        |
 +-----------------------------+------------------------------------------+
 
-Transfer function
------------------
-
-With the output held at a virtual ground through the front end's input resistance kR, one half
-bridge passes the current
-
-    I / V = 1 / (Z1 + Z2 + s C Z1 Z2),   Z1 = R + 1/(s C),   Z2 = (1 + k) R
-
-At u = omega R C its phase is
-
-    phi = -atan( ((1 + k) u - 1/u) / (3 + 2k) )
-
-R follows the die temperature as R0 (1 + alpha dT), so du/dT = alpha u, while k stays fixed because
-the first OTA's gm follows 1/R. At u = 1 the slope of the fundamental's phase is therefore
-
-    d phi / dT = -alpha (2 + k) / (3 + 2k) / (1 + (k / (3 + 2k))^2)
-
-which is -(2/3) alpha for the unloaded bridge (Luo, Eq. 3.13) and -0.662 alpha for the loading here
-(k = 0.038, from the core's input resistance of 4.59 kohm at f0, modulator bench at tt). With
-d mu / d phi = 1.21 per radian and alpha = 891.6 ppm/K this gives d mu / dT = 7.1e-4 per kelvin for the
-fundamental of a lumped bridge.
-
-The model (model/pastel_model.sv) integrates the drawn bridge in time: every resistor is five RC
-sections with the body capacitance that the layout gives it (106 fF a section), node x carries the
-320 fF of the extraction, and the drivers, switches and skews are those of the block runs. It gives a
-fundamental phase slope of -0.829 alpha at tt, a quarter steeper than the lumped derivation, because
-the bodies' distributed capacitance adds phase that grows with R. Its bitstream slope, with every
-harmonic of the square drive demodulated, is 9.95e-4 per kelvin at tt (modulator bench, extracted
-core's block runs); the fundamental alone would give 1.21 x 0.829 x 891.6e-6 = 8.9e-4.
-
-Changes from the 180 nm original
---------------------------------
-
-The original (A High-Resolution, Resistor-Based Smart Temperature Sensor, Luo, Sections 3.2 to 3.4
-and 5.1) used silicided p+ poly with alpha of about 0.28 %/K, R = 32 kohm and a 1.8 V supply, and drew
-about 9 uA in the bridge and 52 uA in the readout.
-
-+----------------------+--------------------------+---------------------------------------------------+
-| Item                 | Here                     | Reason                                            |
-+======================+==========================+===================================================+
-| resistor             | res_generic_po, n+ poly, | The kit's silicided poly is not a resistor        |
-|                      | 48.2 ohm/sq,             | device. Of its poly resistors, n+ poly has about  |
-|                      | alpha = 891.6 ppm/K      | twice the coefficient of p+ poly; the p- poly     |
-|                      |                          | loses its coefficient in ngspice. The cost is     |
-|                      |                          | area (2500 squares a resistor) and a coefficient  |
-|                      |                          | three times lower than the original's, which      |
-|                      |                          | lowers the slope and raises every noise source    |
-|                      |                          | referred to temperature by the same factor.       |
-+----------------------+--------------------------+---------------------------------------------------+
-| bridge R             | 120 kohm a resistor      | Raised from 32 kohm so that the bridge and its    |
-|                      |                          | drivers stay within the power row, and then so    |
-|                      |                          | that its peak output current stays within a       |
-|                      |                          | quarter of the first OTA's branch current at ff   |
-|                      |                          | and -20 C, which keeps the loading linear. The    |
-|                      |                          | bridge's thermal noise in temperature grows as    |
-|                      |                          | the square root of R, so the raise costs a factor |
-|                      |                          | of 1.9 on that line (0.58 mK here).               |
-+----------------------+--------------------------+---------------------------------------------------+
-| supply               | 1.8 V, held over 1.62 to | The original was designed at 1.8 V alone. At      |
-|                      | 1.98 V                   | 1.62 V and -20 C a standard-threshold input pair  |
-|                      |                          | leaves its tail no headroom, so the first OTA's   |
-|                      |                          | pair is pfet_01v8_lvt and vcm comes from a        |
-|                      |                          | replica of the pair and its tail.                 |
-+----------------------+--------------------------+---------------------------------------------------+
-| first OTA bias       | beta multiplier on the   | As in the original (Section 4.2.9), so the pair's |
-|                      | bridge's own poly, with  | gm follows 1/R; the start-up stays connected and  |
-|                      | a start-up that senses   | is cut off by the core current instead of an      |
-|                      | the core current         | external switch.                                  |
-+----------------------+--------------------------+---------------------------------------------------+
-| capacitors           | cap_mim_m3_1, 1.87 pF    | C re-centred with the poly bodies and the drawn   |
-|                      | each                     | node capacitance so that the mean at tt stays     |
-|                      |                          | near 0.5.                                         |
-+----------------------+--------------------------+---------------------------------------------------+
-
-Limits of the estimates
------------------------
-
-ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so every
-noise figure here is an estimate from .noise runs of the schematic at the operating point, referred to
-temperature through the model. The kit gives the poly resistors no flicker noise, so the bridge's
-excess noise, which limited the original's measured resolution (Luo, Section 5.2.1), is not in the
-estimate. The white noise of the virtual grounds that folds down from the drive's harmonics is counted
-up to the fifteenth harmonic (7.5 MHz). The offsets are those of a block run without mismatch at each
-corner and of three fixed-seed mismatch samples at tt, not a distribution.
-
 Performance
 -----------
 
@@ -280,6 +195,36 @@ schematic".
 The stretch rows are printed and gate nothing: the resolution is 4.00 mK against 2 mK, and the power
 108.1 uW against 60 uW. The drawn core's own configuration (`signoff/core.toml`) passes DRC, LVS and
 its extraction in the same run, with pm_int1 as above.
+
+Transfer function
+-----------------
+
+With the output held at a virtual ground through the front end's input resistance kR, one half
+bridge passes the current
+
+    I / V = 1 / (Z1 + Z2 + s C Z1 Z2),   Z1 = R + 1/(s C),   Z2 = (1 + k) R
+
+At u = omega R C its phase is
+
+    phi = -atan( ((1 + k) u - 1/u) / (3 + 2k) )
+
+R follows the die temperature as R0 (1 + alpha dT), so du/dT = alpha u, while k stays fixed because
+the first OTA's gm follows 1/R. At u = 1 the slope of the fundamental's phase is therefore
+
+    d phi / dT = -alpha (2 + k) / (3 + 2k) / (1 + (k / (3 + 2k))^2)
+
+which is -(2/3) alpha for the unloaded bridge (Luo, Eq. 3.13) and -0.662 alpha for the loading here
+(k = 0.038, from the core's input resistance of 4.59 kohm at f0, modulator bench at tt). With
+d mu / d phi = 1.21 per radian and alpha = 891.6 ppm/K this gives d mu / dT = 7.1e-4 per kelvin for the
+fundamental of a lumped bridge.
+
+The model (model/pastel_model.sv) integrates the drawn bridge in time: every resistor is five RC
+sections with the body capacitance that the layout gives it (106 fF a section), node x carries the
+320 fF of the extraction, and the drivers, switches and skews are those of the block runs. It gives a
+fundamental phase slope of -0.829 alpha at tt, a quarter steeper than the lumped derivation, because
+the bodies' distributed capacitance adds phase that grows with R. Its bitstream slope, with every
+harmonic of the square drive demodulated, is 9.95e-4 per kelvin at tt (modulator bench, extracted
+core's block runs); the fundamental alone would give 1.21 x 0.829 x 891.6e-6 = 8.9e-4.
 
 Bitstream mean against temperature
 ----------------------------------
@@ -450,3 +395,59 @@ which Magic's tech file leaves out, and removes the metal-4 over metal-3 overlap
 each MIM top plate. The layout moves the model's mean at tt by +0.153 against the schematic with the
 same bodies, mostly through node x's capacitance (320 fF extracted), and C was re-centred with the
 layout in place.
+
+Changes from the 180 nm original
+--------------------------------
+
+The original (A High-Resolution, Resistor-Based Smart Temperature Sensor, Luo, Sections 3.2.1 and
+3.2.3, and the opening of Chapter 5) used silicided p+ poly with alpha of about 0.28 %/K, R = 32 kohm
+and a 1.8 V supply, and drew about 9 uA in the bridge and 52 uA in the readout.
+
++----------------------+--------------------------+---------------------------------------------------+
+| Item                 | Here                     | Reason                                            |
++======================+==========================+===================================================+
+| resistor             | res_generic_po, n+ poly, | The original's silicided p+ poly has no model in  |
+|                      | 48.2 ohm/sq,             | the kit. Of the kit's three poly resistors, n+    |
+|                      | alpha = 891.6 ppm/K      | poly has about twice the coefficient of p+ poly,  |
+|                      |                          | and p- poly loses its coefficient in ngspice. The |
+|                      |                          | cost is area (2500 squares a resistor) and a      |
+|                      |                          | coefficient three times lower than the            |
+|                      |                          | original's, which                                 |
+|                      |                          | lowers the slope and raises every noise source    |
+|                      |                          | referred to temperature by the same factor.       |
++----------------------+--------------------------+---------------------------------------------------+
+| bridge R             | 120 kohm a resistor      | Raised from 32 kohm so that the bridge and its    |
+|                      |                          | drivers stay within the power row, and then so    |
+|                      |                          | that its peak output current stays within a       |
+|                      |                          | quarter of the first OTA's branch current at ff   |
+|                      |                          | and -20 C, which keeps the loading linear. The    |
+|                      |                          | bridge's thermal noise in temperature grows as    |
+|                      |                          | the square root of R, so the raise costs a factor |
+|                      |                          | of 1.9 on that line (0.58 mK here).               |
++----------------------+--------------------------+---------------------------------------------------+
+| supply               | 1.8 V, held over 1.62 to | The original was designed at 1.8 V alone. At      |
+|                      | 1.98 V                   | 1.62 V and -20 C a standard-threshold input pair  |
+|                      |                          | leaves its tail no headroom, so the first OTA's   |
+|                      |                          | pair is pfet_01v8_lvt and vcm comes from a        |
+|                      |                          | replica of the pair and its tail.                 |
++----------------------+--------------------------+---------------------------------------------------+
+| first OTA bias       | beta multiplier on the   | As in the original (Section 4.2.9), so the pair's |
+|                      | bridge's own poly, with  | gm follows 1/R; the start-up stays connected and  |
+|                      | a start-up that senses   | is cut off by the core current instead of an      |
+|                      | the core current         | external switch.                                  |
++----------------------+--------------------------+---------------------------------------------------+
+| capacitors           | cap_mim_m3_1, 1.87 pF    | C re-centred with the poly bodies and the drawn   |
+|                      | each                     | node capacitance so that the mean at tt stays     |
+|                      |                          | near 0.5.                                         |
++----------------------+--------------------------+---------------------------------------------------+
+
+Limits of the estimates
+-----------------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient run, so every
+noise figure here is an estimate from .noise runs of the schematic at the operating point, referred to
+temperature through the model. The kit gives the poly resistors no flicker noise, so the bridge's
+excess noise, which limited the original's measured resolution (Luo, Section 5.2.1), is not in the
+estimate. The white noise of the virtual grounds that folds down from the drive's harmonics is counted
+up to the fifteenth harmonic (7.5 MHz). The offsets are those of a block run without mismatch at each
+corner and of three fixed-seed mismatch samples at tt, not a distribution.

@@ -35,17 +35,17 @@ a review of the first landing's clean-clone run and of the plan for the drawn co
      - A standard-threshold pair of 1000 um2 gives 0.69 uV/sqrt(Hz) at 1 Hz, about 5 mK in 10 Hz on its own.
      - serious
      - pfet_01v8_lvt pair of 1008 um2 each, NMOS loads at L = 20 um. Since case 15 the loads are wider, with gm about 0.55 of the pair's, and the noise row holds at 0.58.
-     - Later: the resolution row with its flicker estimate. The ``readout_noise`` row exists but its first-cut referral is not yet the one the row means (pending).
+     - Exists: the ``resolution`` row, 4.00 mK at tt, whose largest lines are the loads' flicker (3.08 mK) and the pair's (2.06 mK); the pair and loads together give 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz). The ``readout_noise`` row at 0.601.
    * - 5
      - Flicker of the first OTA's tail current moves the loading and with it the bridge phase, which a static .noise at the virtual ground cannot see.
      - serious
      - A separate .noise line with the tail current as output, referred to temperature. The OTA runs at 18 uA a branch.
-     - Later: the resolution row.
+     - Exists: the ``resolution`` row's tail-current lines, 1.34 mK from the bias and 0.31 mK from the tail devices, read as the tail device's own drain current in a .noise run (the note on the tail-current reading), and the planted fault ``bias_mirror_area``.
    * - 6
      - The kit's poly resistor has no substrate capacitance and Magic extracts none, so schematic, extraction and silicon disagree by 0.04 to 0.06 in the mean.
      - serious
      - Bridge resistors at w = 1 um in five sections each, with the body and MIM bottom-plate capacitance as estimated wire loads. The model reads those capacitances from the simulated netlist.
-     - Exists: the ``modulator`` bench, which prints the model's mean with and without the body capacitance (``mean_model_no_body``, ``body_shift``). Exists: the decisions rows on the extracted core, whose poly bodies the project's extraction adds from the drawn sections.
+     - Exists: the ``modulator`` bench, which prints the model's mean with and without the body capacitance at tt (``mean_model_no_body``, ``body_shift``). Exists: the decisions rows on the extracted core, whose poly bodies the project's extraction adds from the drawn sections.
    * - 7
      - Over the operating range the mean spans 0.14 to 0.74, and the corners that pair ss with cold and ff with hot never reach the extremes.
      - moderate
