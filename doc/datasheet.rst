@@ -226,6 +226,10 @@ the bodies' distributed capacitance adds phase that grows with R. Its bitstream 
 harmonic of the square drive demodulated, is 9.95e-4 per kelvin at tt (modulator bench, extracted
 core's block runs); the fundamental alone would give 1.21 x 0.829 x 891.6e-6 = 8.9e-4.
 
+Over -20 to 85 C the model's multiple, each 15 K step divided by the resistors' own coefficient at its
+middle, stays between -0.817 and -0.836 at all five corners, a spread of 2.3 %, so the loading holds
+it near fixed as the technique intends.
+
 Bitstream mean against temperature
 ----------------------------------
 
