@@ -8,7 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import flow_reports  # noqa: E402
+from measure import figures, flow_reports  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 STAGE = "sky130hd/control/base"
@@ -83,15 +83,15 @@ def violations(work):
     if counted != route_drc:
         raise MeasureError(f"the DRC report lists {route_drc} violations and the router's metrics {counted}")
 
-    figures = {
+    counts = {
         "route_drc": route_drc,
         "antenna_nets": flow_reports.antenna_count(read(os.path.join(logs, "5_2_route.log"))),
         "klayout_drc": flow_reports.klayout_drc_count(read(os.path.join(reports, "6_drc.lyrdb"))),
     }
     final = read(os.path.join(logs, "6_report.json"))
-    figures["electrical"] = sum(
+    counts["electrical"] = sum(
         flow_reports.count_metric(final, f"finish__timing__drv__{kind}") for kind in ("max_slew", "max_cap", "max_fanout"))
-    return figures
+    return counts
 
 
 def corner_timing(work, corner):
@@ -116,9 +116,9 @@ def main():
     counts = violations(work)
     timing = {corner: corner_timing(work, corner) for corner in CORNERS}
     slacks = {}
-    for corner, figures in timing.items():
-        slacks[f"setup_slack_{corner}_ns"] = figures["setup"]
-        slacks[f"hold_slack_{corner}_ns"] = figures["hold"]
+    for corner, corner_figures in timing.items():
+        slacks[f"setup_slack_{corner}_ns"] = corner_figures["setup"]
+        slacks[f"hold_slack_{corner}_ns"] = corner_figures["hold"]
     _, worst_slack = flow_reports.worst(slacks)
 
     print(f"violations = {sum(counts.values())}")
@@ -132,8 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        sys.exit(1)
+    figures.run(main, "flow")

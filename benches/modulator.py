@@ -509,23 +509,30 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     }
 
 
-def model_run(work, parameters):
+def model_run(work, parameters, tag="model"):
+    """One run of the model, compiled once a work folder, with its own log;
+    its printed figures, every one that the run must print checked."""
     executable = os.path.join(work, "model.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", executable, os.path.join(ROOT, "model/pastel_model.sv")], check=True)
+    if not os.path.exists(executable):
+        subprocess.run(["iverilog", "-g2012", "-o", executable, os.path.join(ROOT, "model/pastel_model.sv")], check=True)
     arguments = [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}" for name, value in parameters.items()]
     result = subprocess.run(["vvp", "-n", executable] + arguments, capture_output=True, text=True)
-    open(os.path.join(work, "model.log"), "w").write(result.stdout + result.stderr)
+    log = f"{tag}.log"
+    open(os.path.join(work, log), "w").write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError("model run failed, see model.log")
+        raise MeasureError(f"model run failed, see {log}")
     printed = {}
     for line in result.stdout.split("\n"):
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             printed[words[0]] = float(words[2])
-    for name in ("mu_model", "mu_model_window", "current_peak", "swing_model", "slope_per_k", "alpha_multiple",
-                 "offset_mu", "offset_k", "conductance_baseband", "mu_balance"):
+    required = ["mu_model", "mu_balance", "charge_ref1", "charge_ref2", "current_peak", "slope_per_k",
+                "alpha_multiple", "offset_mu", "offset_k", "conductance_baseband"]
+    if not parameters.get("fast"):
+        required += ["mu_model_window", "swing_model"]
+    for name in required:
         if name not in printed:
-            raise MeasureError(f"the model printed no {name}")
+            raise MeasureError(f"the model printed no {name}, see {log}")
     return printed
 
 
@@ -614,7 +621,8 @@ def main():
         schematic_blocks = block_runs(work, "schematic", includes(header, cells, schematic=True), schematic_values,
                                       loop_elements(schematic_text, schematic_core), temp, schematic_core)
         schematic_blocks["offset_first"] = blocks["offset_first"]
-        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, gains, circuit))
+        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, gains, circuit),
+                                    "model_schematic")
     else:
         model_schematic = model
 
@@ -622,7 +630,7 @@ def main():
     # series capacitor's bottom plate, which is what it carries beyond a body end
     bare = dict(parameters, c_section=0.0, c_end=0.0, c_node_out=0.0,
                 c_node_x=values["c_node_x"] - values["c_end"])
-    model_bare = model_run(work, bare) if shifts else model
+    model_bare = model_run(work, bare, "model_no_body") if shifts else model
 
     print(f"core_extracted = {int(core.flat)}")
     print(f"ib_ota1_ua = {circuit['reference_ua']:.4f}")

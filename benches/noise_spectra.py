@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Noise spectra of the sensor's sources at one corner, from .noise runs of the
 schematic, for the resolution estimate."""
 
@@ -229,9 +228,10 @@ def ota_bench(deck_includes, title, probe=False):
     ota = "xota inp vgn outp outn outp outn ib_ota1 vdd 0"
     ota = f"{tail_probe(schematic)}\n{ota} itail ota_telescopic_tail" if probe else f"{ota} ota_telescopic"
     return head(title, deck_includes) + f"""
-* bridge stand-ins, 1.2 R of its poly
-xrsrcp vcm vgp sky130_fd_pr__res_generic_po W=1 L=2820 m=1
-xrsrcn vcm vgn sky130_fd_pr__res_generic_po W=1 L=2820 m=1
+* bridge stand-ins, the real part of a half bridge's output impedance at f0
+* with its drivers and the poly bodies (123 kohm at tt), as in the noise bench
+xrsrcp vcm vgp sky130_fd_pr__res_generic_po W=1 L=2410 m=1
+xrsrcn vcm vgn sky130_fd_pr__res_generic_po W=1 L=2410 m=1
 {vcm}
 
 * the test source sits between vgp and the OTA, so the run refers every
@@ -407,22 +407,3 @@ def spectra(work, deck_includes):
         "bridge_admittance": bridge_admittance,
     }
 
-
-def main():
-    deck_includes = modulator.includes(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], schematic=True)
-    result = spectra(os.environ["SIGNOFF_DIR"], deck_includes)
-    hertz, kilohertz = FREQUENCY.index(1.0), FREQUENCY.index(1e3)
-    for group, power in result["voltage"].items():
-        print(f"voltage_{group}_1hz_nv = {math.sqrt(power[hertz]) * 1e9:.4g}")
-        print(f"voltage_{group}_1khz_nv = {math.sqrt(power[kilohertz]) * 1e9:.4g}")
-    for group, power in result["tail"].items():
-        print(f"tail_{group}_1hz_ppm = {math.sqrt(power[hertz]) * 1e6:.4g}")
-    print(f"tail_current_ua = {result['tail_current_ua']:.4g}")
-    print(f"vcm_current_fa = {math.sqrt(result['vcm_current'][kilohertz]) * 1e15:.4g}")
-    print(f"bridge_current_fa = {math.sqrt(result['bridge_current'][0]) * 1e15:.4g}")
-    print(f"bridge_conductance_us = {result['bridge_admittance'][0].real * 1e6:.4g}")
-    print(f"gm_exponent = {result['gm_exponent']:.4f}")
-
-
-if __name__ == "__main__":
-    figures.run(main, "noise spectra")

@@ -61,30 +61,7 @@ def baseband_currents(spectra, conductance):
     return currents
 
 
-def model_figures(work, parameters, tag, **extra):
-    """One model run with its own log."""
-    executable = os.path.join(work, "model.vvp")
-    if not os.path.exists(executable):
-        subprocess.run(["iverilog", "-g2012", "-o", executable, os.path.join(ROOT, "model/pastel_model.sv")], check=True)
-    arguments = dict(parameters, **extra)
-    command = ["vvp", "-n", executable] + [f"+{k}={v:.9g}" if isinstance(v, float) else f"+{k}={v}"
-                                           for k, v in arguments.items()]
-    result = subprocess.run(command, capture_output=True, text=True)
-    open(os.path.join(work, f"model_{tag}.log"), "w").write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"model run {tag} failed, see model_{tag}.log")
-    printed = {}
-    for line in result.stdout.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            printed[words[0]] = float(words[2])
-    for name in ("charge_ref1", "charge_ref2", "slope_per_k", "mu_balance", "conductance_baseband", "mu_model"):
-        if name not in printed:
-            raise MeasureError(f"model run {tag} printed no {name}")
-    return printed
-
-
-def bits_mean(path, count):
+def read_bits(path, count):
     bits = numpy.loadtxt(path, dtype=float)
     if bits.ndim != 1 or len(bits) != count or not numpy.all((bits == 0) | (bits == 1)):
         raise MeasureError(f"{path} does not hold {count} decisions")
@@ -109,13 +86,13 @@ def main():
     gains = modulator.gain_runs(work, deck_includes)
     blocks["offset_first"] = blocks["virtual_mean"] - blocks["state_mean"] / gains["gain_first"]
     parameters = modulator.model_parameters(values, blocks, gains, {"skew_drive": 0.0, "skew_dem": 0.0})
-    base = model_figures(work, parameters, "base", fast=1)
+    base = modulator.model_run(work, dict(parameters, fast=1), "model_base")
 
     # the loading: the input resistance that gm sets moves as gm does; only
     # the balance is read, so the loop runs few decisions
     step = 0.01
-    loaded = model_figures(work, dict(parameters, r_input=parameters["r_input"] * (1 + step), decisions=64),
-                           "loading")
+    loaded = modulator.model_run(work, dict(parameters, r_input=parameters["r_input"] * (1 + step), decisions=64),
+                                 "model_loading")
     slope = base["slope_per_k"]
     swing = abs(base["charge_ref1"] - base["charge_ref2"])
     if slope <= 0 or swing <= 0:
@@ -152,8 +129,9 @@ def main():
     outputs = {}
     for tag, length, extra in (("noisy", RECORD, {"noise_file": noise_path}), ("quiet", RECORD // 4, {})):
         bits_path = os.path.join(work, f"bits_{tag}.txt")
-        model_figures(work, parameters, tag, decisions=length, bits_file=bits_path, fast=1, **extra)
-        filtered = resolution.sinc2_output(bits_mean(bits_path, length), RATE)
+        modulator.model_run(work, dict(parameters, decisions=length, bits_file=bits_path, fast=1, **extra),
+                            f"model_{tag}")
+        filtered = resolution.sinc2_output(read_bits(bits_path, length), RATE)
         outputs[tag] = resolution.rms(filtered) / slope
 
     with open(os.path.join(work, "resolution_spectra.csv"), "w") as table:
@@ -169,6 +147,13 @@ def main():
     print(f"mk_per_uv = {kelvin_per_amp * base['conductance_baseband'] * 1e-3:.4f}")
     print(f"k_per_unit_tail = {kelvin_per_tail:.3f}")
     print(f"gm_exponent = {spectra['gm_exponent']:.3f}")
+    hertz = noise_spectra.FREQUENCY.index(1.0)
+    flicker = spectra["voltage"]["pair"][hertz] + spectra["voltage"]["loads"][hertz]
+    print(f"ota_pair_1hz_nv = {math.sqrt(spectra['voltage']['pair'][hertz]) * 1e9:.1f}")
+    print(f"ota_loads_1hz_nv = {math.sqrt(spectra['voltage']['loads'][hertz]) * 1e9:.1f}")
+    print(f"ota_pair_loads_1hz_nv = {math.sqrt(flicker) * 1e9:.1f}")
+    print(f"tail_bias_1hz_ppm = {math.sqrt(spectra['tail']['bias'][hertz]) * 1e6:.2f}")
+    print(f"bridge_resistance_kohm = {(1 / spectra['bridge_admittance'][0]).real / 1e3:.2f}")
     for name in sorted(contributions):
         print(f"{name}_mk = {contributions[name] * 1e3:.4f}")
     print(f"resolution_mk = {total * 1e3:.4f}")

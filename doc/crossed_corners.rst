@@ -71,7 +71,7 @@ The other runs were made after the bridge capacitors were re-centred for the dra
      - met, 0.2 % required
      - The first cut read 2.1 kohm (1.9 %) at ss_low_hot_lv on this bench. The switches are now lvt devices. Row ``demodulator_ron``.
    * - mean_range
-     - model mean 0.154 (ff_cold) to 0.839 (ss_hot)
+     - model mean 0.154 (ff_cold) to 0.839 (ss_hot), in the clean-clone CI run of 2026-12-20
      - inside 0.15 to 0.85
      - With the bridge capacitors at 2.41 pF the mean reached 0.898 at ss_high_hot_hv and ss_hot on the schematic with the poly bodies, and the extracted core adds 0.14 at tt. The capacitors were re-centred to 1.85 pF (the note on the bridge capacitors re-centred for the drawn core). Row ``bitstream_range``, at the two ends of the range, locked and crossed.
    * - tracking

@@ -301,7 +301,7 @@ stretch row of 2 mK needs the first integrator chopped, which is later work.
 
 A seeded time-domain run of the model cross-checks the integral. The spectra, summed as one current,
 drive the model's loop for 2^20 decisions (2.1 s) and the bitstream passes through the same sinc2
-filter. Its rms is 3.42 mK against 3.00 mK for the integral above one over the record's length
+filter. Its rms is 3.41 mK against 3.00 mK for the integral above one over the record's length
 (0.48 Hz); a record of 2.1 s holds only some sixty independent outputs of the filter, so the two
 agree within their scatter. The quantization noise alone, from 2^18 decisions with no noise, is
 0.03 mK.

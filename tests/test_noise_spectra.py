@@ -46,7 +46,7 @@ def noise_deck(tmp_path, circuit, probe, output, source):
 # raw files
 
 def test_device_totals_leave_out_their_parts():
-    data = noise_spectra.read_noise(case("noise_spectra_devices.raw"), [1.0, 10.0])
+    data = noise_spectra.read_noise(case("noise_spectra_devices.txt"), [1.0, 10.0])
     powers = noise_spectra.device_noise(data)
     assert sorted(powers) == sorted([MOS, SOURCE, "xota.xr1.rbody", "xota.xr1.rhead"])
     assert powers[MOS] == near([9e-16, 1e-16])
@@ -54,7 +54,7 @@ def test_device_totals_leave_out_their_parts():
 
 
 def test_device_totals_must_add_up():
-    data = noise_spectra.read_noise(case("noise_spectra_devices.raw"), [1.0, 10.0])
+    data = noise_spectra.read_noise(case("noise_spectra_devices.txt"), [1.0, 10.0])
     data["onoise_spectrum"] = [value * 1.1 for value in data["onoise_spectrum"]]
     with pytest.raises(MeasureError):
         noise_spectra.device_noise(data)
@@ -67,16 +67,16 @@ def test_missing_raw_fails(tmp_path):
 
 def test_garbled_raw_fails(tmp_path):
     with pytest.raises(MeasureError):
-        noise_spectra.read_noise(case("noise_spectra_garbled.raw"), [1.0, 10.0])
+        noise_spectra.read_noise(case("noise_spectra_garbled.txt"), [1.0, 10.0])
     cut = tmp_path / "cut.raw"
-    cut.write_text(open(case("noise_spectra_devices.raw")).read()[:-200])
+    cut.write_text(open(case("noise_spectra_devices.txt")).read()[:-200])
     with pytest.raises(MeasureError):
         noise_spectra.read_noise(str(cut), [1.0, 10.0])
 
 
 def test_raw_on_another_grid_fails():
     with pytest.raises(MeasureError):
-        noise_spectra.read_noise(case("noise_spectra_devices.raw"), [1.0, 100.0])
+        noise_spectra.read_noise(case("noise_spectra_devices.txt"), [1.0, 100.0])
 
 
 # group split

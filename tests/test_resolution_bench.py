@@ -59,11 +59,11 @@ def test_a_reactive_admittance_folds_more_than_it_conducts():
 def test_decisions_file_must_hold_bits(tmp_path):
     path = tmp_path / "bits.txt"
     path.write_text("0\n1\n1\n0\n")
-    assert bench.bits_mean(str(path), 4).mean() == pytest.approx(0.5)
+    assert bench.read_bits(str(path), 4).mean() == pytest.approx(0.5)
     with pytest.raises(MeasureError):
-        bench.bits_mean(str(path), 5)
+        bench.read_bits(str(path), 5)
     path.write_text("0\n1\n2\n0\n")
     with pytest.raises(MeasureError):
-        bench.bits_mean(str(path), 4)
+        bench.read_bits(str(path), 4)
     with pytest.raises(OSError):
-        bench.bits_mean(str(tmp_path / "none.txt"), 4)
+        bench.read_bits(str(tmp_path / "none.txt"), 4)

@@ -106,18 +106,20 @@ The layout moves the model's long-record mean at tt by +0.153 (`layout_shift`, t
 block runs against the schematic's with the same poly bodies). Most of it comes from the node between
 each half bridge's series and parallel capacitor, which carries 320 fF in the extraction at tt
 (`c_node_x_ff`), mostly the series capacitor's bottom plate and the tracks across the capacitor array,
-against about 51 fF in the schematic. The bridge
-capacitors were re-centred to 1.85 pF with the layout in place, as the note on the bridge capacitors
+against about 51 fF in the schematic (the note on the bridge capacitors re-centred for the drawn core
+names that run). The bridge capacitors were re-centred to 1.85 pF with the layout in place, as the note on the bridge capacitors
 re-centred for the drawn core explains.
 
 The technique holds: over the five corners the first OTA's pair gives gm x R = 28.2 to 29.0 and
-gm x Rz = 0.98 to 1.03 (bench `tracking`, schematic), and over the twelve crossed corners 27.4 to 29.9
-and 0.95 to 1.06, while the reference current moves from 1.49 to 2.69 uA.
+gm x Rz = 0.98 to 1.03 (bench `tracking`, schematic, in the clean-clone run's block benches), and over
+the twelve crossed corners 27.4 to 29.9 and 0.95 to 1.06 (the runs outside CI that
+`doc/crossed_corners.rst` describes), while the reference current moves from 1.49 to 2.69 uA.
 
 The first OTA holds its own output common mode at 0.48 vdd, and every device keeps at least 68 mV over
 its vdsat, with 69 mV or more to spare between the peak swing and the end of its range on each side, at
-the locked and crossed corners (bench `ota1`, schematic with the poly bodies). The demodulator's
-switches stay below 0.131 % of R everywhere (bench `demodulator`). The crossings of transistor and
+the corners that the rows of `signoff/crossed.toml` name (bench `ota1`, schematic with the poly bodies,
+clean-clone run). The demodulator's switches stay below 0.131 % of R at all seventeen corners (bench
+`demodulator`, schematic, clean-clone run). The crossings of transistor and
 passive corners are in `doc/crossed_corners.rst`.
 
 Known shortfalls, none of them a row of the specification:
@@ -126,8 +128,9 @@ Known shortfalls, none of them a row of the specification:
   0.156 at ff_cold), inside 0.15 to 0.85 with 0.004 to spare at the low end. References at 45 and 135
   degrees would widen the margin and lower the slope.
 - The first OTA's loads run at about 0.55 of the pair's gm, against the plan's quarter, and their
-  flicker noise is the largest line of the resolution (3.08 of 4.00 mK). The OTA's flicker, loads and
-  pair together, is 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz).
+  flicker noise is the largest line of the resolution (3.08 of 4.00 mK). The OTA's input noise, loads
+  and pair together, is 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz) (resolution bench,
+  `ota_pair_loads_1hz_nv`, schematic .noise).
 - The first OTA's DC gain is only about 170, set by its 2 Mohm common-mode sense resistors on the
   outputs, so the first integrator leaks; the model carries the leak.
 - The vcm replica in the bias keeps its tail 96 mV above vdsat at ss_low_hot_lv, 4 mV short of its own

@@ -1,7 +1,7 @@
 # Comparator threshold for the model
 
 The model takes the comparator's offset from decisions on a slow ramp, one a cycle. The first reading
-asked for exactly one change of decision and failed at tt: between -0.24 and +0.26 mV the comparator
+asked for exactly one change of decision and failed at tt (`mean_range` bench, `signoff sim`): between -0.24 and +0.26 mV the comparator
 answered both ways, because each decision leaves charge on its inputs that the next one sees. The
 threshold is now the centre of the band between the first level answered as the top end is and the last
 level answered as the bottom end is.
