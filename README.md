@@ -191,12 +191,12 @@ Run time
 --------
 
 The whole-circuit run of the modulator bench (8 warm-up and 128 counted decisions after 2 us of reset)
-on the extracted core takes 4.7 s of CPU a decision at tt when it runs alone, and 5.1 to 5.7 s
+on the extracted core takes 4.7 s of CPU a decision at tt when it runs alone, and 5.2 to 5.5 s
 (`cpu_per_decision_s`) in the clean-clone CI run, where all eight runs share the machine with the
-other configurations. With its block runs and model runs each of the eight took 17.8 to 19.8 minutes
+other configurations. With its block runs and model runs each of the eight took 18.0 to 19.9 minutes
 there. The main configuration has a ninth job slot, so its resolution (about 5 minutes), power (about
 5 minutes), flow and shorter benches run beside the whole-circuit runs, and the planted faults follow
-them (3.2 minutes). The whole of `.ci/run` took 23.9 minutes on 8 cores, within the 30 minutes that CI
+them (2.8 minutes). The whole of `.ci/run` took 23.6 minutes on 8 cores, within the 30 minutes that CI
 aims at. The layout's and the bodies' shifts are read at tt only, and the mismatch samples skip the
 temperature sweep, to keep the whole-circuit runs short.
 
