@@ -518,7 +518,8 @@ def model_run(work, parameters, tag="model"):
     arguments = [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}" for name, value in parameters.items()]
     result = subprocess.run(["vvp", "-n", executable] + arguments, capture_output=True, text=True)
     log = f"{tag}.log"
-    open(os.path.join(work, log), "w").write(result.stdout + result.stderr)
+    open(os.path.join(work, log), "w").write(" ".join(["vvp", "-n", executable] + arguments) + "\n"
+                                             + result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"model run failed, see {log}")
     printed = {}
