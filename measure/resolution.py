@@ -91,3 +91,56 @@ def rms(values):
     if len(values) < 2:
         raise MeasureError("an rms needs two or more values")
     return float(math.sqrt(numpy.mean((values - numpy.mean(values)) ** 2)))
+
+
+
+class Conversion:
+    """A chopped or unchopped conversion as a filter on an error current at the
+    integrator: each half's decisions weighted N - n, the second half of a
+    chopped conversion with the opposite sign, the code read as a mean, so 1
+    at DC when unchopped. The codes come at the code rate, so the error's
+    spectrum up to half the drive rate folds down below half the code rate."""
+
+    def __init__(self, half_length, reset_periods, period, points=400):
+        if half_length < 1 or reset_periods < 0 or period <= 0:
+            raise MeasureError("a conversion needs N >= 1, R >= 0 and a positive period")
+        self.half_length = half_length
+        self.reset_periods = reset_periods
+        self.period = period
+        self.rate = 1.0 / (2 * (half_length + reset_periods) * period)
+        self.points = numpy.concatenate([numpy.geomspace(LOWEST, self.rate / 20, points)[:-1],
+                                         numpy.linspace(self.rate / 20, self.rate / 2, points)])
+        self.folded = {}
+
+    def response(self, frequency, chopped):
+        n = self.half_length
+        x = -2j * numpy.pi * numpy.asarray(frequency, dtype=float) * self.period
+        zero = x == 0
+        x = numpy.where(zero, 1.0, x)
+        weights = (numpy.expm1((n + 1) * x) - (n + 1) * numpy.expm1(x)) / numpy.expm1(x) ** 2
+        weights = numpy.where(zero, n * (n + 1) / 2.0, weights)
+        x = numpy.where(zero, 0.0, x)
+        second = -1.0 if chopped else 1.0
+        halves = numpy.exp(self.reset_periods * x) * (1 + second * numpy.exp((self.reset_periods + n) * x))
+        return weights * halves / (n * (n + 1))
+
+    def fold(self, chopped):
+        """Every frequency up to half the drive rate that lands on each point, with |H|^2 there."""
+        if chopped not in self.folded:
+            folds = numpy.arange(-int(0.5 / (self.period * self.rate)) - 1, int(0.5 / (self.period * self.rate)) + 2)
+            shifted = numpy.abs(self.points[None, :] + folds[:, None] * self.rate)
+            power = numpy.abs(self.response(shifted, chopped)) ** 2
+            power[(shifted == 0) | (shifted > 0.5 / self.period)] = 0.0
+            self.folded[chopped] = (numpy.where(shifted == 0, self.points[0], shifted), power)
+        return self.folded[chopped]
+
+    def spectrum(self, frequency, density, chopped):
+        """One-sided density of the codes at self.points."""
+        shifted, power = self.fold(chopped)
+        values = interpolate(frequency, density, shifted.ravel()).reshape(shifted.shape)
+        return numpy.sum(values * power, axis=0)
+
+    def power(self, frequency, density, chopped, response=sinc2_power):
+        """Variance of the codes after the filter, from LOWEST to half the code rate."""
+        values = self.spectrum(frequency, density, chopped) * response(self.points)
+        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(self.points)))

@@ -71,3 +71,70 @@ def test_record_length_and_filter_length_are_checked():
         resolution.record(GRID, numpy.ones(len(GRID)), 1000, 500e3, seed=1)
     with pytest.raises(MeasureError):
         resolution.sinc2_output(numpy.ones(1000), 500e3)
+
+
+def direct_response(frequency, half_length, reset_periods, period, chopped):
+    """The same response summed decision by decision."""
+    total = 0j
+    for half in range(2):
+        sign = -1.0 if chopped and half else 1.0
+        for n in range(half_length):
+            time = (half * (reset_periods + half_length) + reset_periods + n) * period
+            total += sign * (half_length - n) * numpy.exp(-2j * numpy.pi * frequency * time)
+    return total / (half_length * (half_length + 1))
+
+
+@pytest.mark.parametrize("chopped", [False, True])
+def test_conversion_response_is_the_weighted_sum_of_its_decisions(chopped):
+    conversion = resolution.Conversion(8, 2, 2e-6)
+    for frequency in (0.0, 3.7, 61.0, 1.9e3, 2.1e5):
+        assert conversion.response([frequency], chopped)[0] == pytest.approx(
+            direct_response(frequency, 8, 2, 2e-6, chopped), abs=1e-8)
+
+
+def test_chopping_removes_dc_and_passes_the_chopping_frequency():
+    conversion = resolution.Conversion(64, 1, 2e-6)
+    assert abs(conversion.response([0.0], False)[0]) == pytest.approx(1.0, abs=1e-12)
+    assert abs(conversion.response([0.0], True)[0]) < 1e-12
+    # at the code rate the two halves are half a cycle apart: unchopped they
+    # cancel, chopped they add
+    rate = conversion.rate
+    assert abs(conversion.response([rate], False)[0]) < 1e-9
+    assert abs(conversion.response([rate], True)[0]) > 0.5
+
+
+def test_white_noise_through_the_weights_grows_by_four_thirds():
+    # each half's N - n weights give sum(w^2) 2N / (sum w)^2 = 2(2N + 1) / (3(N + 1))
+    half_length, reset_periods = 2048, 1
+    conversion = resolution.Conversion(half_length, reset_periods, 2e-6)
+    white = numpy.full(len(GRID), 1e-18)
+    expected = 1e-18 * 10.0 * 2 * (half_length + reset_periods) * (2 * half_length + 1) / (
+        3 * half_length * (half_length + 1))
+    for chopped in (False, True):
+        assert conversion.power(GRID, white, chopped) == pytest.approx(expected, rel=0.005, abs=0)
+
+
+def test_chopping_leaves_a_fraction_of_the_flicker_and_none_of_it_unchopped():
+    conversion = resolution.Conversion(2048, 1, 2e-6)
+    flicker = 1e-12 / GRID
+    unchopped = conversion.power(GRID, flicker, False)
+    assert unchopped == pytest.approx(resolution.filtered_power(GRID, flicker), rel=0.01, abs=0)
+    assert 0.005 < conversion.power(GRID, flicker, True) / unchopped < 0.05
+
+
+def test_a_band_at_the_chopping_frequency_folds_to_dc_only_when_chopped():
+    conversion = resolution.Conversion(64, 1, 2e-6)
+    rate = conversion.rate
+    grid = numpy.array([rate * 0.9, rate * 0.99, rate * 1.01, rate * 1.1])
+    band = numpy.array([0.0, 1e-16, 1e-16, 0.0])
+    chopped = conversion.spectrum(grid, band, True)
+    unchopped = conversion.spectrum(grid, band, False)
+    low = conversion.points < 0.005 * rate
+    assert numpy.all(chopped[low] > 0.5 * 1e-16)
+    assert numpy.all(unchopped[low] < 1e-4 * 1e-16)
+
+
+def test_a_conversion_needs_a_half_and_a_period():
+    for half_length, reset_periods, period in ((0, 1, 2e-6), (64, -1, 2e-6), (64, 1, 0.0)):
+        with pytest.raises(MeasureError):
+            resolution.Conversion(half_length, reset_periods, period)
