@@ -14,17 +14,23 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import blockfit, figures, netlist, waveform  # noqa: E402
+from measure import blockfit, conversion, figures, netlist, rtl, waveform  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 CLOCK = 125e-9
 PERIOD = 16 * CLOCK
-RESET = 2e-6
+RELEASE = 1e-6
+TEST_HALF = 64
 WARMUP = 8
 COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
+PAIRS = (0, 1, 2)
+TRIM_TEMPERATURE = 27.0
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+LOGIC_TOP = os.path.join(ROOT, "rtl/pastel_logic.sv")
+LOGIC_SOURCES = ["rtl/clock_gate.sv", "rtl/control.sv", "rtl/decimator.sv", "rtl/pastel_logic.sv"]
 
 # the schematic core with the poly bodies that the layout gives it
 CORE_BODY = os.path.join(ROOT, "build/core/core_body.spice")
@@ -417,26 +423,52 @@ wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
             "offset_comparator": blockfit.ramp_threshold(levels, bits)}
 
 
-def circuit_run(work, deck_includes, core):
-    stop = RESET + (DECISIONS + 1) * PERIOD
+class Conversion:
+    """What the transistor run converts: one chopped conversion at the test
+    setting of N (the product's mode, both halves and both resets seen), or
+    the unchopped stream's first WARMUP + COUNTED decisions of a half at the
+    product's N."""
+
+    def __init__(self, chopped, pair):
+        self.chopped = chopped
+        self.pair = pair
+        self.reset_periods = rtl.parameter(LOGIC_TOP, "ResetPeriods")
+        self.half_length = TEST_HALF if chopped else rtl.parameter(LOGIC_TOP, "HalfPeriods")
+        self.code_bits = (self.half_length * (self.half_length + 1)).bit_length()
+        if chopped:
+            self.periods = 2 * (self.reset_periods + self.half_length) + 2
+        else:
+            self.periods = self.reset_periods + DECISIONS + 1
+
+
+def circuit_run(work, deck_includes, core, run):
+    stop = RELEASE + (run.periods + 1) * PERIOD
     half = float(os.environ["SIGNOFF_VDD"]) / 2
     drive_net, dem_net = core.net("xbridge.dp"), core.net("xint1.xdemod.dem_d")
     vgp_net, vgn_net = core.net("xint1.vgp"), core.net("xint1.vgn")
-    deck = f"""* whole circuit, conversion control through d_cosim
+    code_nets = [f"code{k}" for k in reversed(range(run.code_bits))]
+    digital_code = " ".join(f"d_{net}" for net in code_nets)
+    pair_levels = [(run.pair >> 1) & 1, run.pair & 1]
+
+    deck = f"""* whole circuit, conversion logic through d_cosim
 {deck_includes}
 vdd vdd 0 {{vdd}}
 
-* bench clock through a kit inverter, reset released after 1 us
+* bench clock through a kit inverter, reset released after 1 us; chop_en and
+* the reference pair held
 vclk clk_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {CLOCK / 2 - 0.2e-9} {CLOCK})
 xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_2
-vrst rst_src 0 pwl(0 0 1u 0 1.0002u {{vdd}})
+vrst rst_src 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 0.2e-9:g} {{vdd}})
+vchop chop_src 0 {{{int(run.chopped)} * vdd}}
+vpair1 pair1_src 0 {{{pair_levels[0]} * vdd}}
+vpair0 pair0_src 0 {{{pair_levels[1]} * vdd}}
 
-aadc [clk rst_src compp compn] [d_clk d_rst d_compp d_compn] adc_model
+aadc [clk rst_src chop_src pair1_src pair0_src compp compn] [d_clk d_rst d_chop d_pair1 d_pair0 d_compp d_compn] adc_model
 .model adc_model adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-actl [d_clk d_rst d_compp d_compn] [d_drive d_dem d_eval d_reset d_bs d_strobe] control_model
+actl [d_clk d_rst d_chop d_pair1 d_pair0 d_compp d_compn] [d_drive d_dem d_eval d_reset d_bs d_strobe d_chl d_start d_valid {digital_code}] logic_model
 * clock to output of a kit flop, about 0.3 ns, in place of the 1 ns default
-.model control_model d_cosim simulation="ivlng" sim_args=["{work}/control.vvp"] delay=0.3n
-adac [d_drive d_dem d_eval d_reset d_bs d_strobe] [drive_l dem_l eval_l reset_l bs strobe] dac_model
+.model logic_model d_cosim simulation="ivlng" sim_args=["{work}/logic.vvp"] delay=0.3n
+adac [d_drive d_dem d_eval d_reset d_bs d_strobe d_chl d_start d_valid {digital_code}] [drive_l dem_l eval_l reset_l bs strobe chl start valid {" ".join(code_nets)}] dac_model
 .model dac_model dac_bridge out_low=0 out_high={{vdd}} t_rise=0.1n t_fall=0.1n
 
 * kit buffers into the analog cells
@@ -447,19 +479,22 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE}
-tran 2n {stop} 0 5n
+save v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE}
+tran 2n {stop:g} 0 5n
 meas tran reference_start find {REFERENCE} at=1.5u
 meas tran tclk when v(clk)={half} rise=1 td=100u
 meas tran tdrive when v({drive_net})={half} rise=1 td=100u
+meas tran tdrivef when v({drive_net})={half} fall=1 td=100u
 meas tran tdem when v({dem_net})={half} rise=1 td=100u
 meas tran tdemf when v({dem_net})={half} fall=1 td=100u
-linearize v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net})
-wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net})
+linearize v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net})
+wrdata {work}/circuit.txt v(bs) v(strobe) v(chl) v(valid) v(reset) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({vgp_net}) v({vgn_net}) {" ".join(f"v({net})" for net in code_nets)}
 .endc
 .end
 """
-    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(work, "control.vvp"), os.path.join(ROOT, "rtl/control.sv")], check=True)
+    sources = [os.path.join(ROOT, source) for source in LOGIC_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(work, "logic.vvp"), "-s", "pastel_logic",
+                    f"-Ppastel_logic.HalfPeriods={run.half_length}"] + sources, check=True)
     path = os.path.join(work, "circuit.sp")
     open(path, "w").write(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -470,42 +505,71 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(xdut.out1p) v(xdut.out1n) v(xdut.vcm
     figures.check_bias(reference_ua)
     tclk = figures.read_figure(text, "tclk")
 
-    # delays from the control's clock edge to the bridge drive and the switch gates
-    skew_drive = (figures.read_figure(text, "tdrive") - tclk) % CLOCK
+    # delays from the control's clock edge to the bridge drive and the switch
+    # gates; the drive's fundamental lags by the mean of its two edges' delays,
+    # in either polarity
+    skew_drive_rise = (figures.read_figure(text, "tdrive") - tclk) % CLOCK
+    skew_drive_fall = skew_drive_rise + ((figures.read_figure(text, "tdrivef") - tclk - skew_drive_rise + CLOCK / 2)
+                                         % CLOCK - CLOCK / 2)
     skew_dem = (figures.read_figure(text, "tdem") - tclk) % CLOCK
     skew_dem_fall = (figures.read_figure(text, "tdemf") - tclk) % CLOCK
 
-    names = ["bs", "strobe", "out1p", "out1n", "vcm", "vgp", "vgn"]
+    names = ["bs", "strobe", "chl", "valid", "reset", "out1p", "out1n", "vcm", "vgp", "vgn"] + code_nets
     data = waveform.read_wrdata(os.path.join(work, "circuit.txt"), names)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = waveform.decisions(data["strobe"], data["bs"], vdd / 2, CLOCK / 2)
-    mean = waveform.window_mean(bits, WARMUP + 1, COUNTED)
-    window_start = RESET + WARMUP * PERIOD
+    groups = conversion.decisions_by_half(data["strobe"], data["bs"], data["chl"], vdd / 2, CLOCK / 2)
+
+    # the decision periods, each half from the fall of its reset
+    releases = waveform.rising_edges(data["reset"][0], [-v for v in data["reset"][1]], -vdd / 2)
+    if len(releases) < (2 if run.chopped else 1):
+        raise MeasureError(f"reset fell {len(releases)} times")
+    if run.chopped:
+        windows = [(release, release + run.half_length * PERIOD) for release in releases[:2]]
+        code_read = conversion.code(groups, run.half_length)
+        valids = waveform.rising_edges(*data["valid"], vdd / 2)
+        if not valids:
+            raise MeasureError("the decimator raised no valid")
+        code_logic = conversion.bus_value([data[net] for net in code_nets], valids[0] + CLOCK / 2, vdd / 2)
+        if code_logic != code_read:
+            raise MeasureError(f"the decimator's code {code_logic} differs from its decisions' {code_read}")
+        bits = groups[0][1] + groups[1][1]
+        mean = conversion.decoded(code_logic, run.half_length)
+        plain = sum(bits) / len(bits)
+    else:
+        start = releases[0] + WARMUP * PERIOD
+        windows = [(start, start + COUNTED * PERIOD)]
+        bits = groups[0][1]
+        code_logic = None
+        mean = plain = waveform.window_mean(bits, WARMUP + 1, COUNTED)
+
     # each side's swing about the outputs' own common mode, which the first OTA
-    # holds apart from vcm
+    # holds apart from vcm, over the decision periods
     times, high, low = data["out1p"][0], data["out1p"][1], data["out1n"][1]
-    half = (times, [(p - n) / 2 for p, n in zip(high, low)])
-    swing = waveform.peak_deviation(half, 0.0, window_start, times[-1])
+    difference = (times, [(p - n) / 2 for p, n in zip(high, low)])
+    swing = max(waveform.peak_deviation(difference, 0.0, first, last) for first, last in windows)
     common = [(p + n) / 2 for p, n in zip(high, low)]
     output_cm = sum(common) / len(common)
 
-    # the virtual grounds' and the first integrator's mean differences over the
-    # counted window, whole periods, for the first OTA's offset
-    window_stop = window_start + COUNTED * PERIOD
-    state = waveform.average((times, [p - n for p, n in zip(high, low)]), window_start, window_stop)
-    virtual = waveform.average((times, [p - n for p, n in zip(data["vgp"][1], data["vgn"][1])]),
-                               window_start, window_stop)
+    # the virtual grounds' and the first integrator's mean differences over
+    # the decision periods, for the first OTA's offset
+    state_signal = (times, [p - n for p, n in zip(high, low)])
+    virtual_signal = (times, [p - n for p, n in zip(data["vgp"][1], data["vgn"][1])])
+    span = sum(last - first for first, last in windows)
+    state = sum(waveform.average(state_signal, first, last) * (last - first) for first, last in windows) / span
+    virtual = sum(waveform.average(virtual_signal, first, last) * (last - first) for first, last in windows) / span
     return {
         "state_mean": state,
         "virtual_mean": virtual,
         "reference_ua": reference_ua,
         "mean": mean,
+        "mean_plain": plain,
+        "code": code_logic,
         "swing": swing,
         "output_cm": output_cm,
-        "skew_drive": skew_drive,
+        "skew_drive": (skew_drive_rise + skew_drive_fall) / 2,
         "skew_dem": (skew_dem + skew_dem_fall) / 2,
         "decisions": len(bits),
-        "cpu_per_decision": cpu / DECISIONS,
+        "cpu_per_decision": cpu / run.periods,
     }
 
 
@@ -531,6 +595,10 @@ def model_run(work, parameters, tag="model"):
                 "alpha_multiple", "offset_mu", "offset_k", "conductance_baseband"]
     if not parameters.get("fast"):
         required += ["mu_model_window", "swing_model"]
+    if parameters.get("half_length"):
+        required += ["code_first", "mu_code_first", "mu_plain_first", "conversions"]
+    if parameters.get("half_length") and parameters.get("chop"):
+        required += ["offset_mu_chopped", "offset_k_chopped"]
     for name in required:
         if name not in printed:
             raise MeasureError(f"the model printed no {name}, see {log}")
@@ -574,45 +642,95 @@ def model_parameters(values, blocks, gains, circuit):
     }
 
 
+def product_setting(pair):
+    """The model in the product's mode: chopped conversions of the RTL's own N and R."""
+    return {"half_length": rtl.parameter(LOGIC_TOP, "HalfPeriods"),
+            "reset_periods": rtl.parameter(LOGIC_TOP, "ResetPeriods"), "chop": 1, "pair": pair}
+
+
+def choose_pair(work, parameters):
+    """The reference pair that a die is given at test: the one whose mean at
+    the trim temperature, with this corner's block runs, lies nearest 0.5."""
+    means = {}
+    for pair in PAIRS:
+        printed = model_run(work, dict(parameters, pair=pair, delta_temperature=TRIM_TEMPERATURE - parameters["temperature"],
+                                       decisions=64, fast=1), f"model_pair{pair}")
+        means[pair] = printed["mu_balance"]
+    return min(PAIRS, key=lambda pair: abs(means[pair] - 0.5)), means
+
+
+class Setup:
+    """The block runs at this corner that give the model its parameters, and the reference pair."""
+
+    def __init__(self, work):
+        self.work = work
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.cells = os.environ["SIGNOFF_NETLIST"]
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+
+        # the simulated core: extracted with its bodies, or the schematic with the same bodies
+        cells_text = open(self.cells).read()
+        self.core = Core(is_flat(cells_text))
+        self.simulated = includes(self.header, self.cells, schematic=not self.core.flat)
+        core_text = cells_text if self.core.flat else open(CORE_BODY).read()
+        self.values = bridge_values(core_text, self.core)
+        self.blocks = block_runs(work, "simulated", self.simulated, self.values, loop_elements(core_text, self.core),
+                                 self.temp, self.core)
+        self.gains = gain_runs(work, includes(self.header, self.cells, schematic=True))
+
+        # the first OTA's offset: the virtual grounds' mean less what the
+        # integrator's mean state puts there through the OTA's gain
+        self.blocks["offset_first"] = self.blocks["virtual_mean"] - self.blocks["state_mean"] / self.gains["gain_first"]
+        self.unmeasured = model_parameters(self.values, self.blocks, self.gains, {"skew_drive": 0.0, "skew_dem": 0.0})
+        self.pair, self.pair_means = choose_pair(work, self.unmeasured)
+
+    def product_model(self):
+        """The model in the product's mode with no transistor run behind it, so
+        no measured skew, and the offset from the block run."""
+        return model_run(self.work, dict(self.unmeasured, **product_setting(self.pair)))
+
+
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    cells = os.environ["SIGNOFF_NETLIST"]
-    temp = float(os.environ["SIGNOFF_TEMP"])
-
-    # the simulated core: extracted with its bodies, or the schematic with the same bodies
-    cells_text = open(cells).read()
-    core = Core(is_flat(cells_text))
-    simulated = includes(header, cells, schematic=not core.flat)
-    core_text = cells_text if core.flat else open(CORE_BODY).read()
-    values = bridge_values(core_text, core)
-    blocks = block_runs(work, "simulated", simulated, values, loop_elements(core_text, core), temp, core)
-    gains = gain_runs(work, includes(header, cells, schematic=True))
-
-    # the first OTA's offset: the virtual grounds' mean less what the
-    # integrator's mean state puts there through the OTA's gain
-    blocks["offset_first"] = blocks["virtual_mean"] - blocks["state_mean"] / gains["gain_first"]
+    setup = Setup(work)
+    header, cells, temp, core = setup.header, setup.cells, setup.temp, setup.core
+    values, blocks, gains, simulated, pair = setup.values, setup.blocks, setup.gains, setup.simulated, setup.pair
     if "--model-only" in sys.argv:
-        # the crossed corners' range: no transistor run, so no measured skew,
-        # and the offset from the block run
-        parameters = model_parameters(values, blocks, gains, {"skew_drive": 0.0, "skew_dem": 0.0})
-        model = model_run(work, parameters)
+        # the crossed corners' range
+        model = setup.product_model()
         print(f"ib_ota1_ua = {blocks['reference_ua']:.4f}")
+        print(f"pair = {pair}")
+        for number in PAIRS:
+            print(f"mean_trim_pair{number} = {setup.pair_means[number]:.6f}")
         print(f"mean_model = {model['mu_model']:.6f}")
         print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
         print(f"bridge_peak_ua = {blocks['current_peak'] * 1e6:.3f}")
         return
-    circuit = circuit_run(work, simulated, core)
+    run = Conversion(chopped="--unchopped" not in sys.argv, pair=pair)
+    circuit = circuit_run(work, simulated, core, run)
 
     # the offset again in the run itself, so that a mismatch sample's own draw
     # is the one that counts
     blocks["offset_first"] = circuit["virtual_mean"] - circuit["state_mean"] / gains["gain_first"]
-    parameters = model_parameters(values, blocks, gains, circuit)
+    parameters = dict(model_parameters(values, blocks, gains, circuit), pair=pair)
+
     # a mismatch sample needs only its mean; the temperature sweep is a corner
     # figure, and the layout's and the bodies' shifts are read at tt
     sample = is_sample(header)
-    model = model_run(work, dict(parameters, sweep=0 if sample else 1))
+    stream = model_run(work, dict(parameters, sweep=0 if sample else 1), "model_stream")
     shifts = not sample and os.environ["SIGNOFF_CORNER"] == "tt"
+
+    # the model on the transistors' own sequence: one chopped conversion from
+    # reset at the test setting, then more of them for the long record; or the
+    # stream's long record where the run is the unchopped stream
+    if run.chopped:
+        model = model_run(work, dict(parameters, half_length=run.half_length, reset_periods=run.reset_periods,
+                                     chop=1), "model")
+        mean_model = model["mu_code_first"]
+        product = model_run(work, dict(parameters, **product_setting(pair), fast=1), "model_product")
+    else:
+        model = stream
+        mean_model = stream["mu_model"]
 
     # the schematic core's block runs, for the difference that the layout makes
     if core.flat and shifts:
@@ -622,18 +740,22 @@ def main():
         schematic_blocks = block_runs(work, "schematic", includes(header, cells, schematic=True), schematic_values,
                                       loop_elements(schematic_text, schematic_core), temp, schematic_core)
         schematic_blocks["offset_first"] = blocks["offset_first"]
-        model_schematic = model_run(work, model_parameters(schematic_values, schematic_blocks, gains, circuit),
-                                    "model_schematic")
+        model_schematic = model_run(work, dict(model_parameters(schematic_values, schematic_blocks, gains, circuit),
+                                               pair=pair), "model_schematic")
     else:
-        model_schematic = model
+        model_schematic = stream
 
     # the same bridge without the poly's body capacitance; node x keeps the
     # series capacitor's bottom plate, which is what it carries beyond a body end
     bare = dict(parameters, c_section=0.0, c_end=0.0, c_node_out=0.0,
                 c_node_x=values["c_node_x"] - values["c_end"])
-    model_bare = model_run(work, bare, "model_no_body") if shifts else model
+    model_bare = model_run(work, bare, "model_no_body") if shifts else stream
 
     print(f"core_extracted = {int(core.flat)}")
+    print(f"chopped = {int(run.chopped)}")
+    print(f"half_length = {run.half_length}")
+    print(f"reset_periods = {run.reset_periods}")
+    print(f"pair = {pair}")
     print(f"ib_ota1_ua = {circuit['reference_ua']:.4f}")
     print(f"r_kohm = {blocks['r_total'] / 1e3:.4f}")
     print(f"alpha_ppm = {blocks['alpha'] * 1e6:.1f}")
@@ -649,15 +771,24 @@ def main():
     print(f"skew_drive_ns = {circuit['skew_drive'] * 1e9:.3f}")
     print(f"skew_dem_ns = {circuit['skew_dem'] * 1e9:.3f}")
     print(f"bridge_peak_ua = {blocks['current_peak'] * 1e6:.3f}")
-    print(f"model_peak_ua = {model['current_peak'] * 1e6:.3f}")
+    print(f"model_peak_ua = {stream['current_peak'] * 1e6:.3f}")
+    print(f"decisions = {circuit['decisions']}")
+    if run.chopped:
+        print(f"code_transistor = {circuit['code']}")
+        print(f"code_model = {model['code_first']:.0f}")
+        print(f"mean_plain_transistor = {circuit['mean_plain']:.6f}")
+        print(f"mean_plain_model = {model['mu_plain_first']:.6f}")
+        print(f"mean_model_conversions = {model['mu_model']:.6f}")
+        print(f"mean_model_product = {product['mu_model']:.6f}")
     print(f"mean_transistor = {circuit['mean']:.6f}")
-    print(f"mean_model = {model['mu_model']:.6f}")
-    print(f"mean_error = {circuit['mean'] - model['mu_model']:.6f}")
+    print(f"mean_model = {mean_model:.6f}")
+    print(f"mean_error = {circuit['mean'] - mean_model:.6f}")
+    print(f"mean_model_stream = {stream['mu_model']:.6f}")
     if shifts:
         print(f"mean_model_schematic = {model_schematic['mu_model']:.6f}")
-        print(f"layout_shift = {model['mu_model'] - model_schematic['mu_model']:.6f}")
+        print(f"layout_shift = {stream['mu_model'] - model_schematic['mu_model']:.6f}")
         print(f"mean_model_no_body = {model_bare['mu_model']:.6f}")
-        print(f"body_shift = {model['mu_model'] - model_bare['mu_model']:.6f}")
+        print(f"body_shift = {stream['mu_model'] - model_bare['mu_model']:.6f}")
     print(f"swing_peak_mv = {circuit['swing'] * 1e3:.1f}")
     print(f"output_cm_v = {circuit['output_cm']:.4f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
@@ -667,14 +798,17 @@ def main():
     print(f"gain_second = {gains['gain_second']:.1f}")
     print(f"offset_first_uv = {blocks['offset_first'] * 1e6:.2f}")
     print(f"offset_comparator_mv = {gains['offset_comparator'] * 1e3:.3f}")
-    print(f"slope_per_k = {model['slope_per_k']:.4e}")
-    print(f"alpha_multiple = {model['alpha_multiple']:.4f}")
-    print(f"offset_mu = {model['offset_mu']:.6f}")
-    print(f"offset_k = {model['offset_k']:.4f}")
-    print(f"conductance_baseband_us = {model['conductance_baseband'] * 1e6:.4f}")
-    for name in sorted(model):
+    print(f"slope_per_k = {stream['slope_per_k']:.4e}")
+    print(f"alpha_multiple = {stream['alpha_multiple']:.4f}")
+    print(f"offset_mu = {stream['offset_mu']:.6f}")
+    print(f"offset_k = {stream['offset_k']:.4f}")
+    if run.chopped:
+        print(f"offset_mu_chopped = {product['offset_mu_chopped']:.6f}")
+        print(f"offset_k_chopped = {product['offset_k_chopped']:.4f}")
+    print(f"conductance_baseband_us = {stream['conductance_baseband'] * 1e6:.4f}")
+    for name in sorted(stream):
         if name.startswith(("mu_at_", "slope_at_", "multiple_at_")):
-            print(f"{name} = {model[name]:.6g}")
+            print(f"{name} = {stream[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -186,87 +186,11 @@ foreach mode 180 0
   end
 end
 
-* the held bridge current over one settled period, cut into the clock's 16
-* slots: the output's step across each and its excursion within it
+* the outputs' common-mode ripple over one settled period of the held bridge current
 tran 5n 14.5u
 linearize v(outp) v(outn)
-let out = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn)) / 2
 let ocm_ripple_mv = 1000 * (vecmax(ocm[2500, 2900]) - vecmin(ocm[2500, 2900])) / 2
-let slot = vector(16)
-let slot_hi = vector(16)
-let slot_lo = vector(16)
-let k = 0
-while k < 16
-  let i0 = 2500 + 25 * k
-  let i1 = i0 + 25
-  let slot[k] = out[i1] - out[i0]
-  let excursion = out[i0, i1] - out[i0]
-  let slot_hi[k] = vecmax(excursion)
-  let slot_lo[k] = vecmin(excursion)
-  let k = k + 1
-end
-
-* the loop slot by slot as the control runs it: dem follows ref1 (slots 3 to
-* 10) after a 0 and ref2 (slots 5 to 12) after a 1, chosen at slot 6 and
-* decided at slot 2; the loop's coefficients are those of integrator2
-let ref1 = 0
-let ref2 = 0
-let k = 0
-while k < 16
-  let s1 = ((k + 13) % 16 lt 8) * 2 - 1
-  let s2 = ((k + 11) % 16 lt 8) * 2 - 1
-  let ref1 = ref1 + s1 * slot[k]
-  let ref2 = ref2 + s2 * slot[k]
-  let k = k + 1
-end
-let polarity = (ref1 gt ref2) * 2 - 1
-let x1 = 0
-let x2 = 0
-let bs = 0
-let sel = 0
-let peak = 0
-let ones = 0
-let phase = 0
-let n = 0
-let step2 = 125n / (1e6 * 4p)
-while n < 1200
-  let phase = (phase + 1) % 16
-  if phase = 6
-    let sel = bs
-  end
-  let s = (((phase + 11 + 2 * (1 - sel)) % 16) lt 8) * 2 - 1
-  if n > 31
-    let edge_hi = abs(x1 + s * slot_hi[phase])
-    let edge_lo = abs(x1 + s * slot_lo[phase])
-    if edge_hi > peak
-      let peak = edge_hi
-    end
-    if edge_lo > peak
-      let peak = edge_lo
-    end
-  end
-  let x1 = x1 + s * slot[phase]
-  let x2 = x2 + x1 * step2
-  if phase = 2
-    let bs = polarity * (x2 + x1) gt 0
-    let ones = ones + bs
-    let n = n + 1
-  end
-end
-* the loop leaves out the drop across rz flipping with dem and the second
-* integrator's and comparator's own errors; the factor 1.3 covers them, so the
-* figure bounds the whole-circuit peak at every locked corner
-let swing_loop_mv = 500 * peak + ocm_ripple_mv
-let swing_mv = 1.3 * swing_loop_mv
-let mu_bench = ones / 1200
-let spare_hi_mv = $range_hi - swing_mv
-let spare_lo_mv = $range_lo - swing_mv
 echo "ocm_ripple_mv = $&ocm_ripple_mv"
-echo "swing_loop_mv = $&swing_loop_mv"
-echo "swing_mv = $&swing_mv"
-echo "mu_bench = $&mu_bench"
-echo "spare_hi_mv = $&spare_hi_mv"
-echo "spare_lo_mv = $&spare_lo_mv"
 .endc
 .end

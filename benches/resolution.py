@@ -19,13 +19,14 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import modulator  # noqa: E402
 import noise_spectra  # noqa: E402
-from measure import figures, resolution  # noqa: E402
+from measure import figures, resolution, rtl  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 PERIOD = modulator.PERIOD
 RATE = 1.0 / PERIOD
 RECORD = 2 ** 20
 SEED = 20261220
+LOGIC = os.path.join(ROOT, "rtl/pastel_logic.sv")
 
 
 def harmonic_weights(harmonics):
@@ -59,6 +60,12 @@ def baseband_currents(spectra, conductance):
     currents["bridge"] = numpy.full(len(frequency), bridge)
     currents["vcm"] = numpy.asarray(spectra["vcm_current"], dtype=float)
     return currents
+
+
+def follows_signal(name):
+    """True for the tail current's lines, which move the bridge phase and so
+    are inverted with the drive like the signal."""
+    return name.startswith("tail_current_")
 
 
 def read_bits(path, count):
@@ -110,9 +117,18 @@ def main():
                    for name, density in baseband_currents(spectra, base["conductance_baseband"]).items()}
     for group, density in spectra["tail"].items():
         temperature[f"tail_current_{group}"] = numpy.asarray(density, dtype=float) * kelvin_per_tail ** 2
-    contributions = {name: math.sqrt(resolution.filtered_power(frequency, density))
+
+    # the free-running stream, and the product's chopped conversions: what
+    # enters after the bridge changes sign against the signal in the second
+    # half, while the tail current moves the bridge phase itself and follows it
+    conversion = resolution.Conversion(rtl.parameter(LOGIC, "HalfPeriods"), rtl.parameter(LOGIC, "ResetPeriods"),
+                                       PERIOD)
+    unchopped = {name: math.sqrt(resolution.filtered_power(frequency, density))
+                 for name, density in temperature.items()}
+    contributions = {name: math.sqrt(conversion.power(frequency, density, chopped=not follows_signal(name)))
                      for name, density in temperature.items()}
     total = math.sqrt(sum(value ** 2 for value in contributions.values()))
+    total_unchopped = math.sqrt(sum(value ** 2 for value in unchopped.values()))
 
     # the same spectra as one equivalent current a decision through the model
     lowest = RATE / RECORD
@@ -154,9 +170,14 @@ def main():
     print(f"ota_pair_loads_1hz_nv = {math.sqrt(flicker) * 1e9:.1f}")
     print(f"tail_bias_1hz_ppm = {math.sqrt(spectra['tail']['bias'][hertz]) * 1e6:.2f}")
     print(f"bridge_resistance_kohm = {(1 / spectra['bridge_admittance'][0]).real / 1e3:.2f}")
+    print(f"half_length = {conversion.half_length}")
+    print(f"reset_periods = {conversion.reset_periods}")
+    print(f"code_rate_hz = {conversion.rate:.3f}")
     for name in sorted(contributions):
         print(f"{name}_mk = {contributions[name] * 1e3:.4f}")
+        print(f"{name}_unchopped_mk = {unchopped[name] * 1e3:.4f}")
     print(f"resolution_mk = {total * 1e3:.4f}")
+    print(f"resolution_unchopped_mk = {total_unchopped * 1e3:.4f}")
     print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")
     print(f"resolution_time_mk = {outputs['noisy'] * 1e3:.4f}")
     print(f"quantization_time_mk = {outputs['quiet'] * 1e3:.4f}")
