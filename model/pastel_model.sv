@@ -30,6 +30,7 @@ module pastel_model #(parameter int Standalone = 1);
   real skew_drive = 0.0;
   real skew_dem = 0.0;
   real skew_halves = 0.0;
+  real skew_drive_inverted = 0.0;
   real c_int = 24e-12;
   real r_2 = 1e6;
   real c_2 = 4e-12;
@@ -53,11 +54,27 @@ module pastel_model #(parameter int Standalone = 1);
   string noise_file = "";
   string bits_file = "";
 
+  // conversion framing
+  int pair = 1;
+  int half_length = 0;
+  int reset_periods = 1;
+  int chop = 1;
+  real reset_fraction = 0.0;
+  real residue_first0 = 0.0;
+  real residue_first1 = 0.0;
+  real residue_second0 = 0.0;
+  real residue_second1 = 0.0;
+  string codes_file = "";
+
   real period, dt;
   real r_series_0, r_output_0, r_input_0;
   real current_p[MaxSteps];
   real charge[Phases];
   real charge_ref1, charge_ref2, current_peak;
+
+  // the same with the drive inverted, from its own skew, before the sign
+  real charge_inverted[Phases];
+  real charge_inverted_ref1, charge_inverted_ref2;
 
   // charge of one slot for a unit differential voltage at the virtual grounds,
   // chopped by dem into the bridge and back, with either reference selected
@@ -66,7 +83,9 @@ module pastel_model #(parameter int Standalone = 1);
 
   // loop state
   real x1, x2, y, polarity;
+  real drive_sign = 1.0;
   bit select_ref2;
+  longint code_sum;
   real injected[];
 
   // bridge state: node voltages of the series ladder's inner nodes, node a,
@@ -231,8 +250,18 @@ module pastel_model #(parameter int Standalone = 1);
     return current_p[n] + current_p[index];
   endfunction
 
+  // rise slots of the reference pairs, 45 to 135 degrees after Luo, Section 4.2.8
+  function automatic int reference_rise(input bit ref2);
+    case (pair)
+      0: return ref2 ? 4 : 2;
+      2: return ref2 ? 6 : 4;
+      3: return ref2 ? 6 : 2;
+      default: return ref2 ? 5 : 3;
+    endcase
+  endfunction
+
   function automatic bit reference_high(input bit ref2, input int slot);
-    return ((slot - (ref2 ? 5 : 3) + Phases) % Phases) < 8;
+    return ((slot - reference_rise(ref2) + Phases) % Phases) < 8;
   endfunction
 
   // clock slot of time step n, slots aligned to dem edges
@@ -299,11 +328,28 @@ module pastel_model #(parameter int Standalone = 1);
     slot_charges();
   endtask
 
-  // every charge of the loop at the corner's own temperature
+  // every charge of the loop at the corner's own temperature; the inverted
+  // drive's own skew comes first, so that the plain drive's period is the one kept
   task automatic prepare();
+    real skew;
     set_temperature(0.0);
     offset_charges();
+    if (skew_drive_inverted != skew_drive) begin
+      skew = skew_drive;
+      skew_drive = skew_drive_inverted;
+      bridge_signal(0.0);
+      skew_drive = skew;
+      for (int k = 0; k < Phases; k++) charge_inverted[k] = charge[k];
+    end
     bridge_signal(0.0);
+    if (skew_drive_inverted == skew_drive)
+      for (int k = 0; k < Phases; k++) charge_inverted[k] = charge[k];
+    charge_inverted_ref1 = 0.0;
+    charge_inverted_ref2 = 0.0;
+    for (int k = 0; k < Phases; k++) begin
+      charge_inverted_ref1 += reference_high(0, k) ? charge_inverted[k] : -charge_inverted[k];
+      charge_inverted_ref2 += reference_high(1, k) ? charge_inverted[k] : -charge_inverted[k];
+    end
   endtask
 
   function automatic real offset_total(input bit ref2);
@@ -339,7 +385,26 @@ module pastel_model #(parameter int Standalone = 1);
     x2 = 0.0;
     y = 0.0;
     select_ref2 = 0;
+    drive_sign = 1.0;
     polarity = (charge_ref1 > charge_ref2) ? 1.0 : -1.0;
+  endtask
+
+  // the reset between halves leaves a fraction of each state, and its switches
+  // leave a residue of their own
+  task automatic loop_restart(input int half);
+    x1 = reset_fraction * x1 + ((half == 0) ? residue_first0 : residue_first1);
+    x2 = reset_fraction * x2 + ((half == 0) ? residue_second0 : residue_second1);
+    y = x2 + r_ff / r_2 * x1;
+    select_ref2 = 0;
+  endtask
+
+  task automatic code_clear();
+    code_sum = 0;
+  endtask
+
+  // second-order incremental weight of decision index within its half
+  task automatic code_add(input int index, input bit bs);
+    if (bs) code_sum += half_length - index;
   endtask
 
   // one clock slot: the demodulated bridge charge, the charge that the virtual
@@ -349,11 +414,12 @@ module pastel_model #(parameter int Standalone = 1);
   task automatic loop_slot(input bit dem, input int slot, input real current);
     real virtual_ground;
 
-    // the references differ in slots 3 and 4, so dem there tells the selection
-    if (slot == 4) select_ref2 = !dem;
+    // the references differ in the slot before the later one rises, so dem
+    // there tells the selection; the offset's charge does not follow the drive
+    if (slot == reference_rise(1) - 1) select_ref2 = !dem;
     virtual_ground = offset_first + ((gain_first > 0.0) ? x1 / gain_first : 0.0);
-    x1 += ((dem ? 1.0 : -1.0) * charge[slot] + offset_charge[select_ref2][slot] * virtual_ground
-           + current * clock_period) / c_int;
+    x1 += (drive_sign * (dem ? 1.0 : -1.0) * ((drive_sign < 0.0) ? charge_inverted[slot] : charge[slot])
+           + offset_charge[select_ref2][slot] * virtual_ground + current * clock_period) / c_int;
     if (gain_second > 0.0)
       x2 += (x1 - x2 / gain_second) * clock_period / (r_2 * c_2) * gain_second / (1.0 + gain_second);
     else
@@ -560,13 +626,25 @@ module pastel_model #(parameter int Standalone = 1);
     void'($value$plusargs("fast=%d", fast));
     void'($value$plusargs("noise_file=%s", noise_file));
     void'($value$plusargs("bits_file=%s", bits_file));
+    void'($value$plusargs("codes_file=%s", codes_file));
+    void'($value$plusargs("pair=%d", pair));
+    void'($value$plusargs("half_length=%d", half_length));
+    void'($value$plusargs("reset_periods=%d", reset_periods));
+    void'($value$plusargs("chop=%d", chop));
+    void'($value$plusargs("reset_fraction=%f", reset_fraction));
+    void'($value$plusargs("residue_first0=%f", residue_first0));
+    void'($value$plusargs("residue_first1=%f", residue_first1));
+    void'($value$plusargs("residue_second0=%f", residue_second0));
+    void'($value$plusargs("residue_second1=%f", residue_second1));
+    if (!$value$plusargs("skew_drive_inverted=%f", skew_drive_inverted)) skew_drive_inverted = skew_drive;
 
     // a ladder needs two sections, the period a power of two of steps, and
     // capacitances are never negative
     if (sections < 2 || sections >= MaxSections || steps > MaxSteps || steps < 64 || (steps & (steps - 1)) != 0 ||
         c_section < 0.0 || c_end < 0.0 || c_node_x < 0.0 || c_node_out < 0.0 || c_series <= 0.0 ||
         c_parallel <= 0.0 || r_series <= 0.0 || r_output <= 0.0 || r_vcm <= 0.0 || gain_first < 0.0 ||
-        gain_second < 0.0) begin
+        gain_second < 0.0 || pair < 0 || pair > 3 || half_length < 0 || reset_periods < 0 || chop < 0 || chop > 1 ||
+        reset_fraction < 0.0 || reset_fraction > 1.0 || (half_length > 0 && decisions < 2 * half_length)) begin
       $display("model_error = 1");
       $fatal(1, "pastel_model: parameters out of range");
     end
