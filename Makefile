@@ -9,16 +9,27 @@ STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 
 all: netlists logic model core layout extracted
 
-logic: build/logic/control_cells.spice
+logic: build/logic/pastel_logic_cells.spice build/logic/control_cells.spice
 
-model: build/model/pastel_model.vvp
+RTL := rtl/clock_gate.sv rtl/control.sv rtl/decimator.sv rtl/pastel_logic.sv
+LOGIC_PORTS := clk,rst_n,chop_en,pair,compp,compn,drive,dem,eval,reset,bs,strobe,chl,start,valid,code
 
-build/logic/control.json: rtl/control.sv logic/synth.tcl
+build/logic/pastel_logic.json: $(RTL) logic/synth.tcl
 	@mkdir -p $(dir $@)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c logic/synth.tcl
 
-build/logic/control_cells.spice: build/logic/control.json logic/spice_from_json.py
-	python3 logic/spice_from_json.py $< $(STDCELLS) control $@ clk,rst_n,compp,compn,drive,dem,eval,reset,bs,strobe
+build/logic/pastel_logic_cells.spice: build/logic/pastel_logic.json logic/spice_from_json.py
+	python3 logic/spice_from_json.py $< $(STDCELLS) pastel_logic $@ $(LOGIC_PORTS)
+
+# the old control's ports on the new logic, chopped with the default pair and the new outputs
+# open, for decks that still instantiate control_cells
+CODE_NODES := $(foreach bit,$(shell seq 22 -1 0),code_$(bit))
+
+build/logic/control_cells.spice: build/logic/pastel_logic_cells.spice
+	{ cat $<; \
+	  echo '.subckt control_cells clk rst_n compp compn drive dem eval reset bs strobe vdd vss'; \
+	  echo 'x0 clk rst_n vdd vss vdd compp compn drive dem eval reset bs strobe chl start valid $(CODE_NODES) vdd vss pastel_logic_cells'; \
+	  echo '.ends control_cells'; } > $@
 
 build/model/pastel_model.vvp: model/pastel_model.sv
 	@mkdir -p $(dir $@)
