@@ -366,6 +366,15 @@ module pastel_model #(parameter int Standalone = 1);
     return q1 / (q1 - q2);
   endfunction
 
+  // the same averaged over a chopped conversion's two halves, where the
+  // bridge's charges change sign and the offset's do not
+  function automatic real balance_chopped(input bit with_offset);
+    real q1, q2;
+    q1 = -charge_inverted_ref1 + (with_offset ? offset_first * offset_total(0) : 0.0);
+    q2 = -charge_inverted_ref2 + (with_offset ? offset_first * offset_total(1) : 0.0);
+    return (balance(with_offset) + q1 / (q1 - q2)) / 2.0;
+  endfunction
+
   // phase of the differential current's fundamental against the drive's, in
   // radians, so that a lagging current has a negative phase
   function automatic real fundamental_phase();
@@ -491,48 +500,88 @@ module pastel_model #(parameter int Standalone = 1);
 
   // The same loop a decision at a time: between two decisions the slots are
   // linear in the state and the injected current, so each window is an affine
-  // map set by the last three selections (the selection the offset charge
-  // follows lags dem's by one decision at slot 3).
-  real window_matrix[8][2][2];
-  real window_constant[8][2];
-  real window_current[8][2];
+  // map set by the drive's sign and the last three selections (the selection
+  // the offset charge follows lags dem's by one decision at slot 3). The
+  // current of a window is one value, or in a framed run one a drive period,
+  // which changes at slot 0 inside the window.
+  real window_matrix[2][8][2][2];
+  real window_constant[2][8][2];
+  real window_current[2][8][2];
+  real window_early[2][8][2];
+  real window_late[2][8][2];
 
-  task automatic window_slots(input int code, input real x1_start, input real x2_start, input real current,
-                              output real x1_end, output real x2_end);
+  task automatic window_slots(input int code, input real x1_start, input real x2_start, input real current_early,
+                              input real current_late, output real x1_end, output real x2_end);
     int slot;
     x1 = x1_start;
     x2 = x2_start;
     select_ref2 = code[2];
     for (int n = 3; n < 3 + Phases; n++) begin
       slot = n % Phases;
-      loop_slot(reference_high((n < 6) ? code[1] : code[0], slot), slot, current);
+      loop_slot(reference_high((n < 6) ? code[1] : code[0], slot), slot, (n < Phases) ? current_early : current_late);
     end
     x1_end = x1;
     x2_end = x2;
   endtask
 
   task automatic window_maps();
-    real base1, base2, end1, end2;
-    for (int code = 0; code < 8; code++) begin
-      window_slots(code, 0.0, 0.0, 0.0, base1, base2);
-      window_constant[code][0] = base1;
-      window_constant[code][1] = base2;
-      window_slots(code, 1.0, 0.0, 0.0, end1, end2);
-      window_matrix[code][0][0] = end1 - base1;
-      window_matrix[code][1][0] = end2 - base2;
-      window_slots(code, 0.0, 1.0, 0.0, end1, end2);
-      window_matrix[code][0][1] = end1 - base1;
-      window_matrix[code][1][1] = end2 - base2;
-      window_slots(code, 0.0, 0.0, 1.0, end1, end2);
-      window_current[code][0] = end1 - base1;
-      window_current[code][1] = end2 - base2;
+    real base1, base2, end1, end2, sign;
+    sign = drive_sign;
+    for (int inverted = 0; inverted < 2; inverted++) begin
+      drive_sign = inverted ? -1.0 : 1.0;
+      for (int code = 0; code < 8; code++) begin
+        window_slots(code, 0.0, 0.0, 0.0, 0.0, base1, base2);
+        window_constant[inverted][code][0] = base1;
+        window_constant[inverted][code][1] = base2;
+        window_slots(code, 1.0, 0.0, 0.0, 0.0, end1, end2);
+        window_matrix[inverted][code][0][0] = end1 - base1;
+        window_matrix[inverted][code][1][0] = end2 - base2;
+        window_slots(code, 0.0, 1.0, 0.0, 0.0, end1, end2);
+        window_matrix[inverted][code][0][1] = end1 - base1;
+        window_matrix[inverted][code][1][1] = end2 - base2;
+        window_slots(code, 0.0, 0.0, 1.0, 1.0, end1, end2);
+        window_current[inverted][code][0] = end1 - base1;
+        window_current[inverted][code][1] = end2 - base2;
+        window_slots(code, 0.0, 0.0, 1.0, 0.0, end1, end2);
+        window_early[inverted][code][0] = end1 - base1;
+        window_early[inverted][code][1] = end2 - base2;
+        window_slots(code, 0.0, 0.0, 0.0, 1.0, end1, end2);
+        window_late[inverted][code][0] = end1 - base1;
+        window_late[inverted][code][1] = end2 - base2;
+      end
     end
+    drive_sign = sign;
+  endtask
+
+  task automatic window_step(input int inverted, input int code, input real current);
+    real next1, next2;
+    next1 = window_matrix[inverted][code][0][0] * x1 + window_matrix[inverted][code][0][1] * x2
+            + window_constant[inverted][code][0] + window_current[inverted][code][0] * current;
+    next2 = window_matrix[inverted][code][1][0] * x1 + window_matrix[inverted][code][1][1] * x2
+            + window_constant[inverted][code][1] + window_current[inverted][code][1] * current;
+    x1 = next1;
+    x2 = next2;
+    y = x2 + r_ff / r_2 * x1;
+  endtask
+
+  task automatic window_step_split(input int inverted, input int code, input real current_early,
+                                   input real current_late);
+    real next1, next2;
+    next1 = window_matrix[inverted][code][0][0] * x1 + window_matrix[inverted][code][0][1] * x2
+            + window_constant[inverted][code][0] + window_early[inverted][code][0] * current_early
+            + window_late[inverted][code][0] * current_late;
+    next2 = window_matrix[inverted][code][1][0] * x1 + window_matrix[inverted][code][1][1] * x2
+            + window_constant[inverted][code][1] + window_early[inverted][code][1] * current_early
+            + window_late[inverted][code][1] * current_late;
+    x1 = next1;
+    x2 = next2;
+    y = x2 + r_ff / r_2 * x1;
   endtask
 
   task automatic run_fast(output real mu_long);
     int decision_index, code;
     bit older, old, bs;
-    real current, next1, next2, mu_window;
+    real current, mu_window;
     window_maps();
     loop_start();
     record_start();
@@ -548,13 +597,7 @@ module pastel_model #(parameter int Standalone = 1);
     while (decision_index < decisions + warmup) begin
       code = {older, old, bs};
       current = (decision_index < injected.size()) ? injected[decision_index] : 0.0;
-      next1 = window_matrix[code][0][0] * x1 + window_matrix[code][0][1] * x2 + window_constant[code][0]
-              + window_current[code][0] * current;
-      next2 = window_matrix[code][1][0] * x1 + window_matrix[code][1][1] * x2 + window_constant[code][1]
-              + window_current[code][1] * current;
-      x1 = next1;
-      x2 = next2;
-      y = x2 + r_ff / r_2 * x1;
+      window_step(0, code, current);
       older = old;
       old = bs;
       bs = decision();
@@ -564,25 +607,186 @@ module pastel_model #(parameter int Standalone = 1);
     record_end(mu_long, mu_window);
   endtask
 
-  // one equivalent current a decision, in amperes, from the warm-up on
+  // Framed conversions: two halves of half_length decision periods, each
+  // after reset_periods periods of reset, the second with the drive and the
+  // decision inverted when chop is set. Reset also holds the integrators from
+  // slot 4 of a half's last decision period, the slot after its last capture.
+  int conversions, conversions_done, ones_first, codes_handle;
+  longint code_first, code_total;
+
+  function automatic real period_current(input int period);
+    return (period < injected.size()) ? injected[period] : 0.0;
+  endfunction
+
+  task automatic framed_start();
+    loop_start();
+    record_start();
+    conversions_done = 0;
+    code_total = 0;
+    code_first = 0;
+    ones_first = 0;
+    codes_handle = (codes_file != "") ? $fopen(codes_file, "w") : 0;
+  endtask
+
+  // every decision of a framed run is counted, for the window and the bits file
+  task automatic framed_record(input bit bs, input int index, input int conversion);
+    if (bits_handle != 0) $fwrite(bits_handle, "%0d\n", bs);
+    if (index >= window_first && index < window_first + window_length) begin
+      count_window++;
+      ones_window += bs;
+    end
+    if (conversion == 0) ones_first += bs;
+  endtask
+
+  task automatic framed_code(input int conversion);
+    if (conversion == 0) code_first = code_sum;
+    code_total += code_sum;
+    conversions_done++;
+    if (codes_handle != 0) $fwrite(codes_handle, "%0d\n", code_sum);
+  endtask
+
+  task automatic framed_end(output real mu_long, output real mu_window);
+    if (bits_handle != 0) $fclose(bits_handle);
+    if (codes_handle != 0) $fclose(codes_handle);
+    mu_long = real'(code_total) / (real'(conversions_done) * half_length * (half_length + 1));
+    mu_window = (count_window > 0) ? real'(ones_window) / count_window : 0.0;
+  endtask
+
+  task automatic run_framed(output real mu_long, output real mu_window, output real swing_peak);
+    int period, decision_index, invert;
+    bit selected, bs, dem;
+    real current;
+    framed_start();
+    period = 0;
+    decision_index = 0;
+    swing_peak = 0.0;
+    for (int conversion = 0; conversion < conversions; conversion++) begin
+      code_clear();
+      for (int half = 0; half < 2; half++) begin
+        invert = chop * half;
+        drive_sign = invert ? -1.0 : 1.0;
+        period += reset_periods;
+        loop_restart(half);
+        selected = 0;
+        bs = 0;
+        for (int n = 0; n < half_length; n++) begin
+          current = period_current(period);
+          for (int phase = 0; phase < ((n == half_length - 1) ? 4 : Phases); phase++) begin
+            if (phase == 6) selected = bs;
+            dem = reference_high(selected, phase);
+            loop_slot(dem, phase, current);
+            if (x1 / 2.0 > swing_peak) swing_peak = x1 / 2.0;
+            if (-x1 / 2.0 > swing_peak) swing_peak = -x1 / 2.0;
+            if (phase == 2) begin
+              bs = decision() ^ invert;
+              decision_index++;
+              framed_record(bs, decision_index, conversion);
+              code_add(n, bs);
+            end
+          end
+          period++;
+        end
+      end
+      framed_code(conversion);
+    end
+    drive_sign = 1.0;
+    framed_end(mu_long, mu_window);
+  endtask
+
+  task automatic run_framed_fast(output real mu_long);
+    int period, decision_index, invert, code;
+    bit older, old, bs;
+    real mu_window;
+    window_maps();
+    framed_start();
+    period = 0;
+    decision_index = 0;
+    for (int conversion = 0; conversion < conversions; conversion++) begin
+      code_clear();
+      for (int half = 0; half < 2; half++) begin
+        invert = chop * half;
+        drive_sign = invert ? -1.0 : 1.0;
+        period += reset_periods;
+        loop_restart(half);
+
+        // slots 0 to 2 of the first decision period, with the selection cleared
+        for (int slot = 0; slot <= 2; slot++) loop_slot(reference_high(0, slot), slot, period_current(period));
+        bs = decision() ^ invert;
+        decision_index++;
+        framed_record(bs, decision_index, conversion);
+        code_add(0, bs);
+        older = 0;
+        old = 0;
+        for (int n = 1; n < half_length; n++) begin
+          code = {older, old, bs};
+          window_step_split(invert, code, period_current(period), period_current(period + 1));
+          period++;
+          older = old;
+          old = bs;
+          bs = decision() ^ invert;
+          decision_index++;
+          framed_record(bs, decision_index, conversion);
+          code_add(n, bs);
+        end
+
+        // slot 3 of the last decision period, then reset
+        select_ref2 = older;
+        loop_slot(reference_high(old, 3), 3, period_current(period));
+        period++;
+      end
+      framed_code(conversion);
+    end
+    drive_sign = 1.0;
+    framed_end(mu_long, mu_window);
+  endtask
+
+  // the offset's share of a framed run's mean, chopped: the same conversions
+  // again without the offset, and with chopping where the run had none
+  task automatic framed_offset(input real mu_run, output real shift);
+    real offset, mu_chopped, mu_plain;
+    string bits, codes;
+    int chop_run;
+    shift = 0.0;
+    if (offset_first == 0.0) return;
+    offset = offset_first;
+    bits = bits_file;
+    codes = codes_file;
+    chop_run = chop;
+    bits_file = "";
+    codes_file = "";
+    chop = 1;
+    if (chop_run) mu_chopped = mu_run;
+    else run_framed_fast(mu_chopped);
+    offset_first = 0.0;
+    run_framed_fast(mu_plain);
+    shift = mu_chopped - mu_plain;
+    offset_first = offset;
+    bits_file = bits;
+    codes_file = codes;
+    chop = chop_run;
+  endtask
+
+  // one equivalent current a decision in the free-running loop, from the
+  // warm-up on, or a drive period in a framed run, reset periods included
   task automatic read_injected();
-    int file, count;
+    int file, count, needed;
     real value;
+    needed = (half_length > 0) ? 2 * conversions * (reset_periods + half_length) : decisions + warmup;
     file = $fopen(noise_file, "r");
     if (file == 0) begin
       $display("model_error = 1");
       $fatal(1, "pastel_model: no noise file %s", noise_file);
     end
-    injected = new[decisions + warmup];
+    injected = new[needed];
     count = 0;
-    while (count < decisions + warmup && $fscanf(file, "%f", value) == 1) begin
+    while (count < needed && $fscanf(file, "%f", value) == 1) begin
       injected[count] = value;
       count++;
     end
     $fclose(file);
-    if (count < decisions + warmup) begin
+    if (count < needed) begin
       $display("model_error = 1");
-      $fatal(1, "pastel_model: %0d values in %s, %0d needed", count, noise_file, decisions + warmup);
+      $fatal(1, "pastel_model: %0d values in %s, %0d needed", count, noise_file, needed);
     end
   endtask
 
@@ -648,6 +852,7 @@ module pastel_model #(parameter int Standalone = 1);
       $display("model_error = 1");
       $fatal(1, "pastel_model: parameters out of range");
     end
+    conversions = (half_length > 0) ? decisions / (2 * half_length) : 0;
     if (noise_file != "") read_injected();
 
     period = Phases * clock_period;
@@ -663,7 +868,9 @@ module pastel_model #(parameter int Standalone = 1);
   if (Standalone) begin : conversion
     initial begin
       real mu_long, mu_window, swing_peak, mu_cold, mu_warm, phase_cold, phase_warm, slope;
-      real mu_previous, phase_previous, mu_here, phase_here;
+      real mu_previous, phase_previous, mu_here, phase_here, offset_chopped;
+      longint first;
+      int ones, done;
       string name, previous_name;
       setup();
 
@@ -677,13 +884,21 @@ module pastel_model #(parameter int Standalone = 1);
       slope = (mu_warm - mu_cold) / 2.0;
 
       prepare();
-      if (fast > 0) run_fast(mu_long);
+      if (half_length > 0) begin
+        if (fast > 0) run_framed_fast(mu_long);
+        else run_framed(mu_long, mu_window, swing_peak);
+        first = code_first;
+        ones = ones_first;
+        done = conversions_done;
+        framed_offset(mu_long, offset_chopped);
+      end else if (fast > 0) run_fast(mu_long);
       else run_loop(mu_long, mu_window, swing_peak);
       if (probe_time >= 0.0) $display("current_probe = %e", current_p[($rtoi(probe_time / dt + 0.5) - 1 + steps) % steps]);
       $display("charge_ref1 = %e", charge_ref1);
       $display("charge_ref2 = %e", charge_ref2);
       $display("current_peak = %e", current_peak);
-      $display("mu_model = %.6f", mu_long);
+      if (half_length > 0) $display("mu_model = %.8f", mu_long);
+      else $display("mu_model = %.6f", mu_long);
       if (fast == 0) $display("mu_model_window = %.6f", mu_window);
       $display("mu_balance = %.6f", balance(0));
       if (fast == 0) $display("swing_model = %e", swing_peak);
@@ -692,6 +907,15 @@ module pastel_model #(parameter int Standalone = 1);
       $display("conductance_baseband = %e", -offset_total(0) / period);
       $display("offset_mu = %.6f", balance(1) - balance(0));
       $display("offset_k = %.4f", (slope != 0.0) ? (balance(1) - balance(0)) / slope : 0.0);
+      if (half_length > 0) begin
+        $display("conversions = %0d", done);
+        $display("code_first = %0d", first);
+        $display("mu_code_first = %.8f", real'(first) / (half_length * (half_length + 1.0)));
+        $display("mu_plain_first = %.6f", real'(ones) / (2.0 * half_length));
+        $display("offset_mu_chopped = %.3e", offset_chopped);
+        $display("offset_k_chopped = %.3e", (slope != 0.0) ? offset_chopped / slope : 0.0);
+        $display("offset_mu_chopped_balance = %.3e", balance_chopped(1) - balance_chopped(0));
+      end
 
       // the whole range, each point's slope and multiple from its neighbours
       if (sweep > 0)

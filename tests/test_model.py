@@ -260,3 +260,214 @@ def test_phase_multiple_holds_over_the_range_from_either_end(executable):
         assert figure(cold, name) == pytest.approx(figure(hot, name), rel=0.01)
     assert figure(cold, "multiple_at_m20") == pytest.approx(figure(cold, "multiple_at_70"), rel=0.02)
     assert figure(cold, "slope_at_70") > figure(cold, "slope_at_m20") > 0
+
+
+def lumped_multiple(u, k):
+    """Phase slope over alpha of the lumped bridge loaded by kR, at u = omega R C."""
+    shape = (u * (1 + k) - 1 / u) / (3 + 2 * k)
+    return -(u * (1 + k) + 1 / u) / (3 + 2 * k) / (1 + shape ** 2)
+
+
+def test_phase_multiple_of_the_lumped_bridge(executable):
+    # no bodies and no node capacitance, so the ladder is plain series resistance
+    k = 0.04
+    bare = ["+c_section=0", "+c_end=0", "+c_node_x=0", "+c_node_out=0", f"+r_series={R}", f"+r_output={R}",
+            f"+r_input={k * R}", "+alpha=8.9e-4", "+steps=2048", "+decisions=64"]
+    multiples = {}
+    for u, sections in ((0.7, 2), (0.7, 5), (3.0, 3)):
+        c = u / (2 * math.pi / PERIOD * R)
+        code, text = run(executable, *bare, f"+c_series={c}", f"+c_parallel={c}", f"+sections={sections}")
+        assert code == 0
+        multiples[(u, sections)] = figure(text, "alpha_multiple")
+    assert multiples[(0.7, 2)] == pytest.approx(multiples[(0.7, 5)], abs=1e-4)
+    for (u, sections), multiple in multiples.items():
+        assert multiple == pytest.approx(lumped_multiple(u, k), rel=2e-3)
+    # the closed form at u = 1 is off by 0.5 % at 0.7 and by 7 % at 3
+    assert abs(lumped_multiple(0.7, k) - lumped_multiple(1.0, k)) > 0.003
+
+
+FRAMED = [*NETWORK, "+alpha=8.9e-4", "+steps=512"]
+
+
+def test_framed_mean_keeps_the_free_running_mean(executable):
+    # Within a half, x1 at the end of slot 5 of period n (W(n), as charge) moves
+    # by the charge of the selection made in period n - 1, so with ideal
+    # integrators the code gives exactly
+    #   code / (N(N + 1) / 2) - Q1 / (Q1 - Q2) = 2 (W(0) - mean of W(1..N)) / ((N + 1) (Q1 - Q2)).
+    # Every W but the last is an x1 of the run, and the last one adds at most
+    # one period's charge, so the error is within
+    #   2 (2 c_int peak|x1| + max|Q| / N) / ((N + 1) |Q1 - Q2|),
+    # and the free-running mean is within (2 c_int peak|x1| / |Q1 - Q2| + 1) / decisions of Q1 / (Q1 - Q2).
+    decisions = 16384
+    c_int = 24e-12
+    free = run(executable, *FRAMED, f"+decisions={decisions}")[1]
+    q1, q2 = figure(free, "charge_ref1"), figure(free, "charge_ref2")
+    step = abs(q1 - q2)
+    free_bound = (2 * c_int * 2 * figure(free, "swing_model") / step + 1) / decisions
+    errors = {}
+    for n in (256, 1024):
+        code, text = run(executable, *FRAMED, f"+decisions={decisions}", f"+half_length={n}", "+chop=0")
+        assert code == 0
+        assert figure(text, "conversions") == decisions // (2 * n)
+        assert figure(text, "mu_code_first") == pytest.approx(figure(text, "code_first") / (n * (n + 1)), abs=1e-6)
+        error = figure(text, "mu_model") - figure(free, "mu_model")
+        bound = 2 * (2 * c_int * 2 * figure(text, "swing_model") + max(abs(q1), abs(q2)) / n) / ((n + 1) * step)
+        assert abs(error) <= bound + free_bound
+        errors[n] = figure(text, "mu_model") - figure(text, "mu_balance")
+    # W(0) and the mean of W settle, so the error falls as 1 / (N + 1)
+    assert errors[256] != 0
+    assert 0.15 < errors[1024] / errors[256] < 0.4
+
+
+def test_chopping_removes_the_offset(executable):
+    offset = 2e-3
+    common = [*FRAMED, "+decisions=32768", "+half_length=512", "+fast=1", "+gain_first=170", "+gain_second=1700"]
+    means = {}
+    for chop in (0, 1):
+        for value in (0.0, offset):
+            code, text = run(executable, *common, f"+chop={chop}", f"+offset_first={value}")
+            assert code == 0
+            means[(chop, value)] = figure(text, "mu_model")
+    plain = means[(0, offset)] - means[(0, 0.0)]
+    chopped = means[(1, offset)] - means[(1, 0.0)]
+    assert plain == pytest.approx(figure(text, "offset_mu"), rel=0.05)
+    assert abs(chopped) * 20 < abs(plain)
+    assert figure(text, "offset_mu_chopped") == pytest.approx(chopped, abs=2e-8)
+    assert figure(text, "offset_k_chopped") == pytest.approx(
+        figure(text, "offset_mu_chopped") / figure(text, "slope_per_k"), rel=2e-3)
+
+
+def test_code_of_decisions_held_at_one(tmp_path, executable):
+    # a threshold far below the integrator's reach makes every comparison a one,
+    # so half 1 reads all zeros once its decisions are inverted
+    n = 8
+    bits = tmp_path / "bits.txt"
+    codes = tmp_path / "codes.txt"
+    held = [*FRAMED, "+offset_comparator=-1e12", f"+half_length={n}", f"+decisions={6 * n}"]
+    code, text = run(executable, *held, f"+bits_file={bits}", f"+codes_file={codes}")
+    assert code == 0
+    assert figure(text, "charge_ref1") > figure(text, "charge_ref2")
+    assert bits.read_text().split() == (["1"] * n + ["0"] * n) * 3
+    assert codes.read_text().split() == ["36"] * 3
+    assert figure(text, "code_first") == n * (n + 1) / 2
+    assert figure(text, "mu_code_first") == pytest.approx(0.5, abs=1e-6)
+    assert figure(text, "mu_plain_first") == pytest.approx(0.5, abs=1e-6)
+    assert figure(text, "mu_model") == pytest.approx(0.5, abs=1e-6)
+    code, text = run(executable, *held, "+chop=0")
+    assert code == 0
+    assert figure(text, "code_first") == n * (n + 1)
+    assert figure(text, "mu_code_first") == pytest.approx(1.0, abs=1e-6)
+
+
+CODE_BENCH = """`timescale 1ns / 1ps
+module code_tb;
+  pastel_model #(.Standalone(0)) model ();
+  task automatic conversion(input int length, input string first, input string second);
+    model.half_length = length;
+    model.code_clear();
+    for (int n = 0; n < length; n++) model.code_add(n, first[n] == "1");
+    for (int n = 0; n < length; n++) model.code_add(n, second[n] == "1");
+    $display("code = %0d", model.code_sum);
+  endtask
+  initial begin
+    conversion(4, "1011", "0110");
+    conversion(4, "1111", "1111");
+    conversion(3, "001", "100");
+    conversion(5, "00000", "00000");
+    model.half_length = 2048;
+    model.code_clear();
+    model.code_add(2047, 1);
+    model.code_add(0, 1);
+    model.code_add(1, 0);
+    $display("code = %0d", model.code_sum);
+    model.r_ff = 2.0;
+    model.r_2 = 1.0;
+    model.reset_fraction = 0.25;
+    model.residue_first1 = 0.1;
+    model.residue_second1 = -0.05;
+    model.x1 = 2.0;
+    model.x2 = 1.0;
+    model.select_ref2 = 1;
+    model.loop_restart(1);
+    $display("restart = %.6f %.6f %.6f %0d", model.x1, model.x2, model.y, model.select_ref2);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_code_weights_and_restart(tmp_path):
+    bench = tmp_path / "code_tb.sv"
+    bench.write_text(CODE_BENCH)
+    executable = tmp_path / "code_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(executable), str(bench),
+                    os.path.join(ROOT, "model/pastel_model.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = result.stdout.split("\n")
+    # weights N - n: 4 + 2 + 1 and 3 + 2; 2 x 10; 1 and 3; none; 1 and 2048
+    assert [line for line in lines if line.startswith("code")] == [
+        "code = 12", "code = 20", "code = 4", "code = 0", "code = 2049"]
+    # x1 = 0.25 * 2 + 0.1, x2 = 0.25 * 1 - 0.05, y = x2 + 2 x1
+    assert "restart = 0.600000 0.200000 1.400000 0" in lines
+
+
+def test_framed_fast_loop_gives_the_same_decisions(tmp_path, executable):
+    half, conversions, reset = 100, 5, 2
+    noise = tmp_path / "noise.txt"
+    noise.write_text("".join(f"{3e-7 * math.sin(k / 7.0):.6e}\n" for k in range(2 * conversions * (half + reset))))
+    common = [*NETWORK, "+steps=512", f"+decisions={2 * conversions * half}", f"+half_length={half}",
+              f"+reset_periods={reset}", "+offset_first=2e-3", "+gain_first=60", "+gain_second=500",
+              "+offset_comparator=1e-3", f"+noise_file={noise}", "+residue_first0=0.01", "+residue_first1=-0.02",
+              "+residue_second0=0.005", "+residue_second1=0.003", "+reset_fraction=0.1", "+skew_drive=3e-9",
+              "+skew_drive_inverted=5e-9"]
+    for pair in (1, 3):
+        paths = {}
+        for loop in ("slow", "fast"):
+            paths[loop] = (tmp_path / f"bits_{loop}.txt", tmp_path / f"codes_{loop}.txt")
+            code, text = run(executable, *common, f"+pair={pair}", f"+fast={int(loop == 'fast')}",
+                             f"+bits_file={paths[loop][0]}", f"+codes_file={paths[loop][1]}")
+            assert code == 0
+        assert paths["fast"][0].read_text() == paths["slow"][0].read_text()
+        assert paths["fast"][1].read_text() == paths["slow"][1].read_text()
+        codes = [int(value) for value in paths["fast"][1].read_text().split()]
+        assert len(codes) == conversions and len(set(codes)) > 1
+        bits = [int(value) for value in paths["fast"][0].read_text().split()]
+        assert len(bits) == 2 * conversions * half
+        assert figure(text, "code_first") == codes[0]
+        assert figure(text, "mu_plain_first") == pytest.approx(sum(bits[:2 * half]) / (2 * half), abs=1e-6)
+        assert 0.3 < sum(codes) / (conversions * half * (half + 1)) < 0.7
+    # one drive period short of the noise the run needs
+    noise.write_text("1e-9\n" * (2 * conversions * (half + reset) - 1))
+    code, text = run(executable, *common)
+    assert code != 0 and "model_error = 1" in text
+
+
+def test_reference_pairs_move_the_mean_by_half(executable):
+    # pair 1 near the middle, so its quadrature lies between 67.5 and 112.5 degrees:
+    # the references 22.5 degrees earlier put it at the later one (mean near 1),
+    # 22.5 degrees later at the earlier one (mean near 0)
+    printed = {}
+    for pair in range(4):
+        code, text = run(executable, *FRAMED, "+decisions=1024", f"+pair={pair}")
+        assert code == 0
+        printed[pair] = text
+    balance = {pair: figure(text, "mu_balance") for pair, text in printed.items()}
+    assert 0.4 < balance[1] < 0.6
+    assert balance[0] - balance[1] == pytest.approx(0.5, abs=0.06)
+    assert balance[2] - balance[1] == pytest.approx(-0.5, abs=0.06)
+    assert figure(printed[0], "mu_model") > 0.95
+    assert figure(printed[2], "mu_model") < 0.05
+    # each reference rises in one slot whatever pair it belongs to
+    for (pair, name), (other, other_name) in (((0, "charge_ref1"), (3, "charge_ref1")),
+                                              ((0, "charge_ref2"), (2, "charge_ref1")),
+                                              ((2, "charge_ref2"), (3, "charge_ref2"))):
+        assert figure(printed[pair], name) == figure(printed[other], other_name)
+
+
+@pytest.mark.parametrize("setting", ["+pair=4", "+pair=-1", "+half_length=-1", "+half_length=600",
+                                     "+chop=2", "+reset_fraction=1.5", "+reset_periods=-1"])
+def test_bad_framing_is_rejected(executable, setting):
+    code, text = run(executable, "+steps=512", "+decisions=1024", setting)
+    assert code != 0
+    assert "model_error = 1" in text
