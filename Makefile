@@ -5,11 +5,11 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model core layout extracted picture plots run run-schematic test clean
+.PHONY: all netlists logic model core layout extracted picture plots run run-unchopped run-schematic test clean
 
 all: netlists logic model core layout extracted
 
-logic: build/logic/pastel_logic_cells.spice build/logic/control_cells.spice
+logic: build/logic/pastel_logic_cells.spice
 
 RTL := rtl/clock_gate.sv rtl/control.sv rtl/decimator.sv rtl/pastel_logic.sv
 LOGIC_PORTS := clk,rst_n,chop_en,pair,compp,compn,drive,dem,eval,reset,bs,strobe,chl,start,valid,code
@@ -20,16 +20,6 @@ build/logic/pastel_logic.json: $(RTL) logic/synth.tcl
 
 build/logic/pastel_logic_cells.spice: build/logic/pastel_logic.json logic/spice_from_json.py
 	python3 logic/spice_from_json.py $< $(STDCELLS) pastel_logic $@ $(LOGIC_PORTS)
-
-# the old control's ports on the new logic, chopped with the default pair and the new outputs
-# open, for decks that still instantiate control_cells
-CODE_NODES := $(foreach bit,$(shell seq 22 -1 0),code_$(bit))
-
-build/logic/control_cells.spice: build/logic/pastel_logic_cells.spice
-	{ cat $<; \
-	  echo '.subckt control_cells clk rst_n compp compn drive dem eval reset bs strobe vdd vss'; \
-	  echo 'x0 clk rst_n vdd vss vdd compp compn drive dem eval reset bs strobe chl start valid $(CODE_NODES) vdd vss pastel_logic_cells'; \
-	  echo '.ends control_cells'; } > $@
 
 build/model/pastel_model.vvp: model/pastel_model.sv
 	@mkdir -p $(dir $@)
@@ -84,6 +74,10 @@ build/xschem/%.spice: xschem/%.sch
 # build, then the whole circuit against the model at the typical corner
 run: all
 	signoff sim signoff/pastel_bridge.toml modulator --corner tt
+
+# the unchopped stream: 137 decisions of a half at the product's N, against the model's free-running mean
+run-unchopped: all
+	signoff sim signoff/pastel_bridge.toml modulator_unchopped --corner tt --samples 0 --out build/signoff/unchopped
 
 # the same with the schematic core, its poly bodies added by the bench
 run-schematic: all

@@ -68,11 +68,15 @@ def follows_signal(name):
     return name.startswith("tail_current_")
 
 
-def read_bits(path, count):
-    bits = numpy.loadtxt(path, dtype=float)
-    if bits.ndim != 1 or len(bits) != count or not numpy.all((bits == 0) | (bits == 1)):
-        raise MeasureError(f"{path} does not hold {count} decisions")
-    return bits
+def read_codes(path, count):
+    """A model run's codes, one a conversion, whole numbers of at least zero."""
+    try:
+        codes = numpy.loadtxt(path, dtype=float, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read codes from {path}: {error}")
+    if codes.ndim != 1 or len(codes) != count or not numpy.all((codes >= 0) & (codes == numpy.round(codes))):
+        raise MeasureError(f"{path} does not hold {count} codes")
+    return codes
 
 
 def main():
@@ -130,25 +134,35 @@ def main():
     total = math.sqrt(sum(value ** 2 for value in contributions.values()))
     total_unchopped = math.sqrt(sum(value ** 2 for value in unchopped.values()))
 
-    # the same spectra as one equivalent current a decision through the model
-    lowest = RATE / RECORD
-    above_record = math.sqrt(sum(resolution.filtered_power(frequency, density, low=lowest)
-                                 for density in temperature.values()))
-    current_density = sum(temperature.values()) / kelvin_per_amp ** 2
-    warmup = parameters["warmup"]
-    samples = resolution.record(frequency, current_density, 2 * RECORD, RATE, SEED)[:RECORD + warmup]
-    samples[:warmup] = 0.0
+    # the same spectra as one equivalent current a drive period through the
+    # chopped model; the tail current's share follows the drive's sign, as
+    # the signal does
+    half_length, reset_periods = conversion.half_length, conversion.reset_periods
+    conversions = RECORD // (2 * half_length)
+    length = 2 * conversions * (half_length + reset_periods)
+    lowest = RATE / length
+    above_record = math.sqrt(sum(conversion.power(frequency, density, not follows_signal(name), low=lowest)
+                                 for name, density in temperature.items()))
+    after = sum(density for name, density in temperature.items() if not follows_signal(name)) / kelvin_per_amp ** 2
+    moving = sum(density for name, density in temperature.items() if follows_signal(name)) / kelvin_per_amp ** 2
+    size = 1 << (2 * length - 1).bit_length()
+    signs = numpy.where((numpy.arange(length) // (half_length + reset_periods)) % 2 == 1, -1.0, 1.0)
+    samples = resolution.record(frequency, after, size, RATE, SEED)[:length] \
+        + signs * resolution.record(frequency, moving, size, RATE, SEED + 1)[:length]
     noise_path = os.path.join(work, "noise_record.txt")
     numpy.savetxt(noise_path, samples, fmt="%.6e")
-    # the record with the noise, and a quarter as long without it for the
-    # quantization alone
+    framed = dict(parameters, half_length=half_length, reset_periods=reset_periods, chop=1,
+                  decisions=2 * half_length * conversions, fast=1)
+
+    # the codes with the noise, and a quarter as many without it for the
+    # quantization and the incremental residual alone
     outputs = {}
-    for tag, length, extra in (("noisy", RECORD, {"noise_file": noise_path}), ("quiet", RECORD // 4, {})):
-        bits_path = os.path.join(work, f"bits_{tag}.txt")
-        modulator.model_run(work, dict(parameters, decisions=length, bits_file=bits_path, fast=1, **extra),
+    for tag, count, extra in (("noisy", conversions, {"noise_file": noise_path}), ("quiet", conversions // 4, {})):
+        codes_path = os.path.join(work, f"codes_{tag}.txt")
+        modulator.model_run(work, dict(framed, decisions=2 * half_length * count, codes_file=codes_path, **extra),
                             f"model_{tag}")
-        filtered = resolution.sinc2_output(read_bits(bits_path, length), RATE)
-        outputs[tag] = resolution.rms(filtered) / slope
+        means = read_codes(codes_path, count) / (half_length * (half_length + 1))
+        outputs[tag] = resolution.rms(resolution.sinc2_output(means, conversion.rate)) / slope
 
     with open(os.path.join(work, "resolution_spectra.csv"), "w") as table:
         names = sorted(temperature)
@@ -179,7 +193,7 @@ def main():
     print(f"resolution_mk = {total * 1e3:.4f}")
     print(f"resolution_unchopped_mk = {total_unchopped * 1e3:.4f}")
     print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")
-    print(f"resolution_time_mk = {outputs['noisy'] * 1e3:.4f}")
+    print(f"code_noise_mk = {outputs['noisy'] * 1e3:.4f}")
     print(f"quantization_time_mk = {outputs['quiet'] * 1e3:.4f}")
 
 

@@ -108,9 +108,14 @@ class Conversion:
         self.reset_periods = reset_periods
         self.period = period
         self.rate = 1.0 / (2 * (half_length + reset_periods) * period)
-        self.points = numpy.concatenate([numpy.geomspace(LOWEST, self.rate / 20, points)[:-1],
-                                         numpy.linspace(self.rate / 20, self.rate / 2, points)])
+        self.count = points
         self.folded = {}
+
+    def grid(self, low):
+        if not 0 < low < self.rate / 20:
+            raise MeasureError(f"the lowest frequency must lie between 0 and {self.rate / 20:g} Hz")
+        return numpy.concatenate([numpy.geomspace(low, self.rate / 20, self.count)[:-1],
+                                  numpy.linspace(self.rate / 20, self.rate / 2, self.count)])
 
     def response(self, frequency, chopped):
         n = self.half_length
@@ -124,23 +129,26 @@ class Conversion:
         halves = numpy.exp(self.reset_periods * x) * (1 + second * numpy.exp((self.reset_periods + n) * x))
         return weights * halves / (n * (n + 1))
 
-    def fold(self, chopped):
-        """Every frequency up to half the drive rate that lands on each point, with |H|^2 there."""
-        if chopped not in self.folded:
+    def fold(self, chopped, low):
+        """The points from low to half the code rate, every frequency up to
+        half the drive rate that lands on each, and |H|^2 there."""
+        if (chopped, low) not in self.folded:
+            points = self.grid(low)
             folds = numpy.arange(-int(0.5 / (self.period * self.rate)) - 1, int(0.5 / (self.period * self.rate)) + 2)
-            shifted = numpy.abs(self.points[None, :] + folds[:, None] * self.rate)
+            shifted = numpy.abs(points[None, :] + folds[:, None] * self.rate)
             power = numpy.abs(self.response(shifted, chopped)) ** 2
             power[(shifted == 0) | (shifted > 0.5 / self.period)] = 0.0
-            self.folded[chopped] = (numpy.where(shifted == 0, self.points[0], shifted), power)
-        return self.folded[chopped]
+            self.folded[chopped, low] = (points, numpy.where(shifted == 0, points[0], shifted), power)
+        return self.folded[chopped, low]
 
-    def spectrum(self, frequency, density, chopped):
-        """One-sided density of the codes at self.points."""
-        shifted, power = self.fold(chopped)
+    def spectrum(self, frequency, density, chopped, low=LOWEST):
+        """The points, and the codes' one-sided density at each."""
+        points, shifted, power = self.fold(chopped, low)
         values = interpolate(frequency, density, shifted.ravel()).reshape(shifted.shape)
-        return numpy.sum(values * power, axis=0)
+        return points, numpy.sum(values * power, axis=0)
 
-    def power(self, frequency, density, chopped, response=sinc2_power):
-        """Variance of the codes after the filter, from LOWEST to half the code rate."""
-        values = self.spectrum(frequency, density, chopped) * response(self.points)
-        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(self.points)))
+    def power(self, frequency, density, chopped, low=LOWEST, response=sinc2_power):
+        """Variance of the codes after the filter, from low to half the code rate."""
+        points, values = self.spectrum(frequency, density, chopped, low)
+        values = values * response(points)
+        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(points)))

@@ -127,9 +127,9 @@ def test_a_band_at_the_chopping_frequency_folds_to_dc_only_when_chopped():
     rate = conversion.rate
     grid = numpy.array([rate * 0.9, rate * 0.99, rate * 1.01, rate * 1.1])
     band = numpy.array([0.0, 1e-16, 1e-16, 0.0])
-    chopped = conversion.spectrum(grid, band, True)
-    unchopped = conversion.spectrum(grid, band, False)
-    low = conversion.points < 0.005 * rate
+    points, chopped = conversion.spectrum(grid, band, True)
+    _, unchopped = conversion.spectrum(grid, band, False)
+    low = points < 0.005 * rate
     assert numpy.all(chopped[low] > 0.5 * 1e-16)
     assert numpy.all(unchopped[low] < 1e-4 * 1e-16)
 

@@ -56,14 +56,20 @@ def test_a_reactive_admittance_folds_more_than_it_conducts():
     assert reactive > 5 * real
 
 
-def test_decisions_file_must_hold_bits(tmp_path):
-    path = tmp_path / "bits.txt"
-    path.write_text("0\n1\n1\n0\n")
-    assert bench.read_bits(str(path), 4).mean() == pytest.approx(0.5)
+def test_codes_file_must_hold_whole_codes(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("4196352\n0\n2098176\n")
+    assert list(bench.read_codes(str(path), 3)) == [4196352, 0, 2098176]
     with pytest.raises(MeasureError):
-        bench.read_bits(str(path), 5)
-    path.write_text("0\n1\n2\n0\n")
+        bench.read_codes(str(path), 4)
+    for text in ("12\n-3\n", "12\n1.5\n", "12\nx\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            bench.read_codes(str(path), 2)
     with pytest.raises(MeasureError):
-        bench.read_bits(str(path), 4)
-    with pytest.raises(OSError):
-        bench.read_bits(str(tmp_path / "none.txt"), 4)
+        bench.read_codes(str(tmp_path / "none.txt"), 2)
+
+
+def test_only_the_tail_current_follows_the_signal():
+    assert bench.follows_signal("tail_current_bias") and bench.follows_signal("tail_current_tail")
+    assert not any(bench.follows_signal(name) for name in ("ota_pair", "ota_loads", "bridge", "vcm", "ota_tail"))
