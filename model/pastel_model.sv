@@ -443,12 +443,21 @@ module pastel_model #(parameter int Standalone = 1);
   // the counted decisions, with the bits file if one is asked for
   int ones_long, count_long, ones_window, count_window, bits_handle;
 
+  function automatic int open_output(input string path);
+    if (path == "") return 0;
+    open_output = $fopen(path, "w");
+    if (open_output == 0) begin
+      $display("model_error = 1");
+      $fatal(1, "pastel_model: cannot write %s", path);
+    end
+  endfunction
+
   task automatic record_start();
     ones_long = 0;
     count_long = 0;
     ones_window = 0;
     count_window = 0;
-    bits_handle = (bits_file != "") ? $fopen(bits_file, "w") : 0;
+    bits_handle = open_output(bits_file);
   endtask
 
   task automatic record(input bit bs, input int index);
@@ -501,9 +510,10 @@ module pastel_model #(parameter int Standalone = 1);
   // The same loop a decision at a time: between two decisions the slots are
   // linear in the state and the injected current, so each window is an affine
   // map set by the drive's sign and the last three selections (the selection
-  // the offset charge follows lags dem's by one decision at slot 3). The
-  // current of a window is one value, or in a framed run one a drive period,
-  // which changes at slot 0 inside the window.
+  // the offset charge follows changes in the slot before the later reference
+  // rises, so at slot 3 it can still lag dem's by one decision). The current
+  // of a window is one value, or in a framed run one a drive period, which
+  // changes at slot 0 inside the window.
   real window_matrix[2][8][2][2];
   real window_constant[2][8][2];
   real window_current[2][8][2];
@@ -611,6 +621,9 @@ module pastel_model #(parameter int Standalone = 1);
   // after reset_periods periods of reset, the second with the drive and the
   // decision inverted when chop is set. Reset also holds the integrators from
   // slot 4 of a half's last decision period, the slot after its last capture.
+  // The bridge is taken in its periodic steady state in every decision period,
+  // so the inverted drive's own transient, which the reset periods let settle,
+  // is not modelled.
   int conversions, conversions_done, ones_first, codes_handle;
   longint code_first, code_total;
 
@@ -625,7 +638,7 @@ module pastel_model #(parameter int Standalone = 1);
     code_total = 0;
     code_first = 0;
     ones_first = 0;
-    codes_handle = (codes_file != "") ? $fopen(codes_file, "w") : 0;
+    codes_handle = open_output(codes_file);
   endtask
 
   // every decision of a framed run is counted, for the window and the bits file

@@ -471,3 +471,9 @@ def test_bad_framing_is_rejected(executable, setting):
     code, text = run(executable, "+steps=512", "+decisions=1024", setting)
     assert code != 0
     assert "model_error = 1" in text
+
+
+def test_unwritable_codes_file_fails(tmp_path, executable):
+    code, text = run(executable, "+steps=512", "+decisions=64", "+half_length=8",
+                     f"+codes_file={tmp_path / 'none' / 'codes.txt'}")
+    assert code != 0 and "model_error = 1" in text
