@@ -591,7 +591,7 @@ def model_run(work, parameters, tag="model"):
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             printed[words[0]] = float(words[2])
-    required = ["mu_model", "mu_balance", "charge_ref1", "charge_ref2", "current_peak", "slope_per_k",
+    required = ["mu_model", "mu_balance", "mu_balance_pair0", "mu_balance_pair1", "mu_balance_pair2", "charge_ref1", "charge_ref2", "current_peak", "slope_per_k",
                 "alpha_multiple", "offset_mu", "offset_k", "conductance_baseband"]
     if not parameters.get("fast"):
         required += ["mu_model_window", "swing_model"]
@@ -651,12 +651,17 @@ def product_setting(pair):
 def choose_pair(work, parameters):
     """The reference pair that a die is given at test: the one whose mean at
     the trim temperature, with this corner's block runs, lies nearest 0.5."""
-    means = {}
-    for pair in PAIRS:
-        printed = model_run(work, dict(parameters, pair=pair, delta_temperature=TRIM_TEMPERATURE - parameters["temperature"],
-                                       decisions=64, fast=1), f"model_pair{pair}")
-        means[pair] = printed["mu_balance"]
-    return min(PAIRS, key=lambda pair: abs(means[pair] - 0.5)), means
+    printed = model_run(work, dict(parameters, delta_temperature=TRIM_TEMPERATURE - parameters["temperature"],
+                                   decisions=64, fast=1), "model_pairs")
+    means = {pair: printed[f"mu_balance_pair{pair}"] for pair in PAIRS}
+    return nearest_middle(means), means
+
+
+def nearest_middle(means):
+    """The pair whose mean lies nearest 0.5; of two as near, the lower number."""
+    if not means:
+        raise MeasureError("no reference pair to choose from")
+    return min(sorted(means), key=lambda pair: abs(means[pair] - 0.5))
 
 
 class Setup:

@@ -366,6 +366,22 @@ module pastel_model #(parameter int Standalone = 1);
     return q1 / (q1 - q2);
   endfunction
 
+  // the balance that another reference pair would give on the same bridge
+  function automatic real pair_balance(input int candidate);
+    int own;
+    real q1, q2;
+    own = pair;
+    pair = candidate;
+    q1 = 0.0;
+    q2 = 0.0;
+    for (int k = 0; k < Phases; k++) begin
+      q1 += reference_high(0, k) ? charge[k] : -charge[k];
+      q2 += reference_high(1, k) ? charge[k] : -charge[k];
+    end
+    pair = own;
+    return q1 / (q1 - q2);
+  endfunction
+
   // the same averaged over a chopped conversion's two halves, where the
   // bridge's charges change sign and the offset's do not
   function automatic real balance_chopped(input bit with_offset);
@@ -914,6 +930,8 @@ module pastel_model #(parameter int Standalone = 1);
       else $display("mu_model = %.6f", mu_long);
       if (fast == 0) $display("mu_model_window = %.6f", mu_window);
       $display("mu_balance = %.6f", balance(0));
+      for (int candidate = 0; candidate < 4; candidate++)
+        $display("mu_balance_pair%0d = %.6f", candidate, pair_balance(candidate));
       if (fast == 0) $display("swing_model = %e", swing_peak);
       $display("slope_per_k = %e", slope);
       $display("alpha_multiple = %.5f", (alpha != 0.0) ? (phase_warm - phase_cold) / 2.0 / alpha : 0.0);

@@ -458,6 +458,10 @@ def test_reference_pairs_move_the_mean_by_half(executable):
     assert balance[2] - balance[1] == pytest.approx(-0.5, abs=0.06)
     assert figure(printed[0], "mu_model") > 0.95
     assert figure(printed[2], "mu_model") < 0.05
+    # every run prints every pair's balance on its own bridge
+    for pair, text in printed.items():
+        for other in range(4):
+            assert figure(text, f"mu_balance_pair{other}") == pytest.approx(balance[other], abs=2e-6)
     # each reference rises in one slot whatever pair it belongs to
     for (pair, name), (other, other_name) in (((0, "charge_ref1"), (3, "charge_ref1")),
                                               ((0, "charge_ref2"), (2, "charge_ref1")),

@@ -102,3 +102,13 @@ def test_mismatch_sample_read_from_the_header(tmp_path):
     path.write_text("* run\n.param MC_PR_SWITCH=1\n")
     with pytest.raises(MeasureError):
         modulator.is_sample(str(path))
+
+
+def test_the_pair_nearest_the_middle_is_chosen_from_either_side():
+    assert modulator.nearest_middle({0: 0.97, 1: 0.46, 2: -0.03}) == 1
+    assert modulator.nearest_middle({0: 0.66, 1: 0.16, 2: -0.34}) == 0
+    assert modulator.nearest_middle({0: 1.34, 1: 0.84, 2: 0.34}) == 2
+    # a tie goes to the lower number
+    assert modulator.nearest_middle({2: 0.25, 1: 0.75}) == 1
+    with pytest.raises(MeasureError):
+        modulator.nearest_middle({})
