@@ -550,16 +550,23 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(chl) v(valid) v(reset) v(xdut.out1p)
     common = [(p + n) / 2 for p, n in zip(high, low)]
     output_cm = sum(common) / len(common)
 
-    # the virtual grounds' and the first integrator's mean differences over
-    # the decision periods, for the first OTA's offset
+    # the virtual grounds' and the first integrator's mean differences, over
+    # the counted window and period by period with each period's dem pattern,
+    # for the first OTA's offset
     state_signal = (times, [p - n for p, n in zip(high, low)])
     virtual_signal = (times, [p - n for p, n in zip(data["vgp"][1], data["vgn"][1])])
-    span = sum(last - first for first, last in windows)
-    state = sum(waveform.average(state_signal, first, last) * (last - first) for first, last in windows) / span
-    virtual = sum(waveform.average(virtual_signal, first, last) * (last - first) for first, last in windows) / span
+    first, last = windows[0]
+    periods = []
+    if run.chopped:
+        for half, ((_, half_bits), (start, _)) in enumerate(zip(groups, windows)):
+            for k, pattern in enumerate(conversion.patterns(half_bits)):
+                begin = start + k * PERIOD
+                periods.append((half, pattern, waveform.average(virtual_signal, begin, begin + PERIOD),
+                                waveform.average(state_signal, begin, begin + PERIOD)))
     return {
-        "state_mean": state,
-        "virtual_mean": virtual,
+        "state_mean": waveform.average(state_signal, first, last),
+        "virtual_mean": waveform.average(virtual_signal, first, last),
+        "periods": periods,
         "reference_ua": reference_ua,
         "mean": mean,
         "mean_plain": plain,
@@ -715,8 +722,13 @@ def main():
     circuit = circuit_run(work, simulated, core, run)
 
     # the offset again in the run itself, so that a mismatch sample's own draw
-    # is the one that counts
-    blocks["offset_first"] = circuit["virtual_mean"] - circuit["state_mean"] / gains["gain_first"]
+    # is the one that counts; in a chopped run, as the part of the virtual
+    # grounds' mean that does not change sign with the drive
+    if run.chopped:
+        blocks["offset_first"] = conversion.chopped_offset(
+            [(half, pattern, virtual - state / gains["gain_first"]) for half, pattern, virtual, state in circuit["periods"]])
+    else:
+        blocks["offset_first"] = circuit["virtual_mean"] - circuit["state_mean"] / gains["gain_first"]
     parameters = dict(model_parameters(values, blocks, gains, circuit), pair=pair)
 
     # a mismatch sample needs only its mean; the temperature sweep is a corner

@@ -52,3 +52,40 @@ def bus_value(bits, time, threshold):
     for signal in bits:
         value = 2 * value + (1 if waveform.value_at(*signal, time) > threshold else 0)
     return value
+
+
+def patterns(bits):
+    """Each decision period's dem pattern: the selection it rises on (the
+    previous decision, the earlier reference after a reset) and the one it
+    falls on (its own)."""
+    return [(bits[k - 1] if k > 0 else 0, bit) for k, bit in enumerate(bits)]
+
+
+def chopped_offset(periods, skip=1):
+    """The part of the virtual grounds' mean that does not follow the drive.
+
+    periods holds (half, pattern, value) for every decision period, value
+    being its mean of the virtual grounds' difference less the state's share
+    through the OTA's gain. The bridge's share of a period's mean is set by
+    its dem pattern and changes sign with the drive, so each pattern's mean
+    in half 1 added to its mean in half 0 leaves twice the offset. The first
+    `skip` periods of each half, still settling from the reset, are left out.
+    """
+    groups = {}
+    counts = {}
+    for half, pattern, value in periods:
+        if half not in (0, 1):
+            raise MeasureError(f"half {half} is neither 0 nor 1")
+        counts[half] = counts.get(half, 0) + 1
+        if counts[half] <= skip:
+            continue
+        groups.setdefault((half, pattern), []).append(value)
+    estimates, weights = [], []
+    for pattern in {pattern for _, pattern in groups}:
+        first, second = groups.get((0, pattern)), groups.get((1, pattern))
+        if first and second:
+            estimates.append((sum(first) / len(first) + sum(second) / len(second)) / 2)
+            weights.append(min(len(first), len(second)))
+    if not estimates:
+        raise MeasureError("no dem pattern appears in both halves")
+    return sum(e * w for e, w in zip(estimates, weights)) / sum(weights)

@@ -58,3 +58,31 @@ def test_bus_is_read_most_significant_first():
         conversion.bus_value([], 0.5, 0.9)
     with pytest.raises(MeasureError):
         conversion.bus_value([high], 2.0, 0.9)
+
+
+def test_patterns_rise_on_the_previous_decision_and_fall_on_their_own():
+    assert conversion.patterns([1, 0, 0, 1]) == [(0, 1), (1, 0), (0, 0), (0, 1)]
+
+
+def test_the_offset_is_what_does_not_follow_the_drive():
+    # each pattern's own share, inverted in half 1, on top of 30 uV; the halves
+    # hold the patterns in unequal numbers, as a loop does
+    share = {(0, 0): 5.4e-3, (0, 1): 0.5e-3, (1, 0): -1.0e-3, (1, 1): -5.3e-3}
+    mix = {0: [(0, 0), (0, 1), (1, 1), (1, 0)] * 5 + [(0, 0)] * 6, 1: [(1, 1), (1, 0), (0, 0), (0, 1)] * 4}
+    periods = []
+    for half, sign in ((0, 1.0), (1, -1.0)):
+        for k, pattern in enumerate(mix[half]):
+            periods.append((half, pattern, 30e-6 + sign * share[pattern] + (1e-6 if k % 2 else -1e-6)))
+    assert conversion.chopped_offset(periods) == pytest.approx(30e-6, abs=1.5e-6)
+    plain = sum(value for _, _, value in periods) / len(periods)
+    assert abs(plain - 30e-6) > 100e-6
+    # the same periods with the halves swapped give the same offset
+    swapped = [(1 - half, pattern, value) for half, pattern, value in periods]
+    assert conversion.chopped_offset(swapped) == pytest.approx(30e-6, abs=1.5e-6)
+
+
+def test_an_offset_needs_a_pattern_seen_in_both_halves():
+    with pytest.raises(MeasureError):
+        conversion.chopped_offset([(0, (0, 1), 1e-3), (0, (0, 1), 1e-3), (1, (1, 1), 1e-3), (1, (1, 1), 1e-3)])
+    with pytest.raises(MeasureError):
+        conversion.chopped_offset([(2, (0, 1), 1e-3)])
