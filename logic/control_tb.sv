@@ -121,7 +121,7 @@ module control_tb #(
                     model.half_length, model.reset_periods, model.chop, model.pair, model.decisions,
                     model.gain_first, model.gain_second, model.offset_first, model.reset_fraction, HalfPeriods,
                     ResetPeriods));
-    model.run_loop(mu_model, mu_window, swing_model);
+    model.run_framed(mu_model, mu_window, swing_model);
     model.loop_start();
     main_conversions = model.decisions / (2 * HalfPeriods);
     step = (model.charge_ref1 - model.charge_ref2) / model.c_int;
