@@ -5,7 +5,7 @@ module control_reset_tb;
   localparam real ClockPeriod = 125.0;
   localparam real ComparatorDelay = 5.0;
   localparam int Slots = 16;
-  localparam int HalfPeriods = 4;
+  localparam int HalfPeriods = 16;
   localparam int ResetPeriods = 1;
   localparam int HalfLength = HalfPeriods + ResetPeriods;
   localparam int ConversionPeriods = 2 * HalfLength;

@@ -13,14 +13,14 @@ sed 's/^threads(4)$/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lyd
 grep -q '^threads(1)$' "$work/sky130hd.lydrc"
 
 cat > "$work/config.mk" <<CONFIG
-export DESIGN_NAME = control
+export DESIGN_NAME = pastel_logic
 export PLATFORM = sky130hd
-export VERILOG_FILES = $root/rtl/control.sv
+export VERILOG_FILES = $root/rtl/clock_gate.sv $root/rtl/control.sv $root/rtl/decimator.sv $root/rtl/pastel_logic.sv
 export SDC_FILE = $root/logic/flow.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+export DIE_AREA = 0 0 110 110
+export CORE_AREA = 10 10 100 100
 
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $lib/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -33,6 +33,7 @@ module control #(
   localparam logic [3:0] ResetPhase = 4'd4;
   localparam logic [3:0] SelectPhase = 4'd6;
   localparam logic [3:0] LastPhase = 4'd15;
+  localparam int LowBits = 4;
   localparam logic [CountBits-1:0] Periods = CountBits'(HalfPeriods + ResetPeriods);
   localparam logic [CountBits-1:0] Decisions = CountBits'(HalfPeriods);
 
@@ -41,10 +42,12 @@ module control #(
   logic [3:0] phase, phase_next;
   logic [3:0] ref1_rise, ref2_rise;
   logic ref1_next, ref2_next, select_ref2;
-  logic tick, last, chop, changed, invert;
-  logic chl_next, chop_next, invert_upcoming;
+  logic tick, last, slow_clock, chop, changed, invert, invert_upcoming;
+  logic reset_period, reset_period_next;
   logic [1:0] pair_taken;
-  logic [CountBits-1:0] count_next, count_upcoming;
+  logic [LowBits-1:0] count_low;
+  logic [CountBits-1:LowBits] count_high;
+  logic [CountBits-1:0] count_next;
 
   // asynchronous assert, synchronous release
   always_ff @(posedge clk or negedge rst_n)
@@ -70,34 +73,49 @@ module control #(
   );
 
   // count runs down from Periods to 1 over a half, and is 0 only before the first conversion
+  assign count = {count_high, count_low};
   assign last = count <= CountBits'(1);
   assign new_conversion = count == '0 || (last && chl);
   assign decided = count != '0 && count <= Decisions;
   assign steady = !changed && chop_en == chop && pair == pair_taken;
-
   assign count_next = last ? Periods : count - 1'b1;
-  assign chl_next = last ? !new_conversion : chl;
-  assign chop_next = new_conversion ? chop_en : chop;
 
   always_ff @(posedge period_clock or negedge rst_n)
     if (!rst_n) begin
-      count <= '0;
+      count_low <= '0;
+      changed <= 1'b0;
+    end else begin
+      count_low <= count_next[LowBits-1:0];
+      changed <= !new_conversion && !steady;
+    end
+
+  // the rest changes only when the low bits wrap or a half ends, so it takes a slower gate
+  clock_gate slow_gate (
+      .clk   (period_clock),
+      .enable(last || count_low == '0),
+      .gated (slow_clock)
+  );
+
+  always_ff @(posedge slow_clock or negedge rst_n)
+    if (!rst_n) begin
+      count_high <= '0;
       chl <= 1'b0;
       chop <= 1'b0;
       pair_taken <= 2'd1;
-      changed <= 1'b0;
     end else begin
-      count <= count_next;
-      chl <= chl_next;
-      chop <= chop_next;
-      if (new_conversion) pair_taken <= pair;
-      changed <= !new_conversion && !steady;
+      count_high <= count_next[CountBits-1:LowBits];
+      if (last) chl <= !new_conversion;
+      if (new_conversion) begin
+        chop <= chop_en;
+        pair_taken <= pair;
+      end
     end
 
   // the registers on clk see the coming period's state at the edge into slot 0
   assign invert = chl && chop;
-  assign count_upcoming = tick ? count_next : count;
-  assign invert_upcoming = tick ? chl_next && chop_next : invert;
+  assign invert_upcoming = tick ? (last ? !new_conversion : chl) && (new_conversion ? chop_en : chop) : invert;
+  assign reset_period = count > Decisions;
+  assign reset_period_next = last ? ResetPeriods > 0 : count > CountBits'(HalfPeriods + 1);
 
   // reference pair
   always_comb
@@ -128,7 +146,7 @@ module control #(
       strobe <= 1'b0;
       start <= 1'b0;
     end else begin
-      reset <= hold || count_upcoming > Decisions || (count_upcoming == CountBits'(1) && phase_next >= ResetPhase);
+      reset <= hold || (tick ? reset_period_next : reset_period) || (count == CountBits'(1) && phase_next >= ResetPhase);
       drive <= !hold && ((phase_next < 4'd8) != invert_upcoming);
       dem <= !hold && (select_ref2 ? ref2_next : ref1_next);
       eval <= !reset && (phase_next - EvalRise < 4'd2);

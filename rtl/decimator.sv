@@ -22,8 +22,9 @@ module decimator #(
 
   // Decision n of a half weighs N - n, which is the control's count in its period. One
   // accumulator that adds the count on every one gives the same code as two accumulators
-  // clocked on every strobe, with about a quarter of the register clocking.
-  assign sum = total + (bs ? CodeBits'(count) : '0);
+  // clocked on every strobe, with about a third of the register clocking. bs only chooses
+  // what is loaded, so the adder moves once a period.
+  assign sum = total + CodeBits'(count);
 
   // the tick that starts a conversion ends the one before it
   clock_gate add_gate (
@@ -44,7 +45,7 @@ module decimator #(
 
   always_ff @(posedge code_clock or negedge rst_n)
     if (!rst_n) code <= '0;
-    else code <= sum;
+    else code <= bs ? sum : total;
 
   always_ff @(posedge period_clock or negedge rst_n)
     if (!rst_n) ready <= 1'b0;
