@@ -599,10 +599,12 @@ pin ib_ota1 metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.8}]
 # reset switches between the demodulator and the OTA
 set rch {outp 206.0 outn 207.2 vgp 208.4 vgn 209.6 vss 210.8 vdd 212.0 reset 237.0 reset_b 238.2}
 fingers ms 214.0 2.0 [list \
-    [list sky130_fd_pr__nfet_01v8 1 0.15 4.0 [list $X {vss reset_b reset 0.5} {outp outn reset} {vgp vgn reset} $X] \
-        {vss outp outn vgp vgn} {reset reset_b vss}] \
-    [list sky130_fd_pr__pfet_01v8 2 0.15 4.0 [list $PX {vdd reset_b reset 1} {outp outn reset_b} {vgp vgn reset_b} $PX] \
-        {vdd outp outn vgp vgn} {reset reset_b}]] $rch
+    [list sky130_fd_pr__nfet_01v8 1 0.15 4.0 [list $X {vss reset_b reset 0.5} $X] {vss} {reset reset_b vss}] \
+    [list sky130_fd_pr__pfet_01v8 2 0.15 4.0 [list $PX {vdd reset_b reset 1} $PX] {vdd} {reset reset_b}] \
+    [list sky130_fd_pr__nfet_01v8_lvt 4 0.15 4.0 [list $X {outp outn reset} {vgp vgn reset} $X] \
+        {vss outp outn vgp vgn} {reset vss}] \
+    [list sky130_fd_pr__pfet_01v8_lvt 8 0.35 4.2 [list $PX {outp outn reset_b} {vgp vgn reset_b} $PX] \
+        {vdd outp outn vgp vgn} {reset_b}]] $rch
 foreach net {vgp vgn} y {104.0 102.0} {
     set x [dict get $rch $net]
     vwire metal3 $x [tcl::mathfunc::min {*}[dict get $span ms/$net]] $y 0.4
