@@ -5,8 +5,8 @@ first-integrator reset from a charged start, against one from zero
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * the residue is a difference of a few uV between sensors, far below the
-* default tolerance; the four sensors share one run, so that they share its
-* time steps and the solver's error cancels in their differences
+* default tolerance, so the four sensors run side by side in one transient and
+* their differences see the same time steps
 .option reltol=1e-5
 vdd vdd 0 {vdd}
 
@@ -15,11 +15,11 @@ vdd vdd 0 {vdd}
 .param slot = 125n
 .param period = {16 * slot}
 .param settle_periods = 1
-.param charge_periods = 2
+.param charge_periods = 3
 .param edge = 0.2n
 
 * timeline
-.param charged = {settle_periods * period}
+.param charging = {settle_periods * period}
 .param last = {(settle_periods + charge_periods) * period}
 .param first_reset = {last + period}
 .param start = {last + 4 * slot}
@@ -39,7 +39,7 @@ vagainst against againsta pulse(0 {vdd} {last + 3 * slot} {edge} {edge} {8 * slo
 
 * reset from slot 4 of the last decision period through reset_periods whole
 * periods, or held from the start
-vcharged charged 0 pwl(0 {vdd} {charged} {vdd} {charged + edge} 0 {start} 0 {start + edge} {vdd}
+vcharged charged 0 pwl(0 {vdd} {charging} {vdd} {charging + edge} 0 {start} 0 {start + edge} {vdd}
 + {release} {vdd} {release + edge} 0)
 vheld held 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 
@@ -66,9 +66,9 @@ xresetinjection held 0 0 vdd vdd reset_injection sky130_fd_sc_hd__buf_2
 xinjection drive_injection dem_injection 0 reset_injection compp_injection compn_injection vdd 0 pastel_bridge
 
 * the state is read as the first integrator's output, out1p - out1n, which the
-* second integrator integrates; it differs from the voltage across the two
-* Cints by the virtual grounds' difference, a 170th of it, and unlike the Cints'
-* nodes it has the same name in the extracted core
+* second integrator integrates. It differs from the voltage across the two Cints
+* by the virtual grounds' difference, under 1 % of it, and unlike the Cints'
+* nodes it has the same name in the extracted core.
 .control
 set wr_singlescale
 save v(reset_positive) v(reset_negative) v(reset_zero) v(reset_injection)

@@ -10,8 +10,8 @@ SLOT = 125e-9
 # Cint, so that an earlier reading can miss most of it.
 READ_DELAY = 16 * SLOT
 
-# the start must cover the first integrator's peak swing, 0.42 V
-# differential at ff_cold in the modulator bench
+# at every corner the start must exceed the largest peak swing of any corner,
+# 211 mV a side at ff_cold in the modulator bench
 LEAST_START = 0.45
 
 # every run takes its edges from the same sources

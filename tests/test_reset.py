@@ -109,7 +109,7 @@ def test_swapped_starts_fail():
 
 def test_start_inside_the_swing_fails():
     small = runs()
-    small["negative"] = charged_run(-0.4, -30e-6)
+    small["negative"] = charged_run(-0.44, -30e-6)
     with pytest.raises(MeasureError):
         reset.residue_figures(small)
 
