@@ -43,7 +43,7 @@ Attempt 1 costs no area and no power, only 18 µs more reset in every half, 0.44
 
 ## Result
 
-The switches are now nfet_01v8_lvt (W = 4 µm, L = 0.15 µm) and pfet_01v8_lvt (W = 8 µm, L = 0.35 µm) for each pair of nodes, with the local inverter unchanged, and ResetPeriods stays at 1. The lvt devices are drawn in two rows of their own above the inverter's, within the space the reset group already had, so the core keeps its 588 x 615 µm and passes DRC and LVS in `signoff/core.toml`. Gate area goes from 0.9 to 6.8 µm², the switches draw no static current, and off they measure 160 GΩ with 0.3 V across at ff_hot (model), against the 2 MΩ common-mode sense resistors. The first-integrator loop keeps 80.7 to 81.0° and its common-mode loop 51.9° (ff_cold) to 60.2° (stability_int1 at tt, ss_cold and ff_cold, extracted core).
+The switches are now nfet_01v8_lvt (W = 4 µm, L = 0.15 µm) and pfet_01v8_lvt (W = 8 µm, L = 0.35 µm) for each pair of nodes, with the local inverter unchanged, and ResetPeriods stays at 1. The lvt devices are drawn in two rows of their own above the inverter's, within the space the reset group already had, so the core keeps its 588 x 615 µm and passes DRC and LVS in `signoff/core.toml`. Gate area goes from 0.9 to 6.8 µm², the switches draw no static current, and off they measure 160 GΩ with 0.3 V across at ff_hot (model), against the 2 MΩ common-mode sense resistors. The first-integrator loop keeps 80.7 to 81.0° and its common-mode loop 51.9° (ff_cold) to 60.2° (stability_int1 at tt, ss_cold and ff_cold, extracted core). The power bench still reads 108.1 µW at tt (extracted core).
 
 The figures come from `signoff sim signoff/pastel_bridge.toml reset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sim/reset` on the extracted core.
 
