@@ -10,7 +10,7 @@ While reset is high, the differential charge on the two Cints flows round a loop
 
 With 2 Rz = 8.2 kΩ at tt the floor is about 0.1 µs. The reset lasts 3.5 µs with ResetPeriods = 1, and taking 0.45 V down to 20 µV needs ln(22 500) = 10 time constants, so τ must stay under about 0.35 µs at every corner.
 
-The switches as found were an nfet_01v8 (W = 1 µm) and a pfet_01v8 (W = 2 µm) at L = 0.15 µm for each pair of nodes. At ss_cold the outputs sit at 0.77 V and the virtual grounds at 0.61 V with 1.62 V of gate drive, where neither device is far above threshold. The table gives the resistance of one pair with 1 mV across it at a given node voltage (the kit's model, operating point of the two devices alone).
+The switches as found were an nfet_01v8 (W = 1 µm) and a pfet_01v8 (W = 2 µm) at L = 0.15 µm for each pair of nodes. At ss_cold the outputs sit at 0.77 V and the virtual grounds at 0.61 V (reset bench, extracted core), with 1.62 V on the gates, where neither device is far above threshold. The table gives the resistance of one pair with 1 mV across it at a given node voltage (the kit's model, operating point of the two devices alone).
 
 | Node voltage | nfet 1 + pfet 2, ss_cold | nfet_lvt 4 + pfet_lvt 8, ss_cold | nfet 1 + pfet 2, ss_hot | nfet_lvt 4 + pfet_lvt 8, ss_hot |
 |---|---|---|---|---|
