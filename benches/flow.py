@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The conversion control through the stock OpenROAD flow, its layout checks and its slack at two corners."""
+"""The conversion logic through the stock OpenROAD flow, its layout checks and its slack at two corners."""
 
 import os
 import subprocess
@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 from measure import figures, flow_reports  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-STAGE = "sky130hd/control/base"
+STAGE = "sky130hd/pastel_logic/base"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
@@ -20,7 +20,7 @@ CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 STA_SCRIPT = """\
 read_liberty {liberty}
 read_verilog {results}/6_final.v
-link_design control
+link_design pastel_logic
 read_sdc {root}/logic/flow.sdc
 set_propagated_clock [all_clocks]
 read_spef {results}/6_final.spef
@@ -30,9 +30,14 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 puts "== annotation"
 report_parasitic_annotation -report_unannotated
 
+# outputs that drive no net, or a net with no load, which the extraction leaves out
 puts "== floating"
 foreach pin [get_pins */*] {{
-  if {{[get_property $pin direction] == "output" && [get_nets -quiet -of_objects $pin] == "NULL"}} {{
+  if {{[get_property $pin direction] != "output"}} continue
+  set net [get_nets -quiet -of_objects $pin]
+  if {{$net == "NULL"}} {{
+    puts [get_full_name $pin]
+  }} elseif {{[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] + [llength [get_ports -quiet -of_objects $net]] == 0}} {{
     puts [get_full_name $pin]
   }}
 }}

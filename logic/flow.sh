@@ -28,6 +28,11 @@ export FAST_LIB_FILES = $lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# The stock tree is built of clkbuf_16 and balances the gated registers against the others with
+# delay buffers, all of them on the 8 MHz clock. Small buffers without that balancing cost far
+# less, and hold repair covers the few paths into the gated registers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4
+
 export OR_SEED = 1
 export KLAYOUT_DRC_FILE = $work/sky130hd.lydrc
 CONFIG
