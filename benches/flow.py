@@ -15,6 +15,20 @@ STAGE = "sky130hd/pastel_logic/base"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
+# outputs that drive no net, or a net with no load, which the extraction leaves out
+FLOATING_SCRIPT = """\
+puts "== floating"
+foreach pin [get_pins */*] {
+  if {[get_property $pin direction] != "output"} continue
+  set net [get_nets -quiet -of_objects $pin]
+  if {$net == "NULL"} {
+    puts [get_full_name $pin]
+  } elseif {[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] + [llength [get_ports -quiet -of_objects $net]] == 0} {
+    puts [get_full_name $pin]
+  }
+}
+"""
+
 # One corner in each session, on the routed netlist with OpenRCX's parasitics from the flow's
 # final step. The derates repeat the SDC's, so that the figure does not rest on the SDC alone.
 STA_SCRIPT = """\
@@ -30,18 +44,7 @@ set_timing_derate -late -cell_delay -net_delay 1.05
 puts "== annotation"
 report_parasitic_annotation -report_unannotated
 
-# outputs that drive no net, or a net with no load, which the extraction leaves out
-puts "== floating"
-foreach pin [get_pins */*] {{
-  if {{[get_property $pin direction] != "output"}} continue
-  set net [get_nets -quiet -of_objects $pin]
-  if {{$net == "NULL"}} {{
-    puts [get_full_name $pin]
-  }} elseif {{[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] + [llength [get_ports -quiet -of_objects $net]] == 0}} {{
-    puts [get_full_name $pin]
-  }}
-}}
-
+{floating}
 puts "== check_setup"
 check_setup -verbose
 
@@ -104,7 +107,8 @@ def corner_timing(work, corner):
     with open(script, "w") as handle:
         handle.write(STA_SCRIPT.format(
             liberty=os.path.join(os.environ["PDK_ROOT"], LIBERTY.format(CORNERS[corner])),
-            results=os.path.join(work, "results", STAGE), root=ROOT, work=work, corner=corner))
+            results=os.path.join(work, "results", STAGE), root=ROOT, work=work, corner=corner,
+            floating=FLOATING_SCRIPT))
     log_path = os.path.join(work, f"sta_{corner}.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["sta", "-no_init", "-exit", script], stdout=log, stderr=subprocess.STDOUT, cwd=work)

@@ -1,11 +1,14 @@
+import importlib.util
 import os
+import subprocess
 
 import pytest
 
 from measure import flow_reports
 from measure.waveform import MeasureError
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def case(name):
@@ -149,3 +152,23 @@ def test_worst_slack_is_the_negative_one():
 def test_no_slacks_fails():
     with pytest.raises(MeasureError):
         flow_reports.worst({})
+
+
+# the bench's own STA section of outputs that drive nothing
+
+def flow_bench():
+    spec = importlib.util.spec_from_file_location("flow_bench", os.path.join(ROOT, "benches", "flow.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_floating_outputs_are_those_without_a_net_or_a_load(tmp_path):
+    liberty = os.path.join(os.environ["PDK_ROOT"], flow_bench().LIBERTY.format("tt_025C_1v80"))
+    script = tmp_path / "floating.tcl"
+    script.write_text(f"read_liberty {liberty}\nread_verilog {os.path.join(CASES, 'flow_floating.v')}\n"
+                      f"link_design floating\n{flow_bench().FLOATING_SCRIPT}puts \"== end\"\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    floating = [line.strip() for line in flow_reports.sections(result.stdout)["floating"] if line.strip()]
+    assert sorted(floating) == ["drives_nothing/Y", "unconnected/Y"]
