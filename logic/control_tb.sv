@@ -161,7 +161,7 @@ module control_tb #(
   int edges = 0;
   int all_clocks = 0;
   bit running = 0;
-  int slot, period, pic, half, pih;
+  int slot, period, conversion_period, half, half_period;
   bit reset_period, last_period;
   real edge_time = -1.0;
   logic compp_at_edge, compn_at_edge, chop_at_edge;
@@ -213,7 +213,7 @@ module control_tb #(
   bit conversion_started = 0, conversion_clean = 0, chop_taken = 0;
   int pair_taken = 1, pair_before = 1;
   int strobes[2];
-  int conversions = 0, codes = 0, main_codes = 0;
+  int codes = 0, main_codes = 0;
   real code_total = 0.0;
 
   always @(negedge rst_n) begin
@@ -242,11 +242,11 @@ module control_tb #(
     if (running) begin
       slot = (edges - 3) % Slots;
       period = (edges - 3) / Slots;
-      pic = period % ConversionPeriods;
-      half = pic / HalfLength;
-      pih = pic % HalfLength;
-      reset_period = pih < ResetPeriods;
-      last_period = pih == HalfLength - 1;
+      conversion_period = period % ConversionPeriods;
+      half = conversion_period / HalfLength;
+      half_period = conversion_period % HalfLength;
+      reset_period = half_period < ResetPeriods;
+      last_period = half_period == HalfLength - 1;
     end
     if (!done) slot_checks();
     drive_before = drive;
@@ -279,9 +279,8 @@ module control_tb #(
     end
 
     // conversion boundary: the last conversion's code, then the new one's settings
-    if (pic == 0 && slot == 0) begin
+    if (conversion_period == 0 && slot == 0) begin
       conversion_boundary();
-      conversions++;
       conversion_started = 1;
       conversion_clean = 1;
       strobes = '{0, 0};
@@ -294,21 +293,21 @@ module control_tb #(
         model.prepare();
         model.loop_start();
       end
-    end else check(Valid, valid === 1'b0, $sformatf("valid in period %0d slot %0d", pic, slot));
-    if (pih == 0 && slot == 0 && half == 1 && conversion_started)
+    end else check(Valid, valid === 1'b0, $sformatf("valid in period %0d slot %0d", conversion_period, slot));
+    if (half_period == 0 && slot == 0 && half == 1 && conversion_started)
       check(StrobeCount, strobes[0] == HalfPeriods, $sformatf("%0d strobes in half 0", strobes[0]));
 
     reset_expected = reset_period || (last_period && slot >= ResetSlot);
     invert = half == 1 && chop_taken;
-    check(Reset, reset === reset_expected, $sformatf("reset %b in period %0d slot %0d", reset, pic, slot));
-    check(Chl, chl === half[0], $sformatf("chl %b in period %0d", chl, pic));
-    check(Start, start === (pic == 0 && slot == 0), $sformatf("start %b in period %0d slot %0d", start, pic, slot));
+    check(Reset, reset === reset_expected, $sformatf("reset %b in period %0d slot %0d", reset, conversion_period, slot));
+    check(Chl, chl === half[0], $sformatf("chl %b in period %0d", chl, conversion_period));
+    check(Start, start === (conversion_period == 0 && slot == 0), $sformatf("start %b in period %0d slot %0d", start, conversion_period, slot));
     check(Drive, drive === ((slot < 8) != invert),
-          $sformatf("drive %b in period %0d slot %0d, chopped %0d", drive, pic, slot, chop_taken));
+          $sformatf("drive %b in period %0d slot %0d, chopped %0d", drive, conversion_period, slot, chop_taken));
     check(Eval, eval === (!reset_period && (slot == 1 || slot == 2)),
-          $sformatf("eval %b in period %0d slot %0d", eval, pic, slot));
+          $sformatf("eval %b in period %0d slot %0d", eval, conversion_period, slot));
     check(Strobe, strobe === (!reset_period && slot == CaptureSlot),
-          $sformatf("strobe %b in period %0d slot %0d", strobe, pic, slot));
+          $sformatf("strobe %b in period %0d slot %0d", strobe, conversion_period, slot));
 
     // capture: eval high through the slot before it, the comparator decided
     if (!reset_period && slot == CaptureSlot) begin
@@ -321,14 +320,14 @@ module control_tb #(
 
     if (strobe === 1'b1) begin
       strobes[half]++;
-      model.code_add(pih - ResetPeriods, bs);
+      model.code_add(half_period - ResetPeriods, bs);
     end
 
     // the selection register takes bs at the edge into slot 6 and is cleared after a slot
     // of reset; dem follows its value from the slot before
     select_now = reset_expected_before ? 1'b0 : (slot == SelectSlot) ? bs_before : select_before;
     check(Dem, dem === reference_high(pair_taken, select_before, slot),
-          $sformatf("dem %b in period %0d slot %0d, pair %0d, selection %0d", dem, pic, slot, pair_taken,
+          $sformatf("dem %b in period %0d slot %0d, pair %0d, selection %0d", dem, conversion_period, slot, pair_taken,
                     select_before));
     select_before = select_now;
     reset_expected_before = reset_expected;
@@ -337,7 +336,7 @@ module control_tb #(
     if (drive !== drive_before) begin
       if (drive_edge_clock >= 0)
         check(DrivePulse, all_clocks - drive_edge_clock >= 8,
-              $sformatf("drive pulse of %0d slots before period %0d slot %0d", all_clocks - drive_edge_clock, pic, slot));
+              $sformatf("drive pulse of %0d slots before period %0d slot %0d", all_clocks - drive_edge_clock, conversion_period, slot));
       drive_edge_clock = all_clocks;
     end
     if (dem !== dem_before) begin
@@ -345,7 +344,7 @@ module control_tb #(
       if (shortest_pulse(pair_before) < shortest) shortest = shortest_pulse(pair_before);
       if (dem_edge_clock >= 0)
         check(DemPulse, all_clocks - dem_edge_clock >= shortest,
-              $sformatf("dem pulse of %0d slots before period %0d slot %0d", all_clocks - dem_edge_clock, pic, slot));
+              $sformatf("dem pulse of %0d slots before period %0d slot %0d", all_clocks - dem_edge_clock, conversion_period, slot));
       dem_edge_clock = all_clocks;
     end
   endtask
@@ -372,11 +371,11 @@ module control_tb #(
 
   // disturbances: rst_n in half 0, in half 1, inside a reset and at the boundary of the
   // halves, then chop_en and pair changed in the middle of a conversion
-  task automatic wait_for(input int target_pic, input int target_slot);
+  task automatic wait_for(input int target_period, input int target_slot);
     do begin
       @(negedge clk);
       #1;
-    end while (!running || pic != target_pic || slot != target_slot);
+    end while (!running || conversion_period != target_period || slot != target_slot);
   endtask
 
   task automatic wait_codes(input int count);
@@ -387,8 +386,8 @@ module control_tb #(
           $sformatf("%0d codes after disturbance %0d", codes_since_disturbance, disturbances));
   endtask
 
-  task automatic reset_case(input int target_pic, input int target_slot, input real offset, input int hold);
-    wait_for(target_pic, target_slot);
+  task automatic reset_case(input int target_period, input int target_slot, input real offset, input int hold);
+    wait_for(target_period, target_slot);
     #offset;
     disturb();
     rst_n = 1'b0;
@@ -397,8 +396,8 @@ module control_tb #(
     wait_codes(2);
   endtask
 
-  task automatic setting_case(input int target_pic, input bit chop_value, input logic [1:0] pair_value);
-    wait_for(target_pic, 5);
+  task automatic setting_case(input int target_period, input bit chop_value, input logic [1:0] pair_value);
+    wait_for(target_period, 5);
     #20;
     disturb();
     conversion_clean = 0;
@@ -440,25 +439,24 @@ module control_tb #(
   // a period, which x1's range allows for at most 2 |x1| / (s min(u, 1 - u)) + 3 periods,
   // and x2 grows by at most 16 g |x1| a period. The model's swing is x1 / 2.
   task automatic finish_mean();
-    real gain, balance, least, charge_ref1, charge_ref2, charge_difference, partial16, partial13;
+    real gain, balance, least, partial_ref1, partial_ref2, partial16, partial13;
     real x1_model, x2_model, codes_apart;
-    int rise_slot;
+    int window_slot;
 
     mu_control = code_total / (main_codes * FullScale);
     gain = model.clock_period / (model.r_2 * model.c_2);
     balance = model.balance(0);
     least = (balance < 1.0 - balance) ? balance : 1.0 - balance;
-    charge_ref1 = 0.0;
-    charge_ref2 = 0.0;
+    partial_ref1 = 0.0;
+    partial_ref2 = 0.0;
     partial16 = 0.0;
     partial13 = 0.0;
     for (int index = 0; index < Slots; index++) begin
-      rise_slot = (SelectSlot + 1 + index) % Slots;
-      charge_ref1 += (reference_high(1, 0, rise_slot) ? 1.0 : -1.0) * model.charge[rise_slot] / model.c_int;
-      charge_ref2 += (reference_high(1, 1, rise_slot) ? 1.0 : -1.0) * model.charge[rise_slot] / model.c_int;
-      charge_difference = charge_ref1 - charge_ref2;
-      partial16 += charge_difference;
-      if (index < 13) partial13 += charge_difference;
+      window_slot = (SelectSlot + 1 + index) % Slots;
+      partial_ref1 += (reference_high(1, 0, window_slot) ? 1.0 : -1.0) * model.charge[window_slot] / model.c_int;
+      partial_ref2 += (reference_high(1, 1, window_slot) ? 1.0 : -1.0) * model.charge[window_slot] / model.c_int;
+      partial16 += partial_ref1 - partial_ref2;
+      if (index < 13) partial13 += partial_ref1 - partial_ref2;
     end
     if (partial16 < 0.0) partial16 = -partial16;
     if (partial13 < 0.0) partial13 = -partial13;

@@ -33,7 +33,7 @@ module control #(
   localparam logic [3:0] ResetPhase = 4'd4;
   localparam logic [3:0] SelectPhase = 4'd6;
   localparam logic [3:0] LastPhase = 4'd15;
-  localparam int LowBits = 4;
+  localparam int LowBits = (CountBits > 4) ? 4 : CountBits - 1;
   localparam logic [CountBits-1:0] Periods = CountBits'(HalfPeriods + ResetPeriods);
   localparam logic [CountBits-1:0] Decisions = CountBits'(HalfPeriods);
 
@@ -113,7 +113,8 @@ module control #(
 
   // the registers on clk see the coming period's state at the edge into slot 0
   assign invert = chl && chop;
-  assign invert_upcoming = tick ? (last ? !new_conversion : chl) && (new_conversion ? chop_en : chop) : invert;
+  assign invert_upcoming = tick ? (last ? !new_conversion : chl) && (new_conversion ? chop_en : chop)
+                                : invert;
   assign reset_period = count > Decisions;
   assign reset_period_next = last ? ResetPeriods > 0 : count > CountBits'(HalfPeriods + 1);
 
@@ -146,7 +147,8 @@ module control #(
       strobe <= 1'b0;
       start <= 1'b0;
     end else begin
-      reset <= hold || (tick ? reset_period_next : reset_period) || (count == CountBits'(1) && phase_next >= ResetPhase);
+      reset <= hold || (tick ? reset_period_next : reset_period)
+               || (count == CountBits'(1) && phase_next >= ResetPhase);
       drive <= !hold && ((phase_next < 4'd8) != invert_upcoming);
       dem <= !hold && (select_ref2 ? ref2_next : ref1_next);
       eval <= !reset && (phase_next - EvalRise < 4'd2);
