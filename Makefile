@@ -11,6 +11,8 @@ all: netlists logic model core layout extracted
 
 logic: build/logic/pastel_logic_cells.spice build/logic/control_cells.spice
 
+model: build/model/pastel_model.vvp
+
 RTL := rtl/clock_gate.sv rtl/control.sv rtl/decimator.sv rtl/pastel_logic.sv
 LOGIC_PORTS := clk,rst_n,chop_en,pair,compp,compn,drive,dem,eval,reset,bs,strobe,chl,start,valid,code
 
