@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model core layout extracted picture plots run run-unchopped run-schematic test clean
+.PHONY: all netlists logic model core layout extracted picture plots run run-unchopped run-schematic mean-range test clean
 
 all: netlists logic model core layout extracted
 
@@ -80,6 +80,11 @@ run: all
 # the unchopped stream: 137 decisions of a half at the product's N, against the model's free-running mean
 run-unchopped: all
 	signoff sim signoff/pastel_bridge.toml modulator_unchopped --corner tt --samples 0 --out build/signoff/unchopped
+
+# the model's mean at every locked and crossed corner, with the pair each is given
+CROSSED_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/crossed.toml | paste -sd, -)
+mean-range: all
+	signoff sim signoff/crossed.toml mean_range --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/signoff/mean_range
 
 # the same with the schematic core, its poly bodies added by the bench
 run-schematic: all

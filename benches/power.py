@@ -70,7 +70,7 @@ meas tran current avg i(vdd) from={ANALOG_WINDOW[0]:g} to={ANALOG_WINDOW[1]:g}
 """
 
 
-def logic_deck(header):
+def logic_deck(header, vdd):
     codes = " ".join(f"code{k}" for k in reversed(range(CODE_BITS)))
     return f"""* conversion logic as kit cells on a supply of its own
 .include {header}
@@ -97,8 +97,8 @@ save i(vlogic) v(vlogic) v(strobe) v(bs)
 tran 2n {LOGIC_WINDOW[1]:g} 0 5n
 meas tran current avg i(vlogic) from={LOGIC_WINDOW[0]:g} to={LOGIC_WINDOW[1]:g}
 meas tran supply find v(vlogic) at={LOGIC_WINDOW[0]:g}
-meas tran first when v(strobe)={{vdd/2}} rise=1 td={LOGIC_WINDOW[0]:g}
-meas tran second when v(strobe)={{vdd/2}} rise=2 td={LOGIC_WINDOW[0]:g}
+meas tran first when v(strobe)={vdd / 2:g} rise=1 td={LOGIC_WINDOW[0]:g}
+meas tran second when v(strobe)={vdd / 2:g} rise=2 td={LOGIC_WINDOW[0]:g}
 .endc
 .end
 """
@@ -128,7 +128,7 @@ def main():
     figures.check_bias(reference_ua)
 
     logic_path = os.path.join(work, "logic.sp")
-    open(logic_path, "w").write(logic_deck(header))
+    open(logic_path, "w").write(logic_deck(header, float(os.environ["SIGNOFF_VDD"])))
     logic = modulator.ngspice(logic_path, os.path.join(work, "logic.log"))
     first, second = figures.read_figure(logic, "first"), figures.read_figure(logic, "second")
     if not (first < LOGIC_WINDOW[0] + PERIOD and abs(second - first - PERIOD) < CLOCK and second < LOGIC_WINDOW[1]):

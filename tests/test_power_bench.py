@@ -21,7 +21,8 @@ def test_a_current_into_the_supply_or_no_supply_fails(analog, logic, supply):
 
 
 def test_the_logic_deck_counts_only_the_logic_supply(tmp_path):
-    deck = power.logic_deck("/h/header.spice")
+    deck = power.logic_deck("/h/header.spice", 1.8)
+    assert "v(strobe)=0.9 rise=1" in deck
     assert "avg i(vlogic)" in deck
     instance = deck.split("xlogic", 1)[1].split("pastel_logic_cells", 1)[0]
     assert "vlogic 0" in instance and " vdd " not in instance.replace("\n", " ")
