@@ -25,6 +25,7 @@ WARMUP = 8
 COUNTED = 128
 DECISIONS = WARMUP + COUNTED + 1
 MODEL_DECISIONS = 16384
+CONVERSIONS = 32
 PAIRS = (0, 1, 2)
 TRIM_TEMPERATURE = 27.0
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -734,7 +735,8 @@ def main():
     # a mismatch sample needs only its mean; the temperature sweep is a corner
     # figure, and the layout's and the bodies' shifts are read at tt
     sample = is_sample(header)
-    stream = model_run(work, dict(parameters, sweep=0 if sample else 1), "model_stream")
+    stream = model_run(work, dict(parameters, sweep=0 if sample else 1, fast=int(sample and run.chopped)),
+                       "model_stream")
     shifts = not sample and os.environ["SIGNOFF_CORNER"] == "tt"
 
     # the model on the transistors' own sequence: one chopped conversion from
@@ -742,7 +744,7 @@ def main():
     # stream's long record where the run is the unchopped stream
     if run.chopped:
         model = model_run(work, dict(parameters, half_length=run.half_length, reset_periods=run.reset_periods,
-                                     chop=1), "model")
+                                     chop=1, decisions=CONVERSIONS * 2 * run.half_length), "model")
         mean_model = model["mu_code_first"]
         product = model_run(work, dict(parameters, **product_setting(pair), fast=1), "model_product")
     else:

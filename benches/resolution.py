@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Resolution at 27 C: each noise source's .noise spectrum of the schematic,
-referred to temperature through the model of the simulated core and integrated through an ideal
-sinc^2 filter of 10 Hz noise bandwidth from 0.01 Hz; a seeded time-domain run
-of the model with the same spectra cross-checks the integral above one over
-its record length. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the figure is an estimate from .noise."""
+referred to temperature through the model of the simulated core, passed
+through a chopped conversion with the decimator's weights (or, for the tail
+current, which moves the bridge phase, an unchopped one), folded at the code
+rate and integrated through an ideal sinc^2 filter of 10 Hz noise bandwidth
+from 0.01 Hz; the free-running stream's figure beside it, and a seeded run of
+the chopped model's codes with the same spectra as a cross-check above one
+over its record length. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the figure is an estimate from .noise."""
 
 import math
 import os
@@ -24,7 +27,7 @@ from measure.waveform import MeasureError  # noqa: E402
 
 PERIOD = modulator.PERIOD
 RATE = 1.0 / PERIOD
-RECORD = 2 ** 20
+RECORD = 2 ** 19
 SEED = 20261220
 LOGIC = os.path.join(ROOT, "rtl/pastel_logic.sv")
 
@@ -154,15 +157,12 @@ def main():
     framed = dict(parameters, half_length=half_length, reset_periods=reset_periods, chop=1,
                   decisions=2 * half_length * conversions, fast=1)
 
-    # the codes with the noise, and a quarter as many without it for the
-    # quantization and the incremental residual alone
-    outputs = {}
-    for tag, count, extra in (("noisy", conversions, {"noise_file": noise_path}), ("quiet", conversions // 4, {})):
-        codes_path = os.path.join(work, f"codes_{tag}.txt")
-        modulator.model_run(work, dict(framed, decisions=2 * half_length * count, codes_file=codes_path, **extra),
-                            f"model_{tag}")
-        means = read_codes(codes_path, count) / (half_length * (half_length + 1))
-        outputs[tag] = resolution.rms(resolution.sinc2_output(means, conversion.rate)) / slope
+    # the codes with the noise; without it every conversion from reset gives
+    # the same code, so quantization is a fixed error, not noise
+    codes_path = os.path.join(work, "codes.txt")
+    modulator.model_run(work, dict(framed, codes_file=codes_path, noise_file=noise_path), "model_noisy")
+    means = read_codes(codes_path, conversions) / (half_length * (half_length + 1))
+    code_noise = resolution.rms(resolution.sinc2_output(means, conversion.rate)) / slope
 
     with open(os.path.join(work, "resolution_spectra.csv"), "w") as table:
         names = sorted(temperature)
@@ -193,8 +193,7 @@ def main():
     print(f"resolution_mk = {total * 1e3:.4f}")
     print(f"resolution_unchopped_mk = {total_unchopped * 1e3:.4f}")
     print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")
-    print(f"code_noise_mk = {outputs['noisy'] * 1e3:.4f}")
-    print(f"quantization_time_mk = {outputs['quiet'] * 1e3:.4f}")
+    print(f"code_noise_mk = {code_noise * 1e3:.4f}")
 
 
 if __name__ == "__main__":

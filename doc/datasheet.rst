@@ -3,9 +3,10 @@ pastel-bridge datasheet
 
 pastel-bridge is a temperature sensor for SKY130 at 1.8 V. A Wien bridge of n+ poly resistors and MIM
 capacitors is driven by square waves at f0 = 500 kHz, and its phase, which follows the resistors'
-temperature coefficient, is read by a phase-domain second-order delta-sigma modulator. The output is a
-bitstream at 500 kHz whose mean follows die temperature at about 1e-3 per kelvin. A decimation filter
-and the trim are the system's.
+temperature coefficient, is read by a phase-domain second-order delta-sigma modulator. The first
+integrator is chopped at the system level, and a decimator turns each conversion of 2 x 2048 decisions
+into one 23-bit code, 122 codes a second, whose mean follows die temperature at about 1e-3 per kelvin.
+The trim is the system's.
 
 The design is a port of A High-Resolution, Resistor-Based Smart Temperature Sensor (Luo, 2015),
 Chapters 3 and 4, whose reasons for each block still hold. What changed, and why, has its own section below.
@@ -44,14 +45,66 @@ The pair's gm times R is 28.2 to 29.0 over the five corners and gm times Rz is 0
 
 ::
 
-   clk 8 MHz --> control --drive--> wien_bridge --bp/bn--> demodulator --> vgp/vgn
-   rst_n -->        |  ^                                                     |
-                    |  +-- compp/compn <-- comparator <-- integrator2 <-- core OTA, Cint, Rz
-                    +--dem (67.5 or 112.5 deg, by bs) --> demodulator
+   clk 8 MHz --> control --drive (xor chl)--> wien_bridge --bp/bn--> demodulator --> vgp/vgn
+   rst_n -->        |  ^                                                          |
+   chop_en -->      |  +-- compp/compn <-- comparator <-- integrator2 <-- core OTA, Cint, Rz
+   pair -->         +--dem (the pair's two references, by bs) --> demodulator
                     +--eval --> comparator
-                    +--reset --> core, integrator2
-                    +--bs, strobe --> output
+                    +--reset (rst_n, and at every half) --> core, integrator2
+                    +--bs, strobe, chl, start --> decimator --> code, valid
    bias (beta multiplier on the bridge's poly, start-up, vcm replica) --> every block
+
+Chopped conversions
+-------------------
+
+A conversion is two halves of N = 2048 decision periods (Luo, Sections 4.1.1.3 and 4.2.7). Each half
+begins with both integrators in reset, and in the second half (chl high) the bridge drive and the
+comparator's decision are both inverted. The bridge's demodulated charge then changes sign while
+everything that enters after the bridge keeps its own, so the first OTA's offset and flicker, the vcm
+resistors' noise and the switches' charge move the two halves' decisions in opposite directions and
+cancel in their sum. The bits on bs are the selected reference in both halves. White noise is not
+reduced, and the tail current's noise, which moves the bridge phase itself, is inverted with the
+signal and stays.
+
+Reset rises in slot 4 of a half's last decision period, right after its last decision is captured, and
+falls after one more whole period, so the integrators are held for 28 slots (3.5 us) between halves.
+chl and the drive's polarity change at slot 0 of that reset period, where the drive would have risen, so
+drive holds its level for 16 slots across the change and neither drive nor dem glitches. chop_en and
+pair are taken only at the start of a conversion.
+
+The decimator weights decision n of each half (n = 0 to N - 1) by N - n, the response of two cascaded
+accumulators that a half's restart from zero makes exact to within the integrators' state at its end
+(second-order incremental decimation). The code is the sum over both halves, so
+
+    mu = code / (N (N + 1))
+
+is the conversion's mean, 0 to 1 in 4 196 352 steps of 2.4e-7. A conversion lasts 2 (N + 1) drive
+periods, 8.196 ms. A half that began from zero leaves a fixed offset in the code, 1.1e-4 in mean with
+ideal integrators and 2.2e-4 with the first OTA's finite gain at tt (model), which moves by 0.04 % of the
+slope over 80 K and is removed by the trim with the rest of the offset.
+
+With chop_en low the framing, the resets and the codes are unchanged and nothing is inverted, so each
+code carries the first OTA's offset (about 2.9 K per mV) and its flicker. bs and strobe carry the
+bitstream in either mode.
+
+The pair of reference phases is a static input (Luo, Section 4.2.8), chosen once for a die at test, at
+room temperature, as the pair whose mean lies nearest 0.5. The spacing stays 45 degrees, so the slope
+and every noise figure in kelvin are those of pair 1. The pair that the resistor and capacitor corners
+give keeps the mean between 0.216 and 0.789 over every locked and crossed corner (the ``mean_range``
+runs of ``make mean-range``, model with the extracted core's block runs), 0.03 or more inside the 0.15
+to 0.85 over which the loop stays linear.
+
++------+-----------------+-----------------+-------------------------------------------------------+
+| pair | ref1 rises at   | ref2 rises at   | chosen where the mean at 27 C with pair 1 is          |
++======+=================+=================+=======================================================+
+| 0    | slot 2 (45 deg) | slot 4 (90 deg) | below 0.25 (low resistor and capacitor corners)       |
++------+-----------------+-----------------+-------------------------------------------------------+
+| 1    | slot 3 (67.5)   | slot 5 (112.5)  | 0.25 to 0.75                                          |
++------+-----------------+-----------------+-------------------------------------------------------+
+| 2    | slot 4 (90)     | slot 6 (135)    | above 0.75 (high corners)                             |
++------+-----------------+-----------------+-------------------------------------------------------+
+| 3    | slot 2 (45)     | slot 6 (135)    | not used; twice the range at 0.39 of the slope        |
++------+-----------------+-----------------+-------------------------------------------------------+
 
 Ports
 -----
@@ -78,24 +131,47 @@ kit inverter.
 | vss     |        |                                                                          |
 +---------+--------+--------------------------------------------------------------------------+
 
-The conversion control's own ports are the ones a user of the IP connects:
+The conversion logic (rtl/pastel_logic.sv: the control and the decimator) has the ports that a user of
+the IP connects:
 
-+---------+--------+--------------------------------------------------------------------------+
-| Port    | Dir    | Function                                                                 |
-+=========+========+==========================================================================+
-| clk     | in     | 8 MHz, 50 % duty cycle; 16 slots of 22.5 degrees make one drive period   |
-+---------+--------+--------------------------------------------------------------------------+
-| rst_n   | in     | asserted low asynchronously, released through two flip-flops             |
-+---------+--------+--------------------------------------------------------------------------+
-| bs      | out    | the decision of the last period, 1 selects the later reference           |
-+---------+--------+--------------------------------------------------------------------------+
-| strobe  | out    | high for one clock a decision, in slot 3; bs changes at its rising edge  |
-+---------+--------+--------------------------------------------------------------------------+
++------------+--------+-----------------------------------------------------------------------+
+| Port       | Dir    | Function                                                              |
++============+========+=======================================================================+
+| clk        | in     | 8 MHz, 50 % duty cycle; 16 slots of 22.5 degrees make one drive period|
++------------+--------+-----------------------------------------------------------------------+
+| rst_n      | in     | asserted low asynchronously, released through two flip-flops; a new   |
+|            |        | conversion starts at its first half after release                     |
++------------+--------+-----------------------------------------------------------------------+
+| chop_en    | in     | 1: chopped conversions, the product's mode; 0: nothing inverted       |
++------------+--------+-----------------------------------------------------------------------+
+| pair[1:0]  | in     | reference pair, static                                                |
++------------+--------+-----------------------------------------------------------------------+
+| bs         | out    | the reference selected for the last period, 1 the later one           |
++------------+--------+-----------------------------------------------------------------------+
+| strobe     | out    | high for one clock a decision, in slot 3; bs changes at its rising    |
+|            |        | edge                                                                  |
++------------+--------+-----------------------------------------------------------------------+
+| chl        | out    | the half under way, 0 then 1                                          |
++------------+--------+-----------------------------------------------------------------------+
+| start      | out    | high for the first clock of every conversion                          |
++------------+--------+-----------------------------------------------------------------------+
+| code[22:0] | out    | the last whole conversion's code, held until the next valid           |
++------------+--------+-----------------------------------------------------------------------+
+| valid      | out    | high for one clock, with start, when code has just taken a conversion |
+|            |        | that ran whole with chop_en and pair unchanged                        |
++------------+--------+-----------------------------------------------------------------------+
 
-Every output of the control is registered. Slot 0 begins at the clock edge where drive rises. While
-rst_n is low, drive, eval, strobe and bs are low, dem is low and reset is high; reset falls on the
-second clock edge after rst_n rises, and drive first rises one slot later. The selection between the
-references changes only at slot 6, where both references are high, so dem never glitches.
+Every output of the logic is registered. Slot 0 begins at the clock edge where drive rises in a
+half with chl low. While rst_n is low, drive, eval, strobe, bs, valid and dem are low and reset is
+high; the first conversion's reset period starts one clock after the second clock edge after rst_n
+rises. The selection between the references changes only at slot 6, where both references of every
+pair are high, so dem never glitches. A reset or a change of chop_en or pair in the middle of a
+conversion gives no valid until a whole conversion has run after it.
+
+The period counter, the conversion settings and the decimator run from kit clock gates
+(sky130_fd_sc_hd__dlclkp_1) enabled once a drive period, so 14 of the logic's 78 flip-flops see the
+8 MHz clock. Through the stock flow the logic is 405 cells and 4577 um2 of cell area, taps and timing
+buffers included, on a 110 x 110 um die (flow bench, routed logic).
 
 +------+-------+------------------+-------------------------------------------------+
 | Slot | drive | eval             | Event                                           |
@@ -204,27 +280,50 @@ bridge passes the current
 
     I / V = 1 / (Z1 + Z2 + s C Z1 Z2),   Z1 = R + 1/(s C),   Z2 = (1 + k) R
 
-At u = omega R C its phase is
+which at u = omega R C is
 
-    phi = -atan( ((1 + k) u - 1/u) / (3 + 2k) )
+    I / V = 1 / (R [(3 + 2k) + j (u (1 + k) - 1/u)])
 
 R follows the die temperature as R0 (1 + alpha dT), so du/dT = alpha u, while k stays fixed because
-the first OTA's gm follows 1/R. At u = 1 the slope of the fundamental's phase is therefore
+the first OTA's gm follows 1/R and C has no coefficient. The fundamental's phase therefore moves by
+alpha times
 
-    d phi / dT = -alpha (2 + k) / (3 + 2k) / (1 + (k / (3 + 2k))^2)
+    m(u, k) = -(u (1 + k) + 1/u) / (3 + 2k) / (1 + ((u (1 + k) - 1/u) / (3 + 2k))^2)
 
-which is -(2/3) alpha for the unloaded bridge (Luo, Eq. 3.13) and -0.662 alpha for the loading here
-(k = 0.038, from the core's input resistance of 4.59 kohm at f0, modulator bench at tt). With
-d mu / d phi = 1.21 per radian and alpha = 891.6 ppm/K this gives d mu / dT = 7.1e-4 per kelvin for the
-fundamental of a lumped bridge.
+which is -(2/3) at u = 1 for the unloaded bridge (Luo, Eq. 3.13). The block runs at tt give R = 119.99
+kohm, C = 1.873 pF and an input resistance of 4.586 kohm at f0 (modulator bench, extracted core), so the
+bridge is driven at u = 0.706 with k = 0.038, where m = -0.666. At this k no drive frequency gives
+more than 0.668.
 
-The model (model/pastel_model.sv) integrates the drawn bridge in time: every resistor is five RC
-sections with the body capacitance that the layout gives it (106 fF a section), node x carries the
-320 fF of the extraction, and the drivers, switches and skews are those of the block runs. It gives a
-fundamental phase slope of -0.829 alpha at tt, a quarter steeper than the lumped derivation, because
-the bodies' distributed capacitance adds phase that grows with R. Its bitstream slope, with every
-harmonic of the square drive demodulated, is 9.95e-4 per kelvin at tt (modulator bench, extracted
-core's block runs); the fundamental alone would give 1.21 x 0.829 x 891.6e-6 = 8.9e-4.
+The model (model/pastel_model.sv) integrates the drawn bridge in time, with every resistor as five RC
+sections carrying the body capacitance that the layout gives it, node x's 320 fF of the extraction, and
+the drivers, switches and skews of the block runs. Its fundamental phase moves by -0.829 alpha at tt.
+Runs of the model with each parasitic removed in turn (the note on the phase multiple, tt block runs)
+trace the difference to the capacitance to ground along the resistor ladders:
+
++---------------------------------------------------------------+------------+
+| Model run                                                     | multiple   |
++===============================================================+============+
+| lumped: no body, node or drive parasitics                     | -0.666     |
++---------------------------------------------------------------+------------+
+| lumped plus the inner sections' bodies (106 fF each)          | -0.761     |
++---------------------------------------------------------------+------------+
+| lumped plus node a (268 fF)                                   | -0.717     |
++---------------------------------------------------------------+------------+
+| lumped plus the output node (176 fF)                          | -0.678     |
++---------------------------------------------------------------+------------+
+| lumped plus node x (320 fF)                                   | -0.679     |
++---------------------------------------------------------------+------------+
+| every parasitic but node x                                    | -0.819     |
++---------------------------------------------------------------+------------+
+| full model                                                    | -0.829     |
++---------------------------------------------------------------+------------+
+
+These capacitances do not follow temperature, and the time constants that they form with R grow as R
+does, so each adds phase slope. The drive resistance, the skews and the loading each move the multiple
+by less than 0.001, and the harmonics of the square drive do not enter it, because it is read from the
+fundamental. They enter the bitstream's slope, 9.95e-4 per kelvin at tt with every harmonic
+demodulated, against 1.21 x 0.829 x 891.6e-6 = 8.9e-4 from the fundamental alone.
 
 Over -20 to 85 C the model's multiple, each 15 K step divided by the resistors' own coefficient at its
 middle, stays between -0.817 and -0.836 at all five corners, a spread of 2.3 %, so the loading holds

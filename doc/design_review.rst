@@ -5,7 +5,8 @@ The plan was reviewed before any design work, by working concrete cases through 
 Each finding below names its failing case, the fix that the design carries, and the run that covers it.
 "Exists" means the run is in the project now and is part of ``signoff run``; "later" means it is listed in
 ``signoff/pending`` until it is built. Case 14 came from a second reading of the plan, and cases 15 to 19 from
-a review of the first landing's clean-clone run and of the plan for the drawn core.
+a review of the first landing's clean-clone run and of the plan for the drawn core. Cases 20 to 29 came from a
+review of the whole specification built and of the plan for chopped conversions; case 29 is still open.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,54 @@ a review of the first landing's clean-clone run and of the plan for the drawn co
      - serious
      - Each bypass capacitor is four 10 um MIM units (0.8 pF) in a common-centroid array. The extracted loop then reads 52.0 deg (ff_cold) to 60.5 deg in the clean-clone CI run of 2026-12-20.
      - Exists: the ``pm_cm1`` row on the extracted core; the note on the common-mode loop margin with the poly bodies.
+   * - 20
+     - The decimator's registers on the 8 MHz clock: each kit flip-flop costs about 0.37 uW there, and a decimator with its period counter adds about 50 of them, which would take the power row to about 126 uW.
+     - serious
+     - The period counter, the conversion settings and the decimator run from kit clock gates (sky130_fd_sc_hd__dlclkp_1) enabled once a drive period, and the decimator adds the control's own count once a decision instead of running two accumulators. Of the logic's 78 flip-flops, 14 stay on the 8 MHz clock.
+     - Exists: the ``power`` row with control and decimator as kit cells, 109.3 uW at tt, of which the logic draws 4.3 uW; the ``flow_slack`` row with the gated clocks timed at both corners.
+   * - 21
+     - rst_n or chop_en changed in the middle of a conversion: a decimator that watched chl alone would give a valid code from a partial half, and one without its own reset would leave unknown outputs.
+     - serious
+     - The decimator clears on rst_n and on the start of every conversion, raises valid only at the end of two whole halves in order, and gives no valid for a conversion in which chop_en or pair changed; chop_en and pair are taken only at a conversion's start.
+     - Exists: the ``logic_bench`` row runs rst_n in each half, inside a reset and on the boundary, and chop_en and pair changed mid-conversion, each expecting no valid until a whole conversion has passed and the codes right again after it; the ``logic_reset`` row covers the decimator's outputs.
+   * - 22
+     - One drive period of reset through the first integrator's switches (nfet 1 um, pfet 2 um at L = 0.15 um) left 62 mV of a charged state at ss_cold and 14 mV at ss_hot, because at ss_cold the outputs sit where those switches barely conduct.
+     - serious
+     - lvt reset switches (nfet W = 4 um, pfet W = 8 um), which reach time constants of 0.08 to 0.21 us, so one reset of 12 slots and one period leaves at most 10.1 uV. The fixed injection of -25 to -39 uV is the same in every half and cancels between them.
+     - Exists: the ``reset_residue`` row at the five corners on the extracted core; the note on the first integrator's reset. The model starts each half from a residue and a fraction of the last state, and the modulator compares one chopped conversion on transistors with the model's code.
+   * - 23
+     - Drawing the bias would renumber its devices, and eight benches read the first OTA's reference current inside it.
+     - serious
+     - Left for the work that draws the bias: the reference is to be read from a labelled net or a supply of its own first.
+     - Later: the bias drawn (``signoff/pending``).
+   * - 24
+     - A noise budget with flat weights and a square-wave chopper misses the decimator's N - n weights, which raise white noise by 4/3 in power, and the folding of the first OTA's flicker near the chopping frequency.
+     - moderate
+     - The resolution bench passes every source that enters after the bridge through the response of a whole chopped conversion with the decimator's own weights, folded at the code rate of 122 Hz, then through the ideal sinc2 filter; the tail current's lines follow the signal and are not chopped.
+     - Exists: the ``resolution`` row at 1.71 mK (unchopped 4.00 mK beside it); the tests of the conversion's response; the seeded run of the chopped model's codes.
+   * - 25
+     - A ninth whole-circuit run and the new benches would take CI past 30 minutes.
+     - moderate
+     - Each whole-circuit run is itself one chopped conversion at the test setting (2 x 65 periods) compared with the model's code for the same sequence; the unchopped stream and the mean over every crossed corner are make targets; the logic's kit cells run for their power apart from the analog blocks.
+     - Exists: the README's run-time table.
+   * - 26
+     - The datasheet derived the phase slope as -0.662 alpha for a lumped bridge at u = 1, while the model gives -0.829 alpha, and put the difference down to the bodies' capacitance without a run.
+     - moderate
+     - The lumped multiple at the drawn bridge's own u = 0.706 and k = 0.038 is -0.666, and no u gives more than 0.668 at this k. Model runs with the parasitics removed one at a time show the capacitance along the resistor ladders (inner sections, node a and the output node) making 0.151 of the 0.164, and node x the rest.
+     - Exists: the model test of the lumped multiple at two values of u; the note on the phase multiple.
+   * - 27
+     - The reading follows omega R C, so the clock's frequency enters as R does, and no requirement on the clock's accuracy, stability or jitter was stated.
+     - serious
+     - The datasheet states the clock's sensitivity, its required stability in the 10 Hz band and its jitter, and the supply's.
+     - Exists: the ``sensitivity`` bench at tt, 1.12 mK per ppm of clock and -1.5 K per V of supply (model with block runs at 1.62 and 1.98 V); the datasheet's operating conditions.
+   * - 28
+     - The model's mean reached 0.156 at ff_cold and 0.154 at a crossed corner, 0.004 inside the 0.15 to 0.85 over which the loop stays linear.
+     - moderate
+     - A selectable reference pair (Luo, Section 4.2.8): 45 and 90, 67.5 and 112.5, or 90 and 135 degrees, chosen at test as the one whose mean at 27 C lies nearest 0.5. The spacing stays 45 degrees, so the slope and the resolution do not change. The mean then spans 0.216 to 0.789 over every locked and crossed corner.
+     - Exists: the rows ``bitstream_range`` and ``bitstream_range_mismatch`` in ``signoff/crossed.toml`` at 0.18 to 0.82; the make target ``mean-range``.
+   * - 29
+     - The first OTA's DC gain is about 170, set by its 2 Mohm resistive common-mode sense on the outputs, against the original's 87 dB with triode-device sensing.
+     - moderate
+     - Open, for a later redraw of the core. The model carries the leak and no row fails. The leak doubles the chopped code's fixed offset from its incremental weights, from 1.1e-4 to 2.2e-4 in mean at tt (the note on the incremental code's offset), which the trim removes.
+     - The ``ota1`` bench's gain, printed at every corner; ``gain_first`` in the modulator bench.
+
