@@ -7,7 +7,7 @@ first-integrator reset from a charged start, against one from zero
 * the residue is a difference of a few uV between sensors, far below the
 * default tolerance, so the four sensors run side by side in one transient and
 * their differences see the same time steps
-.option reltol=1e-5
+.option reltol=1e-4
 vdd vdd 0 {vdd}
 
 * reset_periods is the control's ResetPeriods
@@ -75,7 +75,7 @@ save v(reset_positive) v(reset_negative) v(reset_zero) v(reset_injection)
 + v(xpositive.out1p) v(xpositive.out1n) v(xnegative.out1p) v(xnegative.out1n)
 + v(xzero.out1p) v(xzero.out1n) v(xinjection.out1p) v(xinjection.out1n)
 + @m.xzero.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
-tran 1n $&stop
+tran 1n $&stop 0 2n
 
 meas tran reference find @m.xzero.xbias.xm9.msky130_fd_pr__nfet_01v8[id] at=$&release
 let ib_ota1_ua = reference * 1e6

@@ -65,3 +65,20 @@ Three problems of the bench were met on the way:
 - The voltage across the Cints cannot be probed under one name in both netlists (the extracted core flattens xint1.zp to xint1_zp), so the first extracted run at ss_cold stopped with "no such vector". The bench reads the output instead, which differs from the Cint voltage by the virtual grounds' difference.
 - Read 2 slots after the release, the tt residue of attempt 0 was 6.0 µV where the settled value is 15.3 µV (schematic). For about 1 µs after the release the bridge and the virtual grounds hand part of the residue back and forth with Cint. One period after the release the reading is within 0.2 µV of the settled value.
 - With two charging periods the output reached only 0.44 V (ss_cold) and 0.39 V (ss_hot) on the extracted core, and the bench refused the runs.
+
+The first runs used a relative tolerance of 1e-5 and ngspice's default largest step, which is the 1 ns
+print step here, and took about 5 minutes of CPU a corner. Runs of the same deck at ss_hot, the worst
+corner, with other settings (ngspice alone on the deck that signoff wrote in the clean-clone CI run of
+2026-12-20, extracted core):
+
+| reltol | largest step | residue_uv | CPU |
+|---|---|---|---|
+| 1e-5 | 1 ns | 10.13 | about 300 s (CI run) |
+| 1e-5 | 5 ns | 11.97 | 116 s |
+| 1e-4 | 5 ns | 11.97 | 88 s |
+| 1e-4 | 2 ns | 12.03 | 126 s |
+| 1e-4 | 1 ns | 12.03 | 220 s |
+
+The residue moves by about 2 µV between settings and not in order of their precision, which is the
+reading's numerical floor, a tenth of the limit. The deck now runs at 1e-4 with a largest step of 2 ns.
+
