@@ -67,13 +67,13 @@ Three problems of the bench were met on the way:
 - With two charging periods the output reached only 0.44 V (ss_cold) and 0.39 V (ss_hot) on the extracted core, and the bench refused the runs.
 
 The first runs used a relative tolerance of 1e-5 and ngspice's default largest step, which is the 1 ns
-print step here, and took about 5 minutes of CPU a corner. Runs of the same deck at ss_hot, the worst
+print step here. Runs of the same deck at ss_hot, the worst
 corner, with other settings (ngspice alone on the deck that signoff wrote in the clean-clone CI run of
 2026-12-20, extracted core):
 
 | reltol | largest step | residue_uv | CPU |
 |---|---|---|---|
-| 1e-5 | 1 ns | 10.13 | about 300 s (CI run) |
+| 1e-5 | 1 ns | 10.13 | 5.9 min in the CI run, beside other runs |
 | 1e-5 | 5 ns | 11.97 | 116 s |
 | 1e-4 | 5 ns | 11.97 | 88 s |
 | 1e-4 | 2 ns | 12.03 | 126 s |
