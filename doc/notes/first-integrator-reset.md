@@ -71,7 +71,7 @@ print step here. Runs of the same deck at ss_hot, the worst
 corner, with other settings (ngspice alone on the deck that signoff wrote in the clean-clone CI run of
 2026-12-20, extracted core):
 
-| reltol | largest step | residue_uv | CPU |
+| reltol | largest step | residue_uv | run time |
 |---|---|---|---|
 | 1e-5 | 1 ns | 10.13 | 5.9 min in the CI run, beside other runs |
 | 1e-5 | 5 ns | 11.97 | 116 s |
