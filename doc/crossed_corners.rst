@@ -63,17 +63,17 @@ The other runs were made after the bridge capacitors were re-centred for the dra
      - Result
      - What was done
    * - ota1
-     - every device 68 mV clear of vdsat (ss_low_hot_lv); 69 mV above and 83 mV below to spare over the peak swing (ff_low_hot_lv)
+     - every device 68 mV clear of vdsat (ss_low_hot_lv); 112 mV above and 126 mV below to spare over the model's peak swing in chopped conversions (ff_low_hot_lv), in the clean-clone CI run of 2026-12-20
      - met, 50 mV required
-     - The first cut's stack had no room below vcm at the locked ss corners already. The OTA now holds its own output common mode and has wider loads, and reset shorts the outputs together and the virtual grounds together. Rows ``ota1_saturation``, ``ota1_spare_high`` and ``ota1_spare_low``.
+     - The first cut's stack had no room below vcm at the locked ss corners already. The OTA now holds its own output common mode and has wider loads, and reset shorts the outputs together and the virtual grounds together. Rows ``ota1_saturation``, ``ota1_spare_high`` and ``ota1_spare_low``. The swing is the model's, with the corner's block runs, in place of a replay of the loop with a fitted factor.
    * - demodulator
      - switch resistance 0.131 % of R (ss_low_hot_lv)
      - met, 0.2 % required
      - The first cut read 2.1 kohm (1.9 %) at ss_low_hot_lv on this bench. The switches are now lvt devices. Row ``demodulator_ron``.
    * - mean_range
-     - model mean 0.154 (ff_cold) to 0.839 (ss_hot), in the clean-clone CI run of 2026-12-20
-     - inside 0.15 to 0.85
-     - With the bridge capacitors at 2.41 pF the mean reached 0.898 at ss_high_hot_hv and ss_hot on the schematic with the poly bodies, and the extracted core adds 0.14 at tt. The capacitors were re-centred to 1.85 pF (the note on the bridge capacitors re-centred for the drawn core). Row ``bitstream_range``, at the two ends of the range, locked and crossed.
+     - model mean in chopped conversions 0.216 (ss_low_cold_hv) to 0.789 (ff_high_hot_lv) over every locked and crossed corner, each on the pair that its mean at 27 C chooses (``make mean-range``, 2026-12-20); 0.503 to 0.507 in the three mismatch samples
+     - inside 0.18 to 0.82
+     - With the bridge capacitors at 2.41 pF the mean reached 0.898 at ss_high_hot_hv and ss_hot on the schematic with the poly bodies, and the extracted core adds 0.14 at tt. The capacitors were re-centred to 1.85 pF (the note on the bridge capacitors re-centred for the drawn core), which left 0.154 to 0.839, 0.004 from the end. The reference pair is now chosen for each die (pair 0 at the low passive corners' ff and pair 2 at the high passive corners' ss; ss with low passives and ff with high passives keep pair 1). Rows ``bitstream_range`` at the four corners of the two ends and ``bitstream_range_mismatch``, both at 0.18 to 0.82.
    * - tracking
      - gm x R 27.4 to 29.9, gm x Rz 0.95 to 1.06
      - the technique holds

@@ -19,7 +19,7 @@ an output R from node x to a virtual ground of the first integrator. Complementa
 two halves with square waves at f0 = 1/(2 pi R C), so the output currents are opposite and lag or lead
 the drive by a phase that moves with R. A switch demodulator steers both currents into the first
 integrator's virtual grounds with the polarity of dem, a square wave at f0 that rises 3 clock slots
-(67.5 degrees) or 5 slots (112.5 degrees) after the drive. The integrator therefore collects, each
+(67.5 degrees) or 5 slots (112.5 degrees) after the drive with reference pair 1. The integrator therefore collects, each
 period, the bridge charge demodulated against one of two reference phases, and the comparator's
 decision on the second integrator's output chooses the reference for the next period. The loop keeps
 the integrated charge bounded, so the fraction mu of periods on the later reference settles where the
@@ -109,8 +109,8 @@ to 0.85 over which the loop stays linear.
 Ports
 -----
 
-The analog macro is the SPICE subcircuit pastel_bridge. Its inputs come from the conversion control
-(rtl/control.sv) through sky130_fd_sc_hd__buf_2 buffers, and the clock reaches the control through a
+The analog macro is the SPICE subcircuit pastel_bridge. Its inputs come from the conversion logic
+(rtl/pastel_logic.sv) through sky130_fd_sc_hd__buf_2 buffers, and the clock reaches the logic through a
 kit inverter.
 
 +---------+--------+--------------------------------------------------------------------------+
@@ -118,11 +118,13 @@ kit inverter.
 +=========+========+==========================================================================+
 | drive   | in     | bridge drive, clk / 16 with a 50 % duty cycle, CMOS levels               |
 +---------+--------+--------------------------------------------------------------------------+
-| dem     | in     | demodulation phase, high for 8 slots from slot 3 (bs = 0) or 5 (bs = 1)  |
+| dem     | in     | demodulation phase, high for 8 slots from the pair's first reference's   |
+|         |        | rise (bs = 0) or its second's (bs = 1)                                   |
 +---------+--------+--------------------------------------------------------------------------+
 | eval    | in     | comparator evaluate, high in slots 1 and 2                               |
 +---------+--------+--------------------------------------------------------------------------+
-| reset   | in     | high: both integrators' differential states are shorted to zero          |
+| reset   | in     | high: both integrators' differential states are shorted to zero; high    |
+|         |        | for 28 slots between halves                                              |
 +---------+--------+--------------------------------------------------------------------------+
 | compp,  | out    | comparator decision, both high while eval is low                         |
 | compn   |        |                                                                          |
@@ -189,6 +191,27 @@ buffers included, on a 110 x 110 um die (flow bench, routed logic).
 | 8    | falls | low              |                                                 |
 +------+-------+------------------+-------------------------------------------------+
 
+The table is a decision period with chl low and pair 1; with chl high drive falls in slot 0 and rises
+in slot 8, and the other pairs move dem's rises as the table of pairs gives. Over a conversion:
+
++------------------------------+-----------+-------+--------------------------------------------------+
+| Periods from the conversion's| reset     | chl   | Events                                           |
+| start                        |           |       |                                                  |
++==============================+===========+=======+==================================================+
+| 0                            | high      | 0     | start and, after a whole conversion, valid, for  |
+|                              |           |       | the first clock; chop_en and pair taken          |
++------------------------------+-----------+-------+--------------------------------------------------+
+| 1 to 2048                    | low       | 0     | one decision a period, strobe in slot 3          |
++------------------------------+-----------+-------+--------------------------------------------------+
+| 2048, from slot 4            | high      | 0     | the half's last decision captured                |
++------------------------------+-----------+-------+--------------------------------------------------+
+| 2049                         | high      | 1     | drive's polarity changes at slot 0               |
++------------------------------+-----------+-------+--------------------------------------------------+
+| 2050 to 4097                 | low       | 1     | decisions of the second half                     |
++------------------------------+-----------+-------+--------------------------------------------------+
+| 4097, from slot 4            | high      | 1     | the next conversion starts at period 4098        |
++------------------------------+-----------+-------+--------------------------------------------------+
+
 Operating conditions
 --------------------
 
@@ -201,9 +224,39 @@ Operating conditions
 +-----------------------------+------------------------------------------+
 | clock                       | 8 MHz from outside, f0 = 500 kHz         |
 +-----------------------------+------------------------------------------+
+| clock frequency between     | within 9 ppm for 10 mK                   |
+| trim and use                |                                          |
++-----------------------------+------------------------------------------+
+| clock frequency noise in    | at most 0.45 ppm rms                     |
+| the 10 Hz band              |                                          |
++-----------------------------+------------------------------------------+
+| clock jitter                | at most 6 ps rms, white, at each edge    |
++-----------------------------+------------------------------------------+
+| supply between trim and use | within 7 mV for 10 mK                    |
++-----------------------------+------------------------------------------+
+| supply noise in the 10 Hz   | at most 0.34 mV rms                      |
+| band                        |                                          |
++-----------------------------+------------------------------------------+
 | process                     | SKY130 tt, ss and ff with resistor and   |
 |                             | capacitor corners moving together        |
 +-----------------------------+------------------------------------------+
+
+The reading follows omega R C, so the clock's frequency enters exactly as the resistors do: 1.12 mK
+per ppm at tt (bench ``sensitivity``, model with the corner's block runs at +-100 ppm), close to
+1 / alpha. A fixed error of the clock is removed by the trim with the rest of the offset, as long as
+the clock that runs in use is the one that ran at trim; a clock from an on-chip RC oscillator of
++-1 % would move the reading by +-11 K. The supply moves the reading by -1.47 K per volt (the same
+bench, with block runs at 1.62 and 1.98 V), mostly through the bridge drivers' resistance, 238 ohm at
+1.62 V against 196 ohm at 1.98 V, which adds to R. The noise limits above each keep the reading's
+noise in 10 Hz within 0.5 mK, which adds less than 0.1 mK to the 1.71 mK of the readout in quadrature.
+
+The jitter limit follows Luo, Section 3.4 (Eq. 3.17 to 3.21), with this design's figures. The
+fundamental's phase moves by 0.829 alpha = 7.39e-4 radian per kelvin, so 0.3 mK is 2.2e-7 radian.
+White jitter of the drive's and dem's edges, sigma for each, moves each period's demodulated phase
+by about 2 pi f0 sigma, and the chopped conversion followed by the sinc2 filter keeps a fraction
+sqrt(2 B / f0) x 1.15 = 7.3e-3 of it, so sigma must stay under about 9.6 ps for the pair and 6.8 ps
+for each edge. With the flip-flops' and inverters' share of Luo's model (30 % and 10 % of the
+master's), the 8 MHz clock itself must hold about 6 ps rms.
 
 Performance
 -----------
@@ -217,32 +270,35 @@ schematic".
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | Row                    | Limit      | tt      | ss_cold | ss_hot  | ff_cold | ff_hot  | From      |
 +========================+============+=========+=========+=========+=========+=========+===========+
-| decisions_tt: mean of  | +-0.025    | +0.0055 |         |         |         |         | extracted |
-| 128 decisions minus    |            |         |         |         |         |         | and model |
-| the model's            |            |         |         |         |         |         |           |
+| decisions_tt: decoded  | +-0.025    | +0.0048 |         |         |         |         | extracted |
+| mean of one chopped    |            |         |         |         |         |         | and model |
+| conversion (2 x 64)    |            |         |         |         |         |         |           |
+| minus the model's on   |            |         |         |         |         |         |           |
+| the same sequence      |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| decisions: the same    | +-0.04     | +0.0055 | +0.0003 | -0.0034 | +0.0082 | +0.0058 | extracted |
+| decisions: the same    | +-0.04     | +0.0048 | +0.0053 | +0.0007 | +0.0046 | +0.0031 | extracted |
 |                        |            |         |         |         |         |         | and model |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| decisions_mismatch:    | +-0.04     | -0.0024, +0.0145, +0.0059 (three samples)       | extracted |
+| decisions_mismatch:    | +-0.04     | +0.0007, +0.0034, +0.0060 (three samples)       | extracted |
 | the same, fixed seeds  |            |                                                 | and model |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | readout_noise: readout | <= 1       | 0.601   |         |         |         |         | schematic |
 | over the bridge's      |            |         |         |         |         |         | .noise    |
 | thermal noise, 1 kHz   |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| resolution, 10 Hz      | <= 5 mK    | 4.00 mK |         |         |         |         | model and |
-| sinc2 (stretch 2 mK)   |            |         |         |         |         |         | schematic |
+| resolution, 10 Hz      | <= 5 mK    | 1.71 mK |         |         |         |         | model and |
+| sinc2, chopped         |            |         |         |         |         |         | schematic |
+| (stretch 2 mK)         |            |         |         |         |         |         |           |
 |                        |            |         |         |         |         |         | .noise    |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| power at 1.8 V, logic  | <= 120 uW  | 108.1   |         |         |         |         | extracted |
+| power at 1.8 V, logic  | <= 120 uW  | 109.3   |         |         |         |         | extracted |
 | as kit cells (stretch  |            | uW      |         |         |         |         |           |
 | 60 uW)                 |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_int1, first         | >= 55 deg  | 80.7    | 81.0    | 80.7    | 80.7    | 80.3    | extracted |
+| pm_int1, first         | >= 55 deg  | 80.7    | 81.0    | 80.6    | 80.7    | 80.3    | extracted |
 | integrator             |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_cm1, its common     | >= 45 deg  | 55.8    | 60.2    | 60.5    | 52.0    | 52.4    | extracted |
+| pm_cm1, its common     | >= 45 deg  | 55.8    | 60.2    | 60.5    | 51.9    | 52.4    | extracted |
 | mode                   |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | pm_int2, second        | >= 45 deg  | 68.9    | 71.9    | 69.0    | 68.0    | 65.7    | extracted |
@@ -254,6 +310,10 @@ schematic".
 | startup: bias within   | <= 20 us   | 0       | 0       | 0       | 0       | 0       | extracted |
 | 5 % after a 10 us ramp |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| reset_residue, first   | <= 20 uV   | 3.7     | 5.1     | 10.1    | 2.0     | 3.5     | extracted |
+| integrator after one   |            |         |         |         |         |         |           |
+| reset (project's row)  |            |         |         |         |         |         |           |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | logic_bench: failures  | 0          | 0                                               | RTL and   |
 | of the closed loop     |            |                                                 | model     |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
@@ -261,15 +321,17 @@ schematic".
 | outputs after reset    |            |                                                 |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | flow_routing:          | 0          | 0                                               | routed    |
-| violations             |            |                                                 | control   |
+| violations             |            |                                                 | logic     |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| flow_slack: worst at   | >= 0 ns    | +0.089 ns (hold, fast corner)                   | routed    |
-| slow and fast, 5 %     |            |                                                 | control   |
+| flow_slack: worst at   | >= 0 ns    | +0.148 ns (hold, fast corner)                   | routed    |
+| slow and fast, 5 %     |            |                                                 | logic     |
 | derate                 |            |                                                 |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 
-The stretch rows are printed and gate nothing: the resolution is 4.00 mK against 2 mK, and the power
-108.1 uW against 60 uW. The drawn core's own configuration (`signoff/core.toml`) passes DRC, LVS and
+The stretch rows are printed and gate nothing: the resolution of 1.71 mK meets 2 mK, and the power of
+109.3 uW misses 60 uW. The pair at each corner is the one that the model's mean at 27 C puts nearest
+0.5 (pair 0 at ff_cold and ff_hot, 2 at ss_cold and ss_hot, 1 at tt), and the decoded means are 0.511
+(tt), 0.246 (ss_cold), 0.353 (ss_hot), 0.681 (ff_cold) and 0.777 (ff_hot) on transistors. The drawn core's own configuration (`signoff/core.toml`) passes DRC, LVS and
 its extraction in the same run, with pm_int1 as above.
 
 Transfer function
@@ -335,30 +397,39 @@ Bitstream mean against temperature
 .. image:: figures/mean_temperature.png
 
 The model sweeps each corner's bridge over the whole range with the resistors' first and second
-temperature coefficients from that corner's block runs and the input resistance following R. The
-mean and its slope, model with the extracted core's block runs:
+temperature coefficients from that corner's block runs and the input resistance following R, on the
+reference pair that the corner is given. The mean and its slope, model with the extracted core's
+block runs (modulator bench, clean-clone run):
 
-+---------+-------------+-------------+-------------+--------------------+---------------------+
-| Corner  | mu at -20 C | mu at 25 C  | mu at 85 C  | slope, per K       | transistors at the  |
-|         |             |             |             | (-20 to 85 C)      | corner's own temp.  |
-+=========+=============+=============+=============+====================+=====================+
-| tt      | 0.456       | 0.500       | 0.561       | 9.6e-4 to 1.03e-3  | 0.508 at 27 C       |
-+---------+-------------+-------------+-------------+--------------------+---------------------+
-| ss_cold | 0.734       | 0.777       | 0.838       | 9.4e-4 to 1.04e-3  | 0.734 at -20 C      |
-+---------+-------------+-------------+-------------+--------------------+---------------------+
-| ss_hot  | 0.735       | 0.778       | 0.839       | 9.4e-4 to 1.04e-3  | 0.836 at 85 C       |
-+---------+-------------+-------------+-------------+--------------------+---------------------+
-| ff_cold | 0.155       | 0.206       | 0.274       | 1.11e-3 to 1.15e-3 | 0.164 at -20 C      |
-+---------+-------------+-------------+-------------+--------------------+---------------------+
-| ff_hot  | 0.157       | 0.207       | 0.275       | 1.10e-3 to 1.15e-3 | 0.281 at 85 C       |
-+---------+-------------+-------------+-------------+--------------------+---------------------+
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
+| Corner  | pair | mu at -20 C | mu at 25 C  | mu at 85 C  | slope, per K       | transistors at the  |
+|         |      |             |             |             | (-20 to 85 C)      | corner's own temp.  |
++=========+======+=============+=============+=============+====================+=====================+
+| tt      | 1    | 0.456       | 0.500       | 0.561       | 9.6e-4 to 1.03e-3  | 0.511 at 27 C       |
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
+| ss_cold | 2    | 0.241       | 0.287       | 0.351       | 1.03e-3 to 1.08e-3 | 0.246 at -20 C      |
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
+| ss_hot  | 2    | 0.240       | 0.286       | 0.350       | 1.02e-3 to 1.08e-3 | 0.353 at 85 C       |
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
+| ff_cold | 0    | 0.670       | 0.710       | 0.766       | 8.6e-4 to 9.6e-4   | 0.681 at -20 C      |
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
+| ff_hot  | 0    | 0.671       | 0.711       | 0.767       | 8.6e-4 to 9.6e-4   | 0.777 at 85 C       |
++---------+------+-------------+-------------+-------------+--------------------+---------------------+
 
 ss_cold and ss_hot differ only in the temperature that the other blocks see, and their sweeps agree
-within 0.001; so do ff_cold and ff_hot. The spread between process corners (0.30 in mean at 25 C) is
-the resistor and capacitor corners moving RC by about 25 %, and is what the trim removes. The mean
-stays inside 0.15 to 0.85, where the loop is linear, with 0.006 to spare at ff_cold and 0.011 at ss_hot
-(the model's means at those corners, 0.156 and 0.839); at the crossed corners the `mean_range` bench,
-which has no measured skews, reads 0.154 to 0.839.
+within 0.002; so do ff_cold and ff_hot. The spread between process corners is the resistor and
+capacitor corners moving RC by about 25 %, which would move the mean by 0.30 at 25 C on one pair; the
+pairs take 0.5 of it back, and the trim removes the rest. Over every locked and crossed corner the mean
+stays between 0.216 and 0.789 (``make mean-range``, model with the extracted core's block runs), 0.03 or
+more inside the 0.15 to 0.85 where the loop is linear; before the pairs it reached 0.154.
+
+The pairs keep the 45 degree spacing, so the resolution row at tt is unchanged by them. Away from a
+pair's middle the slope falls, because the mean is a cosine ratio, not a linear function of phase:
+with pair 0 the ff corners' slope is about 0.9 of tt's at the same temperature, where pair 1 gave them
+1.11 to 1.16 of it but left the mean 0.006 from the end of the linear range. A die on pair 0 therefore
+reads its noise about 25 % larger in kelvin than it would on pair 1, and about 10 % larger than a die
+at tt. Pair 3 (45 and 135 degrees) would give twice the
+range at 0.39 of the slope, 2.5 times the noise in kelvin, and is not used.
 
 Resolution
 ----------
@@ -366,87 +437,115 @@ Resolution
 Each source's spectrum comes from a .noise run of the schematic at 27 C, from 0.01 Hz to 100 kHz
 (benches/noise_spectra.py). The resolution bench refers each spectrum to the baseband current that the
 demodulator hands to the first integrator, and that current to temperature through the model of the
-extracted core at tt, then integrates it through an ideal sinc2 filter of 10 Hz noise bandwidth (two
-cascaded averages of 33.3 ms) from 0.01 Hz. A voltage between the virtual grounds counts 2.94 mK per
-uV at baseband, and dI/I of the first OTA's tail current counts 18.1 K per unit through the loading.
+extracted core at tt. A voltage between the virtual grounds counts 2.94 mK per uV at baseband, and
+dI/I of the first OTA's tail current counts 18.1 K per unit through the loading.
 
-+-------------------------------------------------------------+---------+
-| Source                                                      | mK rms  |
-+=============================================================+=========+
-| bridge thermal noise, folded down from the harmonics of f0  | 0.58    |
-+-------------------------------------------------------------+---------+
-| first OTA loads (XM9, XM10 and the CMFB-driven XM17, XM18)  | 3.08    |
-+-------------------------------------------------------------+---------+
-| first OTA input pair                                        | 2.06    |
-+-------------------------------------------------------------+---------+
-| first OTA cascodes and their bias                           | 0.18    |
-+-------------------------------------------------------------+---------+
-| first OTA common-mode feedback                              | 0.01    |
-+-------------------------------------------------------------+---------+
-| vcm resistors                                               | 0.17    |
-+-------------------------------------------------------------+---------+
-| tail current through the loading, from the bias cell        | 1.34    |
-+-------------------------------------------------------------+---------+
-| tail current through the loading, from the tail devices     | 0.31    |
-+-------------------------------------------------------------+---------+
-| total, root sum of squares (row 5 mK, stretch 2 mK)         | 4.00    |
-+-------------------------------------------------------------+---------+
+Each conversion's code is then a weighted sum of that error over its two halves: the decimator's
+weights N - n in each half, with the second half's sign reversed for every source that enters after
+the bridge, because the signal changes sign there and they do not. The tail current moves the bridge
+phase itself, so its lines keep their sign. The bench computes each source's code spectrum through
+that response, folded at the code rate of 122.0 Hz from every band up to half the drive rate, and
+integrates it through the ideal sinc2 filter of 10 Hz noise bandwidth (two cascaded averages of
+33.3 ms) from 0.01 Hz. Chopping moves the OTA's flicker to the odd harmonics of 122 Hz, and what is
+left at baseband is the part near them that folds down. The weights raise white noise by 4/3 in
+power. The free-running stream's figure, the specification's definition before chopping, is given
+beside it.
+
++-------------------------------------------------------------+-----------+-----------+
+| Source                                                      | chopped,  | unchopped |
+|                                                             | mK rms    | stream    |
++=============================================================+===========+===========+
+| bridge thermal noise, folded down from the harmonics of f0  | 0.67      | 0.58      |
++-------------------------------------------------------------+-----------+-----------+
+| first OTA loads (XM9, XM10 and the CMFB-driven XM17, XM18)  | 0.63      | 3.08      |
++-------------------------------------------------------------+-----------+-----------+
+| first OTA input pair                                        | 0.38      | 2.06      |
++-------------------------------------------------------------+-----------+-----------+
+| first OTA cascodes and their bias                           | 0.01      | 0.18      |
++-------------------------------------------------------------+-----------+-----------+
+| first OTA common-mode feedback                              | 0.01      | 0.01      |
++-------------------------------------------------------------+-----------+-----------+
+| vcm resistors                                               | 0.20      | 0.17      |
++-------------------------------------------------------------+-----------+-----------+
+| tail current through the loading, from the bias cell        | 1.35      | 1.34      |
++-------------------------------------------------------------+-----------+-----------+
+| tail current through the loading, from the tail devices     | 0.31      | 0.31      |
++-------------------------------------------------------------+-----------+-----------+
+| total, root sum of squares (row 5 mK, stretch 2 mK)         | 1.71      | 4.00      |
++-------------------------------------------------------------+-----------+-----------+
 
 .. image:: figures/resolution_spectrum.png
 
-Flicker noise of the first OTA's loads and pair dominates: together they are 518 nV/sqrt(Hz) at
-1 Hz, against 0.4 uV/sqrt(Hz) in the plan, because the loads run at about 0.55 of the pair's gm. The
-stretch row of 2 mK needs the first integrator chopped, which is later work.
+Chopping leaves the tail current's flicker as the largest line: the bias cell's mirrors and the first
+OTA's tail mirror set it, and chopping cannot reach it. The first OTA's loads and pair, 518 nV/sqrt(Hz)
+at 1 Hz together, drop from 3.67 to 0.74 mK.
 
-A seeded time-domain run of the model cross-checks the integral. The spectra, summed as one current,
-drive the model's loop for 2^20 decisions (2.1 s) and the bitstream passes through the same sinc2
-filter. Its rms is 3.41 mK against 3.00 mK for the integral above one over the record's length
-(0.48 Hz); a record of 2.1 s holds only some sixty independent outputs of the filter, so the two
-agree within their scatter. The quantization noise alone, from 2^18 decisions with no noise, is
-0.03 mK.
+A seeded time-domain run of the chopped model cross-checks the integral. The spectra, as one
+equivalent current a drive period with the tail current's share turned over in every second half,
+drive the model through CODE_RECORD conversions at N = 2048, and the codes pass through the same
+sinc2 filter. Their rms is CODE_NOISE mK against ABOVE_RECORD mK for the integral above one over the
+record's length. Without noise every conversion from reset gives the same code, so the incremental
+decimation's quantization and residual are a fixed error, part of the code's offset given above, not
+noise.
 
 Offsets before trim
 -------------------
 
-The first OTA's offset is read in the whole-circuit run itself, as the virtual grounds' mean
-difference less the integrator state's share through the OTA's gain, and the model turns it into mean
-and temperature. The comparator's threshold comes from a separate fixture whose mismatch draw is its
-own; its effect on the mean is shaped by both integrators and stays below 2e-5.
+The first OTA's offset is read in the whole-circuit run itself, so that a mismatch sample counts its
+own draw. In a chopped run it is the part of the virtual grounds' mean that does not change sign with
+the drive: the decision periods are grouped by their dem pattern, and each pattern's mean in the
+inverted half is added to its mean in the other (the note on the chopped offset reading). The model
+turns it into mean and temperature, unchopped (the free-running stream's balance) and chopped (its
+long record at N = 2048 with and without the offset). The comparator's threshold comes from a
+separate fixture whose mismatch draw is its own; its effect on the mean is shaped by both integrators
+and stays below 2e-5.
 
-+--------------+----------------+---------------+-------------+---------------------+
-| Run          | first OTA (uV) | in mean       | in kelvin   | comparator (mV)     |
-+==============+================+===============+=============+=====================+
-| tt           | -27.1          | +0.00008      | +0.08       | -0.25               |
-+--------------+----------------+---------------+-------------+---------------------+
-| ss_cold      | +30.2          | -0.00010      | -0.11       | -0.56               |
-+--------------+----------------+---------------+-------------+---------------------+
-| ss_hot       | +9.2           | -0.00003      | -0.03       | -0.25               |
-+--------------+----------------+---------------+-------------+---------------------+
-| ff_cold      | -31.3          | +0.00008      | +0.08       | +1.31               |
-+--------------+----------------+---------------+-------------+---------------------+
-| ff_hot       | -28.0          | +0.00008      | +0.06       | +0.06               |
-+--------------+----------------+---------------+-------------+---------------------+
-| tt, sample 1 | +969           | -0.0028       | -2.85       | +10.38              |
-+--------------+----------------+---------------+-------------+---------------------+
-| tt, sample 2 | -117           | +0.00034      | +0.34       | +7.56               |
-+--------------+----------------+---------------+-------------+---------------------+
-| tt, sample 3 | -181           | +0.00053      | +0.53       | +6.00               |
-+--------------+----------------+---------------+-------------+---------------------+
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| Run          | first OTA (uV) | unchopped,    | unchopped,  | chopped, in     | comparator (mV)     |
+|              |                | in mean       | in kelvin   | kelvin          |                     |
++==============+================+===============+=============+=================+=====================+
+| tt           | +18.9          | -0.000055     | -0.055      | under 0.001     | -0.25               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| ss_cold      | -4.8           | +0.000017     | +0.017      | under 0.001     | -0.56               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| ss_hot       | -4.0           | +0.000015     | +0.014      | under 0.001     | -0.25               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| ff_cold      | +1.8           | -0.000004     | -0.005      | under 0.001     | +1.31               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| ff_hot       | -3.6           | +0.000008     | +0.009      | under 0.001     | +0.06               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| tt, sample 1 | -352.8         | +0.00103      | +1.04       | under 0.001     | +10.38              |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| tt, sample 2 | +779.1         | -0.00228      | -2.29       | under 0.001     | +7.56               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
+| tt, sample 3 | -107.2         | +0.00031      | +0.31       | under 0.001     | +6.00               |
++--------------+----------------+---------------+-------------+-----------------+---------------------+
 
-The corners' offsets are systematic. A baseband voltage at the virtual grounds reaches the integrator
-unchopped through the bridge's chopped conductance (6.9 uS at tt) and the vcm resistors, so 1 mV of
-first-OTA offset moves the reading by about 2.9 K; chopping the first integrator removes it. The
-first OTA's DC gain, 155 to 181 over the corners with its 2 Mohm common-mode sense on the outputs,
-lets its output state leak through the same path, which the model carries as a leak of the first
-integrator; the second OTA's gain is 1440 to 1920.
+A baseband voltage at the virtual grounds reaches the integrator through the bridge's chopped
+conductance (6.9 uS at tt) and the vcm resistors, so 1 mV of first-OTA offset moves the unchopped
+reading by about 2.9 K. Chopped, the same 1 mV moves the mean by -2.4e-7, one code step, or 0.24 mK
+(model at tt), because the offset's charge is the same under both references and the two halves cancel
+it to within the difference of the drive's two edges. The chopped column is at that level for every
+run, so the model's long record resolves it no further than a code step. The first OTA's DC gain,
+155 to 181 over the corners with its 2 Mohm common-mode sense on the outputs, lets its output state
+leak through the same path; the model carries it as a leak of the first integrator, and it doubles the
+code's fixed offset from the incremental weights, to 2.2e-4 at tt. The second OTA's gain is 1440 to
+1920.
+
+The mismatch samples' offsets are three fixed-seed draws, not a distribution. The figures of the
+corners are smaller than before chopping was added (-31 to +30 uV then), because the reading now leaves
+out the share of the virtual grounds' mean that follows the drive.
 
 Power and area
 --------------
 
-The power row's figure is the supply current of the whole running circuit, the control logic as kit
-cells from Yosys, averaged over four drive periods at tt and 1.8 V. The blocks' own shares come from
-their block benches at tt: the first OTA from bench `ota1` (a `signoff sim` run at tt on 2026-12-20,
-schematic with the poly bodies), the others from the block benches that CI runs.
+The power row's figure adds two supply currents, each averaged at tt and 1.8 V: the running circuit
+with the conversion logic co-simulated through d_cosim, over four drive periods, and the logic as kit
+cells from Yosys in a run of its own, clocked alike, loaded by the same buffers and fed by a comparator
+stand-in of kit cells, over two decision periods. The logic's four thousand kit transistors made a
+single run of both take 37 minutes; it gave 109.37 uW against the two runs' 109.32 uW (the note on the
+decimator's power). The blocks' own shares come from their block benches at tt: the first OTA from
+bench `ota1` (schematic with the poly bodies), the others from the block benches that CI runs.
 
 +------------------------------------------------------------+-----------+
 | Block                                                      | uW at tt  |
@@ -459,16 +558,22 @@ schematic with the poly bodies), the others from the block benches that CI runs.
 +------------------------------------------------------------+-----------+
 | comparator                                                 | 3.6       |
 +------------------------------------------------------------+-----------+
-| bridge and its drivers, switch drivers, buffers and logic, | 15.7      |
-| the rest of the whole-circuit figure                       |           |
+| bridge and its drivers, switch drivers and buffers, the    | 12.6      |
+| rest of the circuit's figure                               |           |
 +------------------------------------------------------------+-----------+
-| total (power row)                                          | 108.1     |
+| conversion logic, control and decimator, kit cells         | 4.3       |
++------------------------------------------------------------+-----------+
+| total (power row)                                          | 109.3     |
 +------------------------------------------------------------+-----------+
 
+The routed logic's clock tree (16 clkbuf_4) is not in the row, because the bench simulates the
+synthesised netlist; OpenSTA's estimate from the tt Liberty puts it at about 3.8 uW (the note on the
+clock tree), which would make about 113 uW.
+
 The drawn core (both half bridges with their drivers, the demodulator, the first OTA, Cint, Rz, the
-vcm resistors and the reset switches) is 588 x 615 um, 0.361 mm2. The conversion control through the
-stock flow is 50 cells and 618 um2 of cell area on an 80 x 80 um die. The bias, the second integrator
-and the comparator are not drawn, so the macro's whole area is not stated.
+vcm resistors and the reset switches) is 588 x 615 um, 0.361 mm2. The conversion logic through the
+stock flow is 405 cells and 4577 um2 of cell area on a 110 x 110 um die. The bias, the second
+integrator and the comparator are not drawn, so the macro's whole area is not stated.
 
 Stability and start-up
 ----------------------
@@ -484,6 +589,13 @@ the OTA's DC gain of about 170 and the feedback factor set it, and falls through
 ramp the bias is within 5 % of its final value at the ramp's end at every corner, with its start-up
 sensing the core current and staying connected at DC.
 
+Between halves the first integrator's reset switches, nfet_01v8_lvt of W = 4 um and pfet_01v8_lvt of
+W = 8 um across the outputs and across the virtual grounds, discharge the Cints with time constants of
+0.08 to 0.21 us. From a start of 0.52 to 1.29 V differential, beyond every corner's peak swing, one
+reset of 3.5 us leaves RESIDUE_RANGE uV of the state (bench ``reset``, extracted core, the difference
+from a reset from zero), against 20 uV, and a fixed injection of -25 to -39 uV that is the same in
+every half and cancels between them. The second integrator's reset is not measured by a bench.
+
 Layout
 ------
 
@@ -493,7 +605,8 @@ The core is drawn by one Magic Tcl script, `layout/core.tcl`, with the kit's dev
 bridge's twenty poly sections stand in one row, interleaved so that every resistor's first moment sits
 on the centre, with dummies. The bridge capacitors form a Latin square and Cint a mirrored array, each
 inside a ring of dummies, and the OTA's devices are drawn in common-centroid rows with dummies at
-every row end. The project's extraction adds each drawn resistor's body capacitance to substrate,
+every row end. The first integrator's lvt reset switches stand in two rows of their own above their
+inverter. The project's extraction adds each drawn resistor's body capacitance to substrate,
 which Magic's tech file leaves out, and removes the metal-4 over metal-3 overlap that Magic counts under
 each MIM top plate. The layout moves the model's mean at tt by +0.153 against the schematic with the
 same bodies, mostly through node x's capacitance (320 fF extracted), and C was re-centred with the
@@ -552,5 +665,12 @@ noise figure here is an estimate from .noise runs of the schematic at the operat
 temperature through the model. The kit gives the poly resistors no flicker noise, so the bridge's
 excess noise, which limited the original's measured resolution (Luo, Section 5.2.1), is not in the
 estimate. The white noise of the virtual grounds that folds down from the drive's harmonics is counted
-up to the fifteenth harmonic (7.5 MHz). The offsets are those of a block run without mismatch at each
-corner and of three fixed-seed mismatch samples at tt, not a distribution.
+up to the fifteenth harmonic (7.5 MHz). The offsets are those of the whole-circuit run at each corner
+and of three fixed-seed mismatch samples at tt, not a distribution.
+
+The model takes the bridge as settled in every decision period, so the bridge's transient after the
+drive's polarity changes, at the start of the reset period before each second half, is not in it;
+from the lumped bridge's slowest time constant, 0.59 us, against the 2 us of that period, it would move
+the mean by about 2e-5 at N = 2048. The whole-circuit runs see it on transistors, at N = 64.
+The model's peak swing in the product's chopped conversions runs up to 17 % below the transistors'
+peak over one conversion at N = 64 (ff_cold), which the ota1 rows' margins cover.
