@@ -22,7 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import modulator  # noqa: E402
 import noise_spectra  # noqa: E402
-from measure import figures, resolution, rtl  # noqa: E402
+from measure import figures, reset, resolution, rtl  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 PERIOD = modulator.PERIOD
@@ -30,6 +30,7 @@ RATE = 1.0 / PERIOD
 RECORD = 2 ** 19
 SEED = 20261220
 LOGIC = os.path.join(ROOT, "rtl/pastel_logic.sv")
+RESET_DECK = os.path.join(ROOT, "benches/reset.sp")
 
 
 def harmonic_weights(harmonics):
@@ -69,6 +70,35 @@ def follows_signal(name):
     """True for the tail current's lines, which move the bridge phase and so
     are inverted with the drive like the signal."""
     return name.startswith("tail_current_")
+
+
+def reset_run(work, deck_includes):
+    """The reset bench's four runs at this corner, in a folder of their own,
+    with this corner's header and cells in place of the deck's includes."""
+    folder = os.path.join(work, "reset")
+    os.makedirs(folder, exist_ok=True)
+    lines = open(RESET_DECK).read().split("\n")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    path = os.path.join(folder, "reset.sp")
+    open(path, "w").write("\n".join([lines[0], deck_includes] + body).replace("$ROOT", ROOT))
+    with open(os.path.join(folder, "reset.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
+    text = open(os.path.join(folder, "reset.log")).read()
+    if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
+        raise MeasureError(f"the reset runs failed, see {folder}/reset.log")
+    figures.check_bias(figures.read_figure(text, "ib_ota1_ua"))
+    return reset.residue_figures({name: reset.read_run(os.path.join(folder, f"{name}.txt")) for name in reset.RUNS})
+
+
+def restart(residues):
+    """The model's restart of each half from the reset's figures: the larger
+    share of a charged start that is left, and the fixed injection in volts."""
+    shares = [abs(residues[f"residue_{name}_uv"] * 1e-3 / residues[f"start_{name}_mv"])
+              for name in ("positive", "negative")]
+    if not all(0 <= share < 1 for share in shares):
+        raise MeasureError(f"a reset leaves {max(shares):.3g} of its start")
+    return {"reset_fraction": max(shares), "residue_first0": residues["injection_uv"] * 1e-6,
+            "residue_first1": residues["injection_uv"] * 1e-6}
 
 
 def read_codes(path, count):
@@ -154,8 +184,9 @@ def main():
         + signs * resolution.record(frequency, moving, size, RATE, SEED + 1)[:length]
     noise_path = os.path.join(work, "noise_record.txt")
     numpy.savetxt(noise_path, samples, fmt="%.6e")
+    residues = reset_run(work, modulator.includes(header, cells, schematic=not core.flat))
     framed = dict(parameters, half_length=half_length, reset_periods=reset_periods, chop=1,
-                  decisions=2 * half_length * conversions, fast=1)
+                  decisions=2 * half_length * conversions, fast=1, **restart(residues))
 
     # the codes with the noise; without it every conversion from reset gives
     # the same code, so quantization is a fixed error, not noise
@@ -194,6 +225,9 @@ def main():
     print(f"resolution_unchopped_mk = {total_unchopped * 1e3:.4f}")
     print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")
     print(f"code_noise_mk = {code_noise * 1e3:.4f}")
+    print(f"reset_residue_uv = {residues['residue_uv']:.3f}")
+    print(f"reset_fraction = {framed['reset_fraction']:.3e}")
+    print(f"reset_injection_uv = {residues['injection_uv']:.3f}")
 
 
 if __name__ == "__main__":

@@ -73,3 +73,21 @@ def test_codes_file_must_hold_whole_codes(tmp_path):
 def test_only_the_tail_current_follows_the_signal():
     assert bench.follows_signal("tail_current_bias") and bench.follows_signal("tail_current_tail")
     assert not any(bench.follows_signal(name) for name in ("ota_pair", "ota_loads", "bridge", "vcm", "ota_tail"))
+
+
+def test_each_half_restarts_from_the_larger_share_left_and_the_injection():
+    residues = {"residue_positive_uv": -10.0, "start_positive_mv": 500.0, "residue_negative_uv": 5.0,
+                "start_negative_mv": -1000.0, "injection_uv": -25.0}
+    restart = bench.restart(residues)
+    assert restart["reset_fraction"] == pytest.approx(2e-5)
+    assert restart["residue_first0"] == pytest.approx(-25e-6) and restart["residue_first1"] == pytest.approx(-25e-6)
+    swapped = dict(residues, residue_positive_uv=5.0, start_positive_mv=1000.0, residue_negative_uv=-10.0,
+                   start_negative_mv=-500.0)
+    assert bench.restart(swapped)["reset_fraction"] == pytest.approx(2e-5)
+
+
+def test_a_reset_that_leaves_its_whole_start_fails():
+    residues = {"residue_positive_uv": 600e3, "start_positive_mv": 500.0, "residue_negative_uv": 5.0,
+                "start_negative_mv": -1000.0, "injection_uv": -25.0}
+    with pytest.raises(MeasureError):
+        bench.restart(residues)
