@@ -482,9 +482,10 @@ at 1 Hz together, drop from 3.67 to 0.74 mK.
 
 A seeded time-domain run of the chopped model cross-checks the integral. The spectra, as one
 equivalent current a drive period with the tail current's share turned over in every second half,
-drive the model through CODE_RECORD conversions at N = 2048, and the codes pass through the same
-sinc2 filter. Their rms is CODE_NOISE mK against ABOVE_RECORD mK for the integral above one over the
-record's length. Without noise every conversion from reset gives the same code, so the incremental
+drive the model through 128 conversions at N = 2048 (1.05 s), each half restarting from what the
+reset bench's runs at tt leave (4.0e-6 of the last state and a fixed -31.6 uV), and the codes pass
+through the same sinc2 filter. Their rms is 1.37 mK against 1.34 mK for the integral above one over the
+record's length (0.95 Hz). Without noise every conversion from reset gives the same code, so the incremental
 decimation's quantization and residual are a fixed error, part of the code's offset given above, not
 noise.
 

@@ -126,7 +126,7 @@ review of the whole specification built and of the plan for chopped conversions;
      - One drive period of reset through the first integrator's switches (nfet 1 um, pfet 2 um at L = 0.15 um) left 62 mV of a charged state at ss_cold and 14 mV at ss_hot, because at ss_cold the outputs sit where those switches barely conduct.
      - serious
      - lvt reset switches (nfet W = 4 um, pfet W = 8 um), which reach time constants of 0.08 to 0.21 us, so one reset of 12 slots and one period leaves at most 10.1 uV. The fixed injection of -25 to -39 uV is the same in every half and cancels between them.
-     - Exists: the ``reset_residue`` row at the five corners on the extracted core; the note on the first integrator's reset. The model starts each half from a residue and a fraction of the last state, and the modulator compares one chopped conversion on transistors with the model's code.
+     - Exists: the ``reset_residue`` row at the five corners on the extracted core; the note on the first integrator's reset. The resolution bench runs the reset bench's deck at tt and restarts the chopped model's every half from what it leaves (4.0e-6 of the last state and a fixed -31.6 uV). The modulator's model starts its one conversion from zero, because 20 uV moves a half of 64 periods by under 1e-5 in mean.
    * - 23
      - Drawing the bias would renumber its devices, and eight benches read the first OTA's reference current inside it.
      - serious
