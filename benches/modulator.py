@@ -62,6 +62,13 @@ def includes(header, cells, schematic):
     ])
 
 
+def deck_at_corner(path, deck_includes):
+    """A bench deck's text with this corner's includes in place of its own."""
+    lines = open(path).read().split("\n")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([lines[0], deck_includes] + body).replace("$ROOT", ROOT)
+
+
 def is_sample(header):
     """True in a mismatch sample, where the kit's mismatch switch is on."""
     text = open(header).read().lower().replace(" ", "")

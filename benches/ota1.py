@@ -21,10 +21,7 @@ PRINTED = ["tail_ua", "vcm_mv", "vocm_mv", "tail_margin_mv", "sat_margin_mv", "p
 
 
 def deck_text(header, cells):
-    """The deck with this corner's header and cells in place of its own include."""
-    lines = open(DECK).read().split("\n")
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    return "\n".join([lines[0], modulator.includes(header, cells, schematic=True)] + body)
+    return modulator.deck_at_corner(DECK, modulator.includes(header, cells, schematic=True))
 
 
 def spare(range_mv, swing_mv, ripple_mv):

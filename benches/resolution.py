@@ -77,10 +77,8 @@ def reset_run(work, deck_includes):
     with this corner's header and cells in place of the deck's includes."""
     folder = os.path.join(work, "reset")
     os.makedirs(folder, exist_ok=True)
-    lines = open(RESET_DECK).read().split("\n")
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     path = os.path.join(folder, "reset.sp")
-    open(path, "w").write("\n".join([lines[0], deck_includes] + body).replace("$ROOT", ROOT))
+    open(path, "w").write(modulator.deck_at_corner(RESET_DECK, deck_includes))
     with open(os.path.join(folder, "reset.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     text = open(os.path.join(folder, "reset.log")).read()
