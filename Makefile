@@ -29,26 +29,26 @@ build/model/pastel_model.vvp: model/pastel_model.sv
 
 netlists: $(NETLISTS)
 
-# the drawn core's schematic for sign-off: core and every subcircuit that it uses
+# the drawn cells: the core, and each block whose Magic script is in layout/
 CORE_LEAVES := wien_bridge demodulator ota_telescopic
+BLOCKS := $(filter bias integrator2 comparator,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
+DRAWN := core $(BLOCKS)
 core: build/core/core.spice
 
-build/core/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
-	@mkdir -p $(dir $@)
-	cat $^ > $@
-
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/core.gds
+layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(dir $@)
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/core.tcl) </dev/null > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout/core.tcl wrote no $@"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 
-# the committed picture of the layout in doc/figures
-picture: build/layout/core.gds
-	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/figures/core_layout.png
+# the committed pictures of the layouts in doc/figures
+picture: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/figures/$${cell}_layout.png || exit 1; \
+	done
 
 # the datasheet's curves from the bench outputs of the last signoff run
 plots:
@@ -57,14 +57,27 @@ plots:
 # magic's netlist plus the poly bodies' capacitance, which its tech file leaves out;
 # the schematic copy with the same bodies serves the schematic runs of the bridge
 TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
-extracted: build/core/core_extracted.spice
+extracted: $(foreach cell,$(DRAWN),build/$(cell)/$(cell)_extracted.spice)
 
-build/extracted/core.spice: build/layout/core.gds build/core/core.spice
-	signoff extract signoff/core.toml core -D extracted=
+# each drawn cell: its schematic with every subcircuit that it uses, the
+# match of its layout, and the project's extraction
+define drawn_cell
+build/$(1)/$(1).spice: $(2)
+	@mkdir -p $$(dir $$@)
+	cat $$^ > $$@
 
-build/core/core_extracted.spice build/core/core_body.spice &: build/extracted/core.spice build/core/core.spice layout/extraction.py
-	python3 layout/extraction.py $(TECH) build/extracted/core.spice build/core/core.spice \
-	  build/core/core_extracted.spice build/core/core_body.spice
+build/extracted/$(1).spice: build/layout/$(1).gds build/$(1)/$(1).spice
+	signoff extract signoff/$(1).toml $(1) -D extracted=
+
+build/$(1)/$(1)_extracted.spice build/$(1)/$(1)_body.spice &: build/extracted/$(1).spice build/$(1)/$(1).spice layout/extraction.py
+	python3 layout/extraction.py $(TECH) build/extracted/$(1).spice build/$(1)/$(1).spice \
+	  build/$(1)/$(1)_extracted.spice build/$(1)/$(1)_body.spice
+endef
+
+$(eval $(call drawn_cell,core,$(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice))
+$(eval $(call drawn_cell,bias,build/xschem/bias.spice))
+$(eval $(call drawn_cell,integrator2,build/xschem/ota_miller.spice spice/integrator2.spice))
+$(eval $(call drawn_cell,comparator,build/xschem/comparator.spice))
 
 # xschem wants its user folder, and runs started in one second can cut a netlist short
 build/xschem/%.spice: xschem/%.sch

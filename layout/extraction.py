@@ -250,9 +250,10 @@ def main():
     extracted_text = open(extracted).read()
     schematic_text = open(schematic).read()
     drawn = all_resistors(extracted_text)
-    if not drawn:
+    drawn_schematic = all_resistors(schematic_text)
+    if drawn_schematic and not drawn:
         raise MeasureError(f"no poly resistor in {extracted}")
-    check_drawn(all_resistors(schematic_text), drawn)
+    check_drawn(drawn_schematic, drawn)
     open(out_extracted, "w").write(with_bodies(extracted_text, figures, "vss", mim_overlap_figures(tech_text)))
     open(out_schematic, "w").write(with_bodies(schematic_text, figures, "vss"))
     total = sum(body(width, length, figures) for *_, width, length in drawn)
