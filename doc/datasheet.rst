@@ -476,6 +476,10 @@ beside it.
 
 .. image:: figures/resolution_spectrum.png
 
+The curves are the sources' densities at the integrator, referred to temperature before the chopping's
+transfer; the flicker that chopping leaves is what each density holds near the odd harmonics of
+122 Hz.
+
 Chopping leaves the tail current's flicker as the largest line: the bias cell's mirrors and the first
 OTA's tail mirror set it, and chopping cannot reach it. The first OTA's loads and pair, 518 nV/sqrt(Hz)
 at 1 Hz together, drop from 3.67 to 0.74 mK.
