@@ -1,7 +1,4 @@
-bias cell operating point, gm*Rb and supply sweep
-
-* rb_len must equal the length of R1 in the schematic
-.param rb_len = 1410
+bias cell operating point and supply sweep
 
 vsup vsup 0 {vdd}
 vcell vsup vcell 0
@@ -21,19 +18,10 @@ xrn vcm vgn 0 sky130_fd_pr__res_high_po W=0.35 L=2000 mult=1 m=1
 cvp vgp 0 6p
 cvn vgn 0 6p
 
-* Rb copy read at a known current
-xrb rb 0 sky130_fd_pr__res_generic_po W=1 L={rb_len} m=1
-irb 0 rb 1u
-
 .control
-save vsup vcm rb xdut.rt i(vm1) i(vm2) i(vm3) i(vcell)
-save @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
-save @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save vsup vcm i(vm1) i(vm2) i(vm3) i(vcell)
 op
-let rb_ohm = v(rb) / 1u
-let gm_r = @m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] * rb_ohm
 let vdd_v = v(vsup)
-let margin = (vdd_v - v(xdut.rt) - @m.xdut.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] - 0.1) * 1000
 let ib_ota1_ua = i(vm1) * 1e6
 let ib_ota2_ua = i(vm2) * 1e6
 let ib_comp_ua = i(vm3) * 1e6
@@ -42,8 +30,6 @@ echo "ib_ota1_ua = $&ib_ota1_ua"
 echo "ib_ota2_ua = $&ib_ota2_ua"
 echo "ib_comp_ua = $&ib_comp_ua"
 echo "vcm_v = $&v(vcm)"
-echo "tail_margin_mv = $&margin"
-echo "gm_r = $&gm_r"
 echo "power_uw = $&power_uw"
 
 * the sweep climbs from zero, so a stable zero-current state would be followed

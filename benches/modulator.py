@@ -36,8 +36,9 @@ LOGIC_SOURCES = ["rtl/clock_gate.sv", "rtl/control.sv", "rtl/decimator.sv", "rtl
 # the schematic core with the poly bodies that the layout gives it
 CORE_BODY = os.path.join(ROOT, "build/core/core_body.spice")
 
-# the first OTA's reference, read in the bias because the extracted core renumbers its devices
-REFERENCE = "@m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+# the first OTA's reference in the whole circuit
+REFERENCE = figures.reference_current("xdut.ib_ota1", "xdut.xbias")
+REFERENCE_NODES = figures.reference_nodes("xdut.ib_ota1", "xdut.xbias")
 
 
 def ngspice(deck_path, log_path):
@@ -215,9 +216,10 @@ ilvcm 0 lvcm 1u
 vdrive drive_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {PERIOD / 2 - 0.2e-9} {PERIOD})
 xbd drive_src 0 0 vdd vdd drive sky130_fd_sc_hd__buf_2
 xdut drive vdd 0 0 compp compn vdd 0 pastel_bridge
+{figures.SENSE_COPY}
 .control
 set wr_singlescale
-save all {REFERENCE}
+save all
 op
 let reference = {REFERENCE}
 echo "reference = $&reference"
@@ -340,6 +342,7 @@ def gain_runs(work, deck_includes):
 {deck_includes}
 vdd vdd 0 {{vdd}}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+{figures.SENSE_COPY}
 vstep step 0 0
 
 * first OTA about vcm
@@ -372,9 +375,10 @@ reval eval_src eval 100
 xcomp cp cn eval compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
-save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
+save all
 dc vstep -0.01 0.01 0.02
-let reference = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id][0]
+let current = {figures.reference_current("ib_ota1", "xbias")}
+let reference = current[0]
 echo "reference = $&reference"
 let out1 = v(o1p) - v(o1n)
 let in1 = v(a1p) - v(a1n)
@@ -485,11 +489,13 @@ xbm dem_l 0 0 vdd vdd dem sky130_fd_sc_hd__buf_2
 xbe eval_l 0 0 vdd vdd eval sky130_fd_sc_hd__buf_2
 xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
+{figures.SENSE_COPY}
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE}
+save v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE_NODES}
 tran 2n {stop:g} 0 5n
-meas tran reference_start find {REFERENCE} at=1.5u
+let reference_now = {REFERENCE}
+meas tran reference_start find reference_now at=1.5u
 meas tran tclk when v(clk)={half} rise=1 td=100u
 meas tran tdrive when v({drive_net})={half} rise=1 td=100u
 meas tran tdrivef when v({drive_net})={half} fall=1 td=100u

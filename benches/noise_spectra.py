@@ -20,7 +20,8 @@ FREQUENCY = [10 ** (k / 10 - 2) for k in range(71)]
 SWEEP = "dec 10 0.01 100k"
 BRIDGE_SWEEP = f"lin {HARMONICS[-1]} {F0:g} {HARMONICS[-1] * F0:g}"
 
-REFERENCE = "@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]"
+REFERENCE = figures.reference_current("ib_ota1", "xbias")
+REFERENCE_NODES = figures.reference_nodes("ib_ota1", "xbias")
 PAIR = "@m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt"
 
 # device groups of the first OTA and its bias, by instance path in the decks below
@@ -35,6 +36,8 @@ VOLTAGE_GROUPS = {
 }
 TAIL_GROUPS = {"tail": ["xota.xm1", "xota.xm2"], "bias": ["xbias"]}
 SOURCE_RESISTORS = ["xrsrcp", "xrsrcn"]
+# the sense resistor's copy stands apart and reaches no output
+COPIES = ["xsense_copy"]
 VCM_RESISTORS = {"xrcmp": "vgp", "xrcmn": "vgn"}
 EXCLUDED = "(excluded)"
 
@@ -195,6 +198,7 @@ def head(title, deck_includes, load=False):
 .options sparse
 vdd vdd 0 {{vdd}}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+{figures.SENSE_COPY}
 """
     if load:
         text += "xload vcm vcm loadp loadn loadp loadn ib_ota1 vdd 0 ota_telescopic\n"
@@ -244,7 +248,7 @@ vtest vgp inp dc 0 ac 1
 def voltage_run(work, deck_includes):
     raw = os.path.join(work, "noise_spectra_voltage.raw")
     deck = ota_bench(deck_includes, "first OTA input noise") + f""".control
-save {REFERENCE}
+save {REFERENCE_NODES}
 op
 let reference = {REFERENCE}
 echo "reference = $&reference"
@@ -254,7 +258,7 @@ echo "reference = $&reference"
 """
     check_reference(run(work, "voltage", deck))
     data = read_noise(raw, FREQUENCY)
-    powers = split(device_noise(data), VOLTAGE_GROUPS, excluded=SOURCE_RESISTORS + list(VCM_RESISTORS))
+    powers = split(device_noise(data), VOLTAGE_GROUPS, excluded=SOURCE_RESISTORS + list(VCM_RESISTORS) + COPIES)
     return {group: input_referred(data, power) for group, power in powers.items()}
 
 
@@ -269,7 +273,7 @@ def tail_run(work, deck_includes):
     """
     raw = os.path.join(work, "noise_spectra_tail.raw")
     deck = ota_bench(deck_includes, "first OTA tail current noise", probe=True) + f""".control
-save {REFERENCE} v(itail)
+save {REFERENCE_NODES} v(itail)
 op
 let reference = {REFERENCE}
 let current = v(itail)
@@ -297,13 +301,15 @@ def gm_exponent(work, deck_includes):
 ibench ib 0 dc 2u
 xota vcm vcm outp outn outp outn ib vdd 0 ota_telescopic
 .control
-save {REFERENCE} {PAIR}[gm] {PAIR}[id]
+save {REFERENCE_NODES} {PAIR}[gm] {PAIR}[id]
 op
 let reference = {REFERENCE}
 echo "reference = $&reference"
-let raised = reference * 1.02
-let step = raised - reference
-dc ibench $&reference $&raised $&step
+* the stop lies half a step past the second point, so that the printed
+* values' rounding can neither add a point nor drop one
+let step = reference * 0.02
+let stop = reference + 1.5 * step
+dc ibench $&reference $&stop $&step
 let gm = {PAIR}[gm]
 let current = {PAIR}[id]
 wrdata {table} gm current
@@ -335,7 +341,7 @@ def vcm_run(work, deck_includes):
 {lines}
 {current_probe(["sp", "sn"], 0.9)}
 .control
-save {REFERENCE} v(vcm)
+save {REFERENCE_NODES} v(vcm)
 op
 let reference = {REFERENCE}
 echo "reference = $&reference"
@@ -349,7 +355,8 @@ alter vhold_sn dc = $&level
 """
     check_reference(run(work, "vcm", deck))
     data = read_noise(raw, FREQUENCY)
-    powers = split(device_noise(data), {"resistors": list(VCM_RESISTORS), "bias": ["xbias", "xload"]})
+    powers = split(device_noise(data), {"resistors": list(VCM_RESISTORS), "bias": ["xbias", "xload"]},
+                   excluded=COPIES)
     return powers["resistors"]
 
 
@@ -362,7 +369,7 @@ vdrive drive 0 dc 0
 xbridge drive bp bn vdd 0 wien_bridge
 {current_probe(["bp", "bn"], 0.9)}
 .control
-save {REFERENCE} v(vcm) i(vsense_bp)
+save {REFERENCE_NODES} v(vcm) i(vsense_bp)
 op
 let reference = {REFERENCE}
 echo "reference = $&reference"
@@ -380,7 +387,7 @@ wrdata {table} conductance susceptance
 """
     check_reference(run(work, "bridge", deck))
     data = read_noise(raw, frequency)
-    powers = split(device_noise(data), {"bridge": ["xbridge"], "bias": ["xbias", "xload"]})
+    powers = split(device_noise(data), {"bridge": ["xbridge"], "bias": ["xbias", "xload"]}, excluded=COPIES)
     noise = [powers["bridge"][n - 1] for n in HARMONICS]
     columns = waveform.read_wrdata(table, ["conductance", "susceptance"])
     check_frequency({"frequency": columns["conductance"][0]}, frequency)

@@ -59,10 +59,12 @@ adac [d_drive d_dem d_eval d_reset] [drive_l dem_l eval_l reset_l] dac_model
 .model dac_model dac_bridge out_low=0 out_high={{vdd}} t_rise=0.1n t_fall=0.1n
 {BUFFERS}
 xdut drive dem eval reset compp compn vdd 0 pastel_bridge
+{figures.SENSE_COPY}
 .control
-save i(vdd) v(vdd) {modulator.REFERENCE}
+save i(vdd) v(vdd) {modulator.REFERENCE_NODES}
 tran 2n {ANALOG_WINDOW[1]:g} 0 5n
-meas tran reference find {modulator.REFERENCE} at=1.5u
+let reference_now = {modulator.REFERENCE}
+meas tran reference find reference_now at=1.5u
 meas tran supply find v(vdd) at=1.5u
 meas tran current avg i(vdd) from={ANALOG_WINDOW[0]:g} to={ANALOG_WINDOW[1]:g}
 .endc

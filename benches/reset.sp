@@ -65,6 +65,12 @@ xdeminjection 0 0 0 vdd vdd dem_injection sky130_fd_sc_hd__buf_2
 xresetinjection held 0 0 vdd vdd reset_injection sky130_fd_sc_hd__buf_2
 xinjection drive_injection dem_injection 0 reset_injection compp_injection compn_injection vdd 0 pastel_bridge
 
+* a copy of the bias's sense resistor at 1 uA gives its value here; the first
+* OTA's reference is read across the resistor because an extracted bias
+* renumbers its devices
+xsense_copy sense_copy 0 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+isense_copy 0 sense_copy 1u
+
 * the state is read as the first integrator's output, out1p - out1n, which the
 * second integrator integrates. It differs from the voltage across the two Cints
 * by the virtual grounds' difference, under 1 % of it, and unlike the Cints'
@@ -74,11 +80,11 @@ set wr_singlescale
 save v(reset_positive) v(reset_negative) v(reset_zero) v(reset_injection)
 + v(xpositive.out1p) v(xpositive.out1n) v(xnegative.out1p) v(xnegative.out1n)
 + v(xzero.out1p) v(xzero.out1n) v(xinjection.out1p) v(xinjection.out1n)
-+ @m.xzero.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
++ v(xzero.ib_ota1) v(xzero.xbias.sense) v(sense_copy)
 tran 1n $&stop 0 2n
 
-meas tran reference find @m.xzero.xbias.xm9.msky130_fd_pr__nfet_01v8[id] at=$&release
-let ib_ota1_ua = reference * 1e6
+let reference_now = (v(xzero.ib_ota1) - v(xzero.xbias.sense)) / v(sense_copy)
+meas tran ib_ota1_ua find reference_now at=$&release
 echo "ib_ota1_ua = $&ib_ota1_ua"
 
 let state = v(xpositive.out1p) - v(xpositive.out1n)

@@ -219,6 +219,9 @@ def main():
     for name in sorted(contributions):
         print(f"{name}_mk = {contributions[name] * 1e3:.4f}")
         print(f"{name}_unchopped_mk = {unchopped[name] * 1e3:.4f}")
+    # the tail current's lines are independent sources, so they add in power
+    tail = math.sqrt(sum(value ** 2 for name, value in contributions.items() if follows_signal(name)))
+    print(f"tail_current_mk = {tail * 1e3:.4f}")
     print(f"resolution_mk = {total * 1e3:.4f}")
     print(f"resolution_unchopped_mk = {total_unchopped * 1e3:.4f}")
     print(f"resolution_above_record_mk = {above_record * 1e3:.4f}")

@@ -6,6 +6,12 @@ second-integrator loop gain, tian probe at the out/fb joins
 .include $ROOT/spice/integrator2.spice
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+* a copy of the bias's sense resistor at 1 uA gives its value here; the first
+* OTA's reference is read across the resistor because an extracted bias
+* renumbers its devices
+xsense_copy sense_copy 0 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+isense_copy 0 sense_copy 1u
+
 
 * bridge and switches held, reset open
 xcore 0 0 0 out1p out1n out1p out1n ib_ota1 vcm vdd 0 core
@@ -21,9 +27,9 @@ itn 0 fbn dc 0 ac 0
 xcomp outp outn 0 compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
-save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
+save all
 op
-let ib_ota1_ua = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] * 1e6
+let ib_ota1_ua = (v(ib_ota1) - v(xbias.sense)) / v(sense_copy)
 echo "ib_ota1_ua = $&ib_ota1_ua"
 
 alter vtp acmag=1

@@ -12,12 +12,20 @@ rsrc vsrc vsup 10
 * supply, as the control holds them until rst_n is released
 xdut 0 0 0 vsup compp compn vsup 0 pastel_bridge
 
+* a copy of the bias's sense resistor at 1 uA gives its value here; the first
+* OTA's reference is read across the resistor because an extracted bias
+* renumbers its devices
+xsense_copy sense_copy 0 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+isense_copy 0 sense_copy 1u
+
 .control
-save @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.ib_ota1) v(xdut.xbias.sense) v(sense_copy)
 tran 10n 60u 0 20n uic
 
-let ib = abs(@m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[id])
-let n = length(ib)
+* the copy's value at the end, because the run starts from zero volts
+let n = length(time)
+let rsense = v(sense_copy)[n - 1] / 1u
+let ib = (v(xdut.ib_ota1) - v(xdut.xbias.sense)) / rsense
 let final = ib[n - 1]
 let t = time
 
@@ -36,9 +44,7 @@ if settle_us lt 0
   let settle_us = 0
 end
 
-* the first OTA's reference, read in the bias because the extracted core
-* renumbers its devices; a bias that never reaches its window has not settled
-* within the run
+* a reference that never reaches its window has not settled within the run
 let ib_ota1_ua = final * 1e6
 if (ib_ota1_ua lt 1.1) or (ib_ota1_ua gt 3.4)
   let settle_us = (t[n - 1] - 10u) * 1e6

@@ -5,6 +5,12 @@ gm of the first OTA's pair against the bridge poly, the technique
 .include $ROOT/build/xschem/bias.spice
 vdd vdd 0 {vdd}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+* a copy of the bias's sense resistor at 1 uA gives its value here; the first
+* OTA's reference is read across the resistor because an extracted bias
+* renumbers its devices
+xsense_copy sense_copy 0 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1
+isense_copy 0 sense_copy 1u
+
 xload2 ib_ota2 ib_ota2 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 xloadc ib_comp ib_comp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 
@@ -25,9 +31,9 @@ ibr 0 rb0 1u
 xrz rz 0 sky130_fd_pr__res_generic_po W=2 L=170 m=1
 irz 0 rz 10u
 .control
-save all @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] @m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
+save all @m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
 op
-let ib_ota1_ua = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] * 1e6
+let ib_ota1_ua = (v(ib_ota1) - v(xbias.sense)) / v(sense_copy)
 let gm = @m.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[gm]
 let r = v(rb0) / 1u
 let rz = v(rz) / 10u

@@ -6,9 +6,25 @@ from measure.waveform import MeasureError
 
 # the first OTA's reference from the bias follows T/R, 1.45 to 2.7 uA over the
 # locked and crossed corners; outside this window the bias has not started or a
-# measure is stale. It is read in the bias, which stays schematic, because the
-# extracted core renumbers its devices.
+# measure is stale
 BIAS_WINDOW_UA = (1.1, 3.4)
+
+# The reference is read across the bias's sense resistor, whose two nets keep
+# their names in an extracted bias, where the devices are renumbered. A copy of
+# the resistor at 1 uA gives its value at the corner and in the sample.
+SENSE_COPY = ("xsense_copy sense_copy 0 0 sky130_fd_pr__res_high_po W=0.35 L=50 mult=1 m=1\n"
+              "isense_copy 0 sense_copy 1u")
+
+
+def reference_current(supply_net, bias):
+    """ngspice expression of the first OTA's reference in amperes, for the bias
+    instance at the path bias whose ib_ota1 port is on supply_net."""
+    return f"(v({supply_net}) - v({bias}.sense)) * 1e-6 / v(sense_copy)"
+
+
+def reference_nodes(supply_net, bias):
+    """The vectors that reference_current reads, for a save line."""
+    return f"v({supply_net}) v({bias}.sense) v(sense_copy)"
 
 
 def read_figure(text, name):
