@@ -202,6 +202,7 @@ proc hires {prefix x0 y l order} {
 # to an m5 track of its net across the row, and the tracks meet m4 verticals
 # in a channel on the left.
 proc cap_array {prefix size px py x0 y0 core plates offsets channel} {
+    set size [expr {double($size)}]
     set rows [expr {[llength $core] + 2}]
     set cols [expr {[llength [lindex $core 0]] + 2}]
     set xl [tcl::mathfunc::min {*}[dict values $channel]]
