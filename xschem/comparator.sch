@@ -175,28 +175,3 @@ C {devices/lab_pin.sym} 220 820 0 0 {name=lM30t lab=outn}
 C {devices/lab_pin.sym} 180 850 0 0 {name=lM30g lab=latmb}
 C {devices/lab_pin.sym} 220 880 0 0 {name=lM30b lab=vss}
 C {devices/lab_pin.sym} 220 850 0 0 {name=lM30k lab=vss}
-T {wire-load estimates} 800 -100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 800 0 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=lC1t lab=a1m}
-C {devices/lab_pin.sym} 800 30 0 0 {name=lC1b lab=vss}
-C {devices/capa.sym} 900 0 0 0 {name=C2 m=1 value=5f}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=lC2t lab=a1p}
-C {devices/lab_pin.sym} 900 30 0 0 {name=lC2b lab=vss}
-C {devices/capa.sym} 1000 0 0 0 {name=C3 m=1 value=5f}
-C {devices/lab_pin.sym} 1000 -30 0 0 {name=lC3t lab=a2m}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=lC3b lab=vss}
-C {devices/capa.sym} 1100 0 0 0 {name=C4 m=1 value=5f}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=lC4t lab=a2p}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=lC4b lab=vss}
-C {devices/capa.sym} 800 200 0 0 {name=C5 m=1 value=3f}
-C {devices/lab_pin.sym} 800 170 0 0 {name=lC5t lab=latm}
-C {devices/lab_pin.sym} 800 230 0 0 {name=lC5b lab=vss}
-C {devices/capa.sym} 900 200 0 0 {name=C6 m=1 value=3f}
-C {devices/lab_pin.sym} 900 170 0 0 {name=lC6t lab=latp}
-C {devices/lab_pin.sym} 900 230 0 0 {name=lC6b lab=vss}
-C {devices/capa.sym} 1000 200 0 0 {name=C7 m=1 value=10f}
-C {devices/lab_pin.sym} 1000 170 0 0 {name=lC7t lab=outp}
-C {devices/lab_pin.sym} 1000 230 0 0 {name=lC7b lab=vss}
-C {devices/capa.sym} 1100 200 0 0 {name=C8 m=1 value=10f}
-C {devices/lab_pin.sym} 1100 170 0 0 {name=lC8t lab=outn}
-C {devices/lab_pin.sym} 1100 230 0 0 {name=lC8b lab=vss}
