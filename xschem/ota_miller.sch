@@ -79,24 +79,24 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l43 lab=drvn}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l44 lab=vss}
 T {weak inversion for gm} 1660 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l45 lab=drvp}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l46 lab=zp}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l47 lab=vss}
-T {100 kohm, above 1/gm of the output device} 1240 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {300 kohm, zero near the loop crossover} 1240 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l48 lab=zp}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l49 lab=outp}
-T {0.3 pF, loop crossover near 2 MHz} 1240 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {0.46 pF, loop crossover 1.3 MHz when drawn} 1240 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l50 lab=drvn}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=l51 lab=zn}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l52 lab=vss}
-T {100 kohm, above 1/gm of the output device} 1640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {300 kohm, zero near the loop crossover} 1640 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l53 lab=zn}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l54 lab=outn}
-T {0.3 pF, loop crossover near 2 MHz} 1640 780 0 0 0.2 0.2 {}
+T {0.46 pF, loop crossover 1.3 MHz when drawn} 1640 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -100 0 0 {name=R3 W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -130 0 0 {name=l55 lab=senp}
 C {devices/lab_pin.sym} 2000 -70 0 0 {name=l56 lab=cms}
@@ -107,14 +107,14 @@ C {devices/lab_pin.sym} 2400 -130 0 0 {name=l58 lab=senn}
 C {devices/lab_pin.sym} 2400 -70 0 0 {name=l59 lab=cms}
 C {devices/lab_pin.sym} 2380 -100 0 0 {name=l60 lab=vss}
 T {2 Mohm, light load on the outputs} 2440 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C3 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 170 0 0 {name=l61 lab=cms}
 C {devices/lab_pin.sym} 2000 230 0 0 {name=l62 lab=senp}
-T {0.2 pF, bypasses the resistor body} 2040 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {0.35 pF, bypasses the resistor body} 2040 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 200 0 0 {name=C4 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l63 lab=cms}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l64 lab=senn}
-T {0.2 pF, bypasses the resistor body} 2440 180 0 0 0.2 0.2 {}
+T {0.35 pF, bypasses the resistor body} 2440 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=M10 W=2 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 0 {name=l65 lab=cmtail}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l66 lab=cmc}
@@ -145,19 +145,3 @@ C {devices/lab_pin.sym} 2420 830 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l83 lab=cmd}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l84 lab=vss}
 T {balances the drains} 2460 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 -100 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 -130 0 0 {name=l85 lab=outp}
-C {devices/lab_pin.sym} 2800 -70 0 0 {name=l86 lab=vss}
-T {wire-load estimate} 2840 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3200 -100 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3200 -130 0 0 {name=l87 lab=outn}
-C {devices/lab_pin.sym} 3200 -70 0 0 {name=l88 lab=vss}
-T {wire-load estimate} 3240 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 200 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2800 170 0 0 {name=l89 lab=cms}
-C {devices/lab_pin.sym} 2800 230 0 0 {name=l90 lab=vss}
-T {wire-load estimate} 2840 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3200 200 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3200 170 0 0 {name=l91 lab=tail}
-C {devices/lab_pin.sym} 3200 230 0 0 {name=l92 lab=vss}
-T {wire-load estimate} 3240 180 0 0 0.2 0.2 {}
