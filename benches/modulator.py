@@ -58,6 +58,7 @@ def includes(header, cells, schematic):
         f".include {CORE_BODY}" if schematic else "",
         f".include {cells}",
         f".include {ROOT}/spice/integrator2.spice",
+        f".include {ROOT}/build/xschem/ota_miller.spice",
         f".include {ROOT}/spice/pastel_bridge.spice",
         f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
     ])

@@ -1,4 +1,6 @@
 ota_miller in the second integrator
+* the drawn cell is integrator2, so the deck takes the OTA from its schematic
+.include $ROOT/build/xschem/ota_miller.spice
 
 * supplies and bias
 vsup vdd 0 {vdd}

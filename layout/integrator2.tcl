@@ -186,11 +186,10 @@ foreach net {zp outp zn outn cms fbp fbn vss} {
 }
 set xc [expr {[dict get $cch vss] + 12.0}]
 
-# sizes are written as decimals because cap_array halves them in expr,
-# which truncates an odd integer and leaves the bottom plates unconnected
-cap_array cf 13.0 17.0 16.0 $xc $fy {{A B}} {A {cms fbp} B {cms fbn} X {vss vss}} \
+# miller and common-mode capacitors
+cap_array cf 13 17.0 16.0 $xc $fy {{A B}} {A {cms fbp} B {cms fbn} X {vss vss}} \
     {vss -4.8 cms -1.6 fbp 1.6 fbn 4.8} $cch
-cap_array cc 15.0 19.0 18.0 $xc $cy {{A B}} {A {zp outp} B {zn outn} X {vss vss}} \
+cap_array cc 15 19.0 18.0 $xc $cy {{A B}} {A {zp outp} B {zn outn} X {vss vss}} \
     {zp -6.4 outp -3.2 vss 0.0 outn 3.2 zn 6.4} $cch
 riser vss [dict get $cch vss] -3.0
 foreach {net offset} {cms -1.6 fbp 1.6 fbn 4.8} {
