@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists logic model core layout extracted picture plots run run-unchopped run-schematic mean-range test clean
+.PHONY: all netlists logic model core layout extracted picture plots run run-unchopped run-schematic mean-range offsets test clean
 
 all: netlists logic model core layout extracted
 
@@ -98,6 +98,13 @@ run-unchopped: all
 CROSSED_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/crossed.toml | paste -sd, -)
 mean-range: all
 	signoff sim signoff/crossed.toml mean_range --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/signoff/mean_range
+
+# offsets before trim over 30 fixed-seed mismatch samples at tt, from the
+# block runs, in mean and kelvin, chopped and unchopped
+OFFSETS := offset_first_uv offset_comparator_mv offset_mu offset_k offset_mu_chopped offset_k_chopped
+offsets: all
+	signoff sim signoff/pastel_bridge.toml offsets --corner tt --samples 30 -j 4 --out build/signoff/offsets
+	python3 measure/spread.py build/signoff/offsets offsets 30 $(OFFSETS)
 
 # the same with the schematic core, its poly bodies added by the bench
 run-schematic: all

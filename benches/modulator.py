@@ -733,6 +733,19 @@ def main():
         print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
         print(f"bridge_peak_ua = {blocks['current_peak'] * 1e6:.3f}")
         return
+    if "--offsets" in sys.argv:
+        # offsets before trim from the block runs alone, for a spread of samples
+        stream = model_run(work, dict(setup.unmeasured, pair=pair, sweep=0, fast=1), "model_stream")
+        product = model_run(work, dict(setup.unmeasured, **product_setting(pair), fast=1), "model_product")
+        print(f"ib_ota1_ua = {blocks['reference_ua']:.4f}")
+        print(f"pair = {pair}")
+        print(f"offset_first_uv = {blocks['offset_first'] * 1e6:.2f}")
+        print(f"offset_comparator_mv = {gains['offset_comparator'] * 1e3:.3f}")
+        print(f"offset_mu = {stream['offset_mu']:.6f}")
+        print(f"offset_k = {stream['offset_k']:.4f}")
+        print(f"offset_mu_chopped = {product['offset_mu_chopped']:.6f}")
+        print(f"offset_k_chopped = {product['offset_k_chopped']:.4f}")
+        return
     run = Conversion(chopped="--unchopped" not in sys.argv, pair=pair)
     circuit = circuit_run(work, simulated, core, run)
 
