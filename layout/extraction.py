@@ -2,12 +2,14 @@
 """The project's own extraction of the core: Magic's netlist with the poly
 resistors' body capacitance, less the MIM overlap, with parallel fingers merged.
 
-Magic's sky130A tech file extracts nothing from resistor bodies and the kit's
-model carries none, so each poly resistor gets its area and perimeter
-capacitance to the substrate, half at each end. The figures are the tech file's
-own for plain poly. The extracted netlist takes them from each drawn device's w
-and l; the schematic copy takes them from its own W and L, after checking that
-the drawn poly of each resistor model has the same area and perimeter.
+Magic's sky130A tech file extracts nothing from resistor bodies, and the kit's
+model of the n+ poly resistor carries none, so each such resistor gets its area
+and perimeter capacitance to the substrate, half at each end. The figures are
+the tech file's own for plain poly. The extracted netlist takes them from each
+drawn device's w and l; the schematic copy takes them from its own W and L,
+after checking that the drawn poly of each resistor model has the same area and
+perimeter. The kit's model of the high-resistance poly gives it its own body
+capacitance, so those resistors get nothing more.
 
 The same tech file also counts metal4 over metal3 under every MIM top plate,
 where the capm plate lies between them and belongs to metal4, so that overlap
@@ -31,6 +33,8 @@ from measure.waveform import MeasureError  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MODELS = re.compile(r"sky130_fd_pr__res_[a-z]+_po(_(\d+)p(\d+))?$", re.IGNORECASE)
+# the one poly resistor whose model has no body capacitance
+BODYLESS = {"sky130_fd_pr__res_generic_po"}
 AREA_TOLERANCE = 0.02
 PERIMETER_TOLERANCE = 0.05
 
@@ -184,7 +188,9 @@ def body(width, length, figures):
 
 def capacitor_lines(resistors, figures, ground):
     lines = []
-    for name, end_a, end_b, _, width, length in resistors:
+    for name, end_a, end_b, model, width, length in resistors:
+        if model not in BODYLESS:
+            continue
         half = body(width, length, figures) / 2
         lines.append(f"cbody_{name}_a {end_a} {ground} {half:.6e}")
         lines.append(f"cbody_{name}_b {end_b} {ground} {half:.6e}")
@@ -256,8 +262,9 @@ def main():
     check_drawn(drawn_schematic, drawn)
     open(out_extracted, "w").write(with_bodies(extracted_text, figures, "vss", mim_overlap_figures(tech_text)))
     open(out_schematic, "w").write(with_bodies(schematic_text, figures, "vss"))
-    total = sum(body(width, length, figures) for *_, width, length in drawn)
-    print(f"{len(drawn)} poly resistors, {total * 1e12:.3f} pF of body capacitance")
+    bodyless = [(width, length) for _, _, _, model, width, length in drawn if model in BODYLESS]
+    total = sum(body(width, length, figures) for width, length in bodyless)
+    print(f"{len(drawn)} poly resistors, {len(bodyless)} given {total * 1e12:.3f} pF of body capacitance")
 
 
 if __name__ == "__main__":

@@ -43,10 +43,16 @@ def test_resistor_without_length_fails():
 
 
 def test_capacitors_land_inside_their_subcircuit():
-    text = ".subckt a p q vss\nxr1 p q sky130_fd_pr__res_high_po W=0.35 L=100\n.ends\n.subckt b p vss\n.ends\n"
+    text = ".subckt a p q vss\nxr1 p q sky130_fd_pr__res_generic_po W=1 L=100\n.ends\n.subckt b p vss\n.ends\n"
     lines = body.with_bodies(text, FIGURES, "vss").split("\n")
-    assert lines.index("cbody_xr1_b q vss %.6e" % (body.body(0.35, 100, FIGURES) / 2)) < lines.index(".ends")
+    assert lines.index("cbody_xr1_b q vss %.6e" % (body.body(1, 100, FIGURES) / 2)) < lines.index(".ends")
     assert sum(line.startswith("cbody") for line in lines) == 2
+
+
+def test_high_resistance_poly_keeps_its_own_body():
+    lines = ["xr1 p q vss sky130_fd_pr__res_high_po W=0.35 L=100", "xr2 q r sky130_fd_pr__res_generic_po W=1 L=470"]
+    caps = body.capacitor_lines(body.poly_resistors(lines), FIGURES, "vss")
+    assert [c.split()[0] for c in caps] == ["cbody_xr2_a", "cbody_xr2_b"]
 
 
 def test_drawn_area_must_match_the_schematic():
