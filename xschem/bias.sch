@@ -249,19 +249,3 @@ C {devices/lab_pin.sym} 3620 330 0 0 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l171 lab=su}
 C {devices/lab_pin.sym} 3620 300 0 0 {name=l172 lab=vss}
 T {injector, strong enough to charge the stacks' gates within a few us} 3640 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3700 0 0 0 {name=C1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3700 -30 0 0 {name=l173 lab=ng}
-C {devices/lab_pin.sym} 3700 30 0 0 {name=l174 lab=vss}
-T {wire load estimate} 3740 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 0 0 0 {name=C2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3900 -30 0 0 {name=l175 lab=pg}
-C {devices/lab_pin.sym} 3900 30 0 0 {name=l176 lab=vss}
-T {wire load estimate} 3940 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4100 0 0 0 {name=C3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4100 -30 0 0 {name=l177 lab=vcm}
-C {devices/lab_pin.sym} 4100 30 0 0 {name=l178 lab=vss}
-T {wire load estimate} 4140 -60 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4300 0 0 0 {name=C4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4300 -30 0 0 {name=l179 lab=vcn}
-C {devices/lab_pin.sym} 4300 30 0 0 {name=l180 lab=vss}
-T {wire load estimate} 4340 -60 0 0 0.2 0.2 {}
