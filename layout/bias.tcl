@@ -83,7 +83,7 @@ proc link {net y} {
 set X {vss vss vss}
 set PX {vdd vdd vdd}
 
-# matched group: ng mirror, cascodes and the 1:8 pair
+# ng mirror, cascodes and the 1:8 pair
 # every net has an m3 vertical in the channel left of the rows
 set channel1 {}
 set x 2.0
@@ -226,7 +226,7 @@ set rows [list \
     [list sky130_fd_pr__pfet_01v8 0.5 20 23.8 [list $PX {vdd su ng} $PX] {vdd su} {ng}] \
     [list sky130_fd_pr__pfet_01v8_lvt 7.5 4.2 8.0 [list $PX {vdd vcn pg} {vdd rg pg 1.25} {vdd rt rg 1.875 4} {rt vcm vcm 5} $PX] \
         {vdd vcn rt} {pg rg vcm}]]
-set ytop [sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2]
+sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2]
 
 # r2, 32 segments of 75 um right of the group, its ends on m4 lanes under it
 set r2x [expr {$x0s + 130.0}]
@@ -252,7 +252,7 @@ foreach net {pg ng vcn vss vdd vcm} {
     set y [expr {$y + 1.5}]
 }
 
-# supply buses under the cell, vss on m4 and vdd on m5; ports at the bottom edge
+# supply buses under the cell, vss on m4 and vdd on m5
 set xmax [expr {$x0 + 384.0}]
 hwire metal4 0.0 $xmax -3.0 2.0
 hwire metal5 0.0 $xmax -7.0 2.0
@@ -260,6 +260,8 @@ foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
     stack [dict get $channel1 $net] $y 3 $hi
     dict lappend span m/$net $y
 }
+
+# ports at the bottom edge
 foreach net {ib_ota1 ib_ota2 ib_comp vcm} {
     set x [dict get $channel1 $net]
     dict lappend span m/$net -1.0
