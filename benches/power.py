@@ -40,6 +40,8 @@ xbr reset_l 0 0 vdd vdd reset sky130_fd_sc_hd__buf_2"""
 def analog_deck(work, deck_includes):
     return f"""* running circuit, conversion logic through d_cosim
 {deck_includes}
+* KLU solves this circuit faster than the default sparse solver
+.options klu
 vdd vdd 0 {{vdd}}
 
 * bench clock through a kit inverter, reset released after 1 us
