@@ -226,7 +226,7 @@ set rows [list \
     [list sky130_fd_pr__pfet_01v8 0.5 20 23.8 [list $PX {vdd su ng} $PX] {vdd su} {ng}] \
     [list sky130_fd_pr__pfet_01v8_lvt 7.5 4.2 8.0 [list $PX {vdd vcn pg} {vdd rg pg 1.25} {vdd rt rg 1.875 4} {rt vcm vcm 5} $PX] \
         {vdd vcn rt} {pg rg vcm}]]
-sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2]
+sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2
 
 # r2, 32 segments of 75 um right of the group, its ends on m4 lanes under it
 set r2x [expr {$x0s + 130.0}]
