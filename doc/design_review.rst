@@ -128,10 +128,10 @@ review of the whole specification built and of the plan for chopped conversions;
      - lvt reset switches (nfet W = 4 um, pfet W = 8 um), which reach time constants of 0.08 to 0.21 us, so one reset of 12 slots and one period leaves at most 10.1 uV. The fixed injection of -25 to -39 uV is the same in every half and cancels between them.
      - Exists: the ``reset_residue`` row at the five corners on the extracted core; the note on the first integrator's reset. The resolution bench runs the reset bench's deck at tt and restarts the chopped model's every half from what it leaves (4.0e-6 of the last state and a fixed -31.6 uV). The modulator's model starts its one conversion from zero, because 20 uV moves a half of 64 periods by under 1e-5 in mean.
    * - 23
-     - Drawing the bias would renumber its devices, and eight benches read the first OTA's reference current inside it.
+     - Drawing the bias would renumber its devices, and eight benches read the first OTA's reference current inside it, so the decisions, power, start-up, stability, noise and resolution rows would void, and the two faults that patch the bias's schematic would no longer reach what is simulated.
      - serious
-     - Left for the work that draws the bias: the reference is to be read from a labelled net or a supply of its own first.
-     - Later: the bias drawn (``signoff/pending``).
+     - A sense resistor in the bias (R3, 50 um of high-resistance poly) lies between the ib_ota1 port and the output cascode, on the net sense, which the layout labels. Every bench reads the reference across it against a copy of R3 at 1 uA in the bench itself. The two bias faults patch the schematic and the layout script alike, so that LVS still matches and the extracted bias that the rows simulate carries the slip.
+     - Exists: every row of ``signoff/pastel_bridge.toml`` on the extracted bias, and its faults ``startup_disconnected`` and ``bias_mirror_area`` caught through the layout, in the clean-clone run; ``signoff/bias.toml`` with the startup row on the drawn bias alone; the note on the reference read across a sense resistor.
    * - 24
      - A noise budget with flat weights and a square-wave chopper misses the decimator's N - n weights, which raise white noise by 4/3 in power, and the folding of the first OTA's flicker near the chopping frequency.
      - moderate

@@ -39,32 +39,28 @@ reset and reset_b reach only the four bottom rows (the reset inverter and the sw
 
 ## Loop margin and the OTA's sizes
 
-Above the 40 kHz zero of Rff and C2, cp follows the virtual ground, and the node sees R2 in parallel with Rff, 0.5 MΩ. The body capacitance of R2 and Rff (148 fF each, spread along the resistor), the C2 bottom plate, the wiring and the OTA's inputs put a pole near 1 MHz there, under the schematic's 2 MHz crossover. With the OTA sized as before, the final placement gave 25.0° of differential phase margin at tt and 19.3° at ff_hot, and 28.2° to 39.4° of common-mode margin (`signoff sim signoff/integrator2.toml stability_int2` at the five corners, extracted layout). The bodies alone, with every wiring capacitor taken out of the extracted netlist, leave 41° at tt, so no placement can meet the row with those sizes.
+Above the 40 kHz zero of Rff and C2, cp follows the virtual ground, and the node sees R2 in parallel with Rff, 0.5 MΩ. The body capacitance of R2 and Rff, the C2 bottom plate, the wiring and the OTA's inputs put a pole near that node. The first layout was judged on an extraction that counted the high-resistance poly's body capacitance twice (the note on the high-resistance poly's body counted twice), 148 fF on each of R2 and Rff. With the OTA sized as before, that extraction gave 25.0° of differential phase margin at tt and 19.3° at ff_hot, and 28.2° to 39.4° of common-mode margin (`signoff sim signoff/integrator2.toml stability_int2` at the five corners), and 41° at tt even with every wiring capacitor taken out.
 
-Three sizes in the OTA were changed. The power does not change, because no bias device moved.
+Three sizes in the OTA were changed then, and they are kept. No bias device moved, so the power does not change.
 
 | Device | Before | Now | Reason |
 |---|---|---|---|
 | R1, R2 | L = 100 µm, 100 kΩ | L = 300 µm, 300 kΩ | the left-half-plane zero moves to about the crossover and returns the phase that the loop node takes |
-| C1, C2 | 12 µm, 0.30 pF | 15 µm, 0.46 pF | the crossover moves to 1.3 MHz at tt, under the loop node's pole |
-| C3, C4 | 10 µm, 0.21 pF | 13 µm, 0.35 pF | the bypass outweighs the 296 fF body of each sense resistor, which had cut the common-mode loop's margin |
+| C1, C2 | 12 µm, 0.30 pF | 15 µm, 0.46 pF | the crossover moves lower, under the loop node's pole |
+| C3, C4 | 10 µm, 0.21 pF | 13 µm, 0.35 pF | the bypass outweighs the body of each sense resistor, which had cut the common-mode loop's margin |
 
-R1 alone raises the margin, but above about 300 µm it lifts the common-mode loop gain to near 0 dB between 1 and 5 MHz, where it crosses more than once at some corners, so C1 takes the rest. On the schematic in the ota2 testbench at tt, the half-period step is now 213.9 mV against 218.8 mV before (225 mV ideal) and power_uw stays at 9.05. This replaces the Miller capacitor given in the note on slow settling with a large Miller capacitor.
+R1 alone raises the margin, but above about 300 µm it lifts the common-mode loop gain to near 0 dB between 1 and 5 MHz, where it crosses more than once at some corners, so C1 takes the rest. On the schematic in the ota2 testbench at tt, the half-period step is now 213.9 mV against 218.8 mV before (225 mV ideal) and power_uw stays at 9.05. This replaces the Miller capacitor given in the note on slow settling with a large Miller capacitor. Whether the earlier sizes would meet the row on the corrected extraction was not run.
 
 ## Results
 
-From `signoff run signoff/integrator2.toml -j 2` (extracted layout, 36 s):
+From `signoff run signoff/integrator2.toml` in a run of `.ci/run` on 2026-12-20 (extracted integrator2, the corrected extraction; the testbench loads it with the schematic core with its poly bodies, the bias and the comparator):
 
 | Corner | pm_dm (deg) | ugf_dm (MHz) | pm_cm (deg) | ugf_cm (MHz) |
 |---|---|---|---|---|
-| tt | 59.30 | 1.30 | 69.51 | 0.247 |
-| ss_cold | 66.31 | 0.93 | 70.08 | 0.200 |
-| ss_hot | 63.13 | 0.93 | 70.37 | 0.191 |
-| ff_cold | 55.11 | 1.75 | 65.86 | 0.316 |
-| ff_hot | 53.02 | 1.68 | 66.56 | 0.300 |
+| tt | 74.49 | 1.81 | 107.83 | 0.439 |
+| ss_cold | 82.27 | 1.22 | 100.44 | 0.313 |
+| ss_hot | 78.58 | 1.23 | 101.50 | 0.304 |
+| ff_cold | 70.28 | 2.55 | 112.70 | 0.627 |
+| ff_hot | 67.89 | 2.42 | 113.63 | 0.609 |
 
-pm_int2 (pm_dm) and pm_cm2 (pm_cm) hold at least 45° at every corner. The same run reports 2327 fF of wiring capacitance (integrator2.wiring_fF), and the project's extraction adds 1.273 pF of poly body capacitance over 88 resistor segments.
-
-## Faults found on the way
-
-cap_array halves the unit size inside expr, which truncates an odd integer, so a size written as 13 or 15 left every bottom plate of the array unconnected and LVS found the nets split. The sizes are written as 13.0 and 15.0.
+pm_int2 (pm_dm) and pm_cm2 (pm_cm) hold at least 45° at every corner.
