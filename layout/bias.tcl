@@ -199,9 +199,6 @@ to_channel m $channel1 sense $x1 $ysense
 set yib [expr {$r3y + 29.4 + 1.5}]
 vwire metal1 $x2 $y2 $yib 0.3
 to_channel m $channel1 ib_ota1 $x2 $yib
-box values [format %.3fum [dict get $channel1 sense]] [format %.3fum $ysense] \
-    [format %.3fum [dict get $channel1 sense]] [format %.3fum $ysense]
-label sense c metal3
 
 # start-up, vcn and the vcm replica
 # a group of its own right of r3, away from the matched rows, with its
@@ -226,7 +223,7 @@ set rows [list \
     [list sky130_fd_pr__pfet_01v8 0.5 20 23.8 [list $PX {vdd su ng} $PX] {vdd su} {ng}] \
     [list sky130_fd_pr__pfet_01v8_lvt 7.5 4.2 8.0 [list $PX {vdd vcn pg} {vdd rg pg 1.25} {vdd rt rg 1.875 4} {rt vcm vcm 5} $PX] \
         {vdd vcn rt} {pg rg vcm}]]
-sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2]
+sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2
 
 # r2, 32 segments of 75 um right of the group, its ends on m4 lanes under it
 set r2x [expr {$x0s + 130.0}]
@@ -269,6 +266,13 @@ foreach net {ib_ota1 ib_ota2 ib_comp vcm} {
 }
 channel_verticals m $channel1
 channel_verticals s $channel2
+
+# sense is labelled so that the extracted netlist keeps the name the
+# testbenches probe
+box values [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$ysense + 2.0}]] \
+    [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$ysense + 2.0}]]
+label sense c metal3
+
 pin vss metal4 0.0 -4.0 1.0 -2.0
 pin vdd metal5 0.0 -8.0 1.6 -6.0
 
