@@ -199,9 +199,6 @@ to_channel m $channel1 sense $x1 $ysense
 set yib [expr {$r3y + 29.4 + 1.5}]
 vwire metal1 $x2 $y2 $yib 0.3
 to_channel m $channel1 ib_ota1 $x2 $yib
-box values [format %.3fum [dict get $channel1 sense]] [format %.3fum $ysense] \
-    [format %.3fum [dict get $channel1 sense]] [format %.3fum $ysense]
-label sense c metal3
 
 # start-up, vcn and the vcm replica
 # a group of its own right of r3, away from the matched rows, with its
@@ -269,6 +266,13 @@ foreach net {ib_ota1 ib_ota2 ib_comp vcm} {
 }
 channel_verticals m $channel1
 channel_verticals s $channel2
+
+# sense is labelled so that the extracted netlist keeps the name the
+# testbenches probe
+box values [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$ysense + 2.0}]] \
+    [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$ysense + 2.0}]]
+label sense c metal3
+
 pin vss metal4 0.0 -4.0 1.0 -2.0
 pin vdd metal5 0.0 -8.0 1.6 -6.0
 
