@@ -38,10 +38,13 @@ core: build/core/core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.gds)
 
+# Magic exits 0 after a script error, so the old GDS goes first and the log is read
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(dir $@)
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
+	@! grep -n "^Error" build/layout/$*.log || { echo "$< stopped on an error"; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 
 # the committed pictures of the layouts in doc/figures

@@ -7,6 +7,7 @@ transistor and model means over the counted window and their difference.
 """
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -41,13 +42,41 @@ REFERENCE = figures.reference_current("xdut.ib_ota1", "xdut.xbias")
 REFERENCE_NODES = figures.reference_nodes("xdut.ib_ota1", "xdut.xbias")
 
 
-def ngspice(deck_path, log_path):
+# The Icarus shim reports a time reversal where ngspice rejects a time step
+# after the logic has run to its end; the logic then waits for the analog time
+# to catch up, so an input can reach it that much late. A few nanoseconds are
+# harmless to a control that reads the comparator 250 ns after eval rises.
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+REVERSAL_LIMIT = 5e-9
+
+
+def reversals(text):
+    """The log without the shim's time reversals, and their sizes in seconds;
+    one past the limit fails."""
+    kept, sizes = [], []
+    for line in text.split("\n"):
+        # the shim's stream can interleave with ngspice's on one line
+        found = REVERSAL.search(line)
+        while found:
+            size = float(found.group(1)) - float(found.group(2))
+            if not 0 < size <= REVERSAL_LIMIT:
+                raise MeasureError(f"the logic ran {size * 1e9:.3g} ns ahead of the analog time")
+            sizes.append(size)
+            line = line[:found.start()] + line[found.end():]
+            found = REVERSAL.search(line)
+        kept.append(line)
+    return "\n".join(kept), sizes
+
+
+def ngspice(deck_path, log_path, cosimulated=False):
+    """The run's log, and with a co-simulated logic the shim's time reversals."""
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT)
     text = open(log_path).read()
-    if result.returncode != 0 or "Fatal" in text or "simulation(s) aborted" in text or "Error" in text:
+    checked, sizes = reversals(text) if cosimulated else (text, [])
+    if result.returncode != 0 or "Fatal" in checked or "simulation(s) aborted" in checked or "Error" in checked:
         raise MeasureError(f"ngspice failed, see {log_path}")
-    return text
+    return (text, sizes) if cosimulated else text
 
 
 def includes(header, cells, schematic):
@@ -338,7 +367,7 @@ def gain_runs(work, deck_includes):
     The feedback resistors are 100 Mohm, so that they load the outputs far less
     than the first OTA's 2 Mohm common-mode sense does; in the integrators no
     resistor loads either output at DC."""
-    cycles = 48
+    cycles = 80
     deck = f"""* gains and threshold for the model
 {deck_includes}
 vdd vdd 0 {{vdd}}
@@ -364,9 +393,10 @@ r2fp o2n a2p 100meg
 r2fn o2p a2n 100meg
 xota2 a2p a2n o2p o2n o2p o2n ib_ota2 vdd 0 ota_miller
 
-* comparator about the second OTA's output common mode, -15 to 15 mV over {cycles}
-* decisions, wide enough for a mismatch sample's own offset
-vramp ramp 0 pwl(0 -15m 1u -15m {cycles + 1}u 15m)
+* comparator about the second OTA's output common mode, -40 to 40 mV over {cycles}
+* decisions, wide enough for a mismatch sample's own offset (one of the drawn
+* comparator's three fixed-seed samples lies beyond 15 mV)
+vramp ramp 0 pwl(0 -40m 1u -40m {cycles + 1}u 40m)
 bcp cip 0 v=(v(o2p)+v(o2n))/2+v(ramp)/2
 bcn cin 0 v=(v(o2p)+v(o2n))/2-v(ramp)/2
 rcp cip cp 10k
@@ -470,16 +500,21 @@ def circuit_run(work, deck_includes, core, run):
 .options klu
 vdd vdd 0 {{vdd}}
 
-* bench clock through a kit inverter, reset released after 1 us; chop_en and
-* the reference pair held
-vclk clk_src 0 pulse(0 {{vdd}} 0 0.2n 0.2n {CLOCK / 2 - 0.2e-9} {CLOCK})
-xclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_2
+* The clock reaches only the conversion logic, which runs as RTL, so it is a
+* digital source rising at every whole clock period. As an analog source its
+* edges would set the time step of the whole circuit, and the run would take
+* twice as long. Reset is released after 1 us; chop_en and the reference pair
+* are held.
+vclock_control clock_control 0 1
+aclock clock_control d_clk clock_model
+.model clock_model d_osc cntl_array=[0 2] freq_array=[{1 / CLOCK:g} {1 / CLOCK:g}] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p
 vrst rst_src 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 0.2e-9:g} {{vdd}})
 vchop chop_src 0 {{{int(run.chopped)} * vdd}}
 vpair1 pair1_src 0 {{{pair_levels[0]} * vdd}}
 vpair0 pair0_src 0 {{{pair_levels[1]} * vdd}}
 
-aadc [clk rst_src chop_src pair1_src pair0_src compp compn] [d_clk d_rst d_chop d_pair1 d_pair0 d_compp d_compn] adc_model
+aadc [rst_src chop_src pair1_src pair0_src compp compn] [d_rst d_chop d_pair1 d_pair0 d_compp d_compn] adc_model
 .model adc_model adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 actl [d_clk d_rst d_chop d_pair1 d_pair0 d_compp d_compn] [d_drive d_dem d_eval d_reset d_bs d_strobe d_chl d_start d_valid {digital_code}] logic_model
 * clock to output of a kit flop, about 0.3 ns, in place of the 1 ns default
@@ -496,11 +531,10 @@ xdut drive dem eval reset compp compn vdd 0 pastel_bridge
 {figures.SENSE_COPY}
 .control
 set wr_singlescale
-save v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v(clk) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE_NODES}
+save v(bs) v(strobe) v(chl) v(valid) v(reset) {" ".join(f"v({net})" for net in code_nets)} v(xdut.out1p) v(xdut.out1n) v(xdut.vcm) v({drive_net}) v({dem_net}) v({vgp_net}) v({vgn_net}) {REFERENCE_NODES}
 tran 2n {stop:g} 0 5n
 let reference_now = {REFERENCE}
 meas tran reference_start find reference_now at=1.5u
-meas tran tclk when v(clk)={half} rise=1 td=100u
 meas tran tdrive when v({drive_net})={half} rise=1 td=100u
 meas tran tdrivef when v({drive_net})={half} fall=1 td=100u
 meas tran tdem when v({dem_net})={half} rise=1 td=100u
@@ -516,12 +550,12 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(chl) v(valid) v(reset) v(xdut.out1p)
     path = os.path.join(work, "circuit.sp")
     open(path, "w").write(deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = ngspice(path, os.path.join(work, "circuit.log"))
+    text, reversed_steps = ngspice(path, os.path.join(work, "circuit.log"), cosimulated=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     reference_ua = figures.read_figure(text, "reference_start") * 1e6
     figures.check_bias(reference_ua)
-    tclk = figures.read_figure(text, "tclk")
+    tclk = 0.0
 
     # delays from the control's clock edge to the bridge drive and the switch
     # gates; the drive's fundamental lags by the mean of its two edges' delays,
@@ -595,6 +629,7 @@ wrdata {work}/circuit.txt v(bs) v(strobe) v(chl) v(valid) v(reset) v(xdut.out1p)
         "skew_dem": (skew_dem + skew_dem_fall) / 2,
         "decisions": len(bits),
         "cpu_per_decision": cpu / run.periods,
+        "reversals": reversed_steps,
     }
 
 
@@ -842,6 +877,8 @@ def main():
     print(f"output_cm_v = {circuit['output_cm']:.4f}")
     print(f"swing_model_mv = {model['swing_model'] * 1e3:.1f}")
     print(f"cpu_per_decision_s = {circuit['cpu_per_decision']:.3f}")
+    print(f"time_reversals = {len(circuit['reversals'])}")
+    print(f"time_reversal_max_ns = {max(circuit['reversals'], default=0.0) * 1e9:.3f}")
     print(f"alpha_square_ppm = {blocks['alpha_square'] * 1e6:.4f}")
     print(f"gain_first = {gains['gain_first']:.1f}")
     print(f"gain_second = {gains['gain_second']:.1f}")
