@@ -90,13 +90,8 @@ Both bias faults patch the schematic and the layout script alike, so LVS still m
 | Fault | Effect | Row |
 |---|---|---|
 | startup_disconnected | M20's drain is on a net of its own. The reference stays near zero, and settle_us is 50 µs at every corner. | startup, caught in both configurations |
-| bias_mirror_area | M10's four series devices are each one finger of W = 0.42 µm, L = 1.05 µm. At tt ib_ota1 falls to 1.48 µA, tail_current_mk rises to 4.00 mK and resolution_mk to 4.13 mK. | resolution, not caught |
+| bias_mirror_area | Every unit of the ng mirror (M4, M6, M10, M12, M14, M17, M19) is drawn with fingers of W = 0.5 µm, L = 0.5 µm. The ratios and ib_ota1 (2.037 µA at tt) are kept, tail_current_mk rises to 9.16 mK and resolution_mk to 9.21 mK. | resolution, caught |
 
-The startup figures come from the faults check of `signoff run signoff/bias.toml -j 2` and the bias_mirror_area figures from `signoff sim signoff/pastel_bridge.toml resolution --corner tt` on a patched copy (extracted layout). M10 keeps the ratio only if each series device keeps W/L = 0.4, so its smallest gate is W = 0.42 µm over 4.2 µm of length, which this patch draws, and even that leaves the resolution under the row's 5 mK. With W = 0.5 µm and L = 1.25 µm the figure was 3.56 mK (faults check of `signoff run signoff/pastel_bridge.toml --only spec,faults -j 3`).
+The startup figures come from the faults check of `signoff run signoff/bias.toml -j 2` and the bias_mirror_area figures from `signoff sim signoff/pastel_bridge.toml resolution --corner tt` on a patched copy (extracted layout).
 
-## Found on the way
-
-A first placement took the start-up group's supplies and vcm to the bottom edge on their own m3 verticals, which crossed the mirror array over the gate of one M14 unit and left that unit with metal that its partners lack. The group now joins the left channel through the m4 links above the pair.
-
-A stray bracket once broke the call that draws the start-up group. Magic printed "Error parsing" in build/layout/bias.log and still exited with status 0, and the layout rule kept the GDS of the run before, so the build went on with an old layout. After any change to the script, the log must be free of "Error parsing" and the GDS must be new.
-
+A slip in M10 alone does not reach the row. M10 keeps its ratio only if each series device keeps W/L = 0.4, so its smallest gate is W = 0.42 µm over 1.05 µm of length, and that copy read 4.13 mK at tt, with ib_ota1 at 1.48 µA. With W = 0.5 µm and L = 1.25 µm it read 3.56 mK (faults check of `signoff run signoff/pastel_bridge.toml --only spec,faults -j 3`). The stacks hold the mirror's flicker down so well that only a slip in the whole mirror moves the resolution past 5 mK.
