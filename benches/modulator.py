@@ -223,6 +223,7 @@ def block_runs(work, tag, deck_includes, values, loop, temp, core):
     saved = " ".join(f"v({probe})" for probe in probes)
     deck = f"""* block runs for the model
 {deck_includes}
+.options klu
 vdd vdd 0 {{vdd}}
 {chain}
 ir 0 r0 1u
@@ -370,6 +371,7 @@ def gain_runs(work, deck_includes):
     cycles = 80
     deck = f"""* gains and threshold for the model
 {deck_includes}
+.options klu
 vdd vdd 0 {{vdd}}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
 {figures.SENSE_COPY}
@@ -495,8 +497,6 @@ def circuit_run(work, deck_includes, core, run):
 
     deck = f"""* whole circuit, conversion logic through d_cosim
 {deck_includes}
-* KLU solves this circuit faster than the default sparse solver, with the
-* same waveforms to within 10 nV
 .options klu
 vdd vdd 0 {{vdd}}
 
