@@ -6,59 +6,6 @@ box values 0 0 0 0
 set span {}
 source [file join [file dirname [info script]] common.tcl]
 
-# fingers as in common.tcl, except that a unit may give its own length
-# after its width, and the channel verticals are drawn apart
-proc sized_fingers {prefix x0 y0 rows channel} {
-    set y $y0
-    foreach spec $rows {
-        lassign $spec device w l pitch units below above
-        set w [expr {double($w)}]
-        set l [expr {double($l)}]
-        set bulk [expr {[string match *pfet* $device] ? "vdd" : "vss"}]
-        set yc [expr {$y + [llength $below] - 1 + 1.5 + $w / 2}]
-        set tracks {}
-        set n 0
-        foreach net $below {
-            dict set tracks $net [expr {$yc - $w / 2 - 1.5 - $n}]
-            incr n
-        }
-        set n 0
-        foreach net $above {
-            dict set tracks $net [expr {$yc + $w / 2 + 1.5 + $n}]
-            incr n
-        }
-        set k 0
-        foreach u $units {
-            lassign $u s d g wu lu
-            if {$wu eq ""} {set wu $w}
-            if {$lu eq ""} {set lu $l}
-            set x [expr {$x0 + $l / 2 + 2.2 + $k * $pitch}]
-            unit $prefix[format %.0f $y]_$k $device $x $yc $wu $lu [dict get $tracks $s] [dict get $tracks $d] [dict get $tracks $g] [dict get $tracks $bulk]
-            incr k
-        }
-        set xend [expr {$x0 + $l / 2 + 2.2 + $k * $pitch - $l / 2 - 1.9}]
-        tapcol $device $xend $yc $w [dict get $tracks $bulk]
-        if {$bulk eq "vdd"} {
-            rect nwell [expr {$x0 - 0.2}] [expr {$yc - $w / 2 - 0.8}] [expr {$xend + 0.6}] [expr {$yc + $w / 2 + 0.8}]
-        }
-        dict for {net yt} $tracks {
-            set xc [dict get $channel $net]
-            hwire metal2 [expr {min($xc, $x0)}] [expr {max($xc, $xend + 0.2)}] $yt 0.4
-            stack $xc $yt 2 3
-            dict lappend ::span $prefix/$net $yt
-        }
-        set y [expr {$yc + $w / 2 + 1.5 + [llength $above] + 1.0}]
-    }
-    return $y
-}
-
-proc channel_verticals {prefix channel} {
-    foreach key [dict keys $::span $prefix/*] {
-        set ys [dict get $::span $key]
-        vwire metal3 [dict get $channel [lindex [split $key /] 1]] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
-    }
-}
-
 # an m1 point up to m4 and across to the channel vertical of its net
 proc to_channel {prefix channel net x y} {
     stack $x $y 1 4
@@ -133,7 +80,7 @@ set rows {}
 foreach level {3 2 1 0} {
     lappend rows [level_row $level [expr {$level % 3 == 0 ? $order : [lreverse $order]}]]
 }
-set yarray [sized_fingers m $x0 2.0 $rows $channel1]
+set yarray [fingers m $x0 2.0 $rows $channel1]
 
 # rb
 # four 350 um sections of the bridge's n+ poly lying across the array,
@@ -184,7 +131,7 @@ foreach c {2 2 2 2 1 2 2 2 2} {
     lappend pair [dict get {1 {vdd pg pg} 2 {sr ng pg}} $c]
 }
 lappend pair $PX
-sized_fingers m $x0 $yupper [list \
+fingers m $x0 $yupper [list \
     [list sky130_fd_pr__nfet_01v8 2 4 7.8 $units {vss n5 n3 o_ota1} {pg ng sense vcn}] \
     [list sky130_fd_pr__pfet_01v8_lvt 20 4.2 8.0 $pair {vdd sr ng} {pg}]] $channel1
 
@@ -223,7 +170,7 @@ set rows [list \
     [list sky130_fd_pr__pfet_01v8 0.5 20 23.8 [list $PX {vdd su ng} $PX] {vdd su} {ng}] \
     [list sky130_fd_pr__pfet_01v8_lvt 7.5 4.2 8.0 [list $PX {vdd vcn pg} {vdd rg pg 1.25} {vdd rt rg 1.875 4} {rt vcm vcm 5} $PX] \
         {vdd vcn rt} {pg rg vcm}]]
-sized_fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2
+fingers s $x0s [expr {$yupper + 2.0}] $rows $channel2
 
 # r2, 32 segments of 75 um right of the group, its ends on m4 lanes under it
 set r2x [expr {$x0s + 130.0}]
@@ -250,20 +197,7 @@ foreach net {pg ng vcn vss vdd vcm} {
 }
 
 # supply buses under the cell, vss on m4 and vdd on m5
-set xmax [expr {$x0 + 384.0}]
-hwire metal4 0.0 $xmax -3.0 2.0
-hwire metal5 0.0 $xmax -7.0 2.0
-foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
-    stack [dict get $channel1 $net] $y 3 $hi
-    dict lappend span m/$net $y
-}
-
-# ports at the bottom edge
-foreach net {ib_ota1 ib_ota2 ib_comp vcm} {
-    set x [dict get $channel1 $net]
-    dict lappend span m/$net -1.0
-    pin $net metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
-}
+bottom_edge m $channel1 0.0 [expr {$x0 + 384.0}] {ib_ota1 ib_ota2 ib_comp vcm}
 channel_verticals m $channel1
 channel_verticals s $channel2
 
@@ -273,8 +207,6 @@ box values [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$yse
     [format %.3fum [dict get $channel1 sense]] [format %.3fum [expr {$ysense + 2.0}]]
 label sense c metal3
 
-pin vss metal4 0.0 -4.0 1.0 -2.0
-pin vdd metal5 0.0 -8.0 1.6 -6.0
 
 select top cell
 gds write bias.gds

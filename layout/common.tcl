@@ -1,5 +1,6 @@
 # drawing procedures shared by the block scripts; each script sets top to its
 # own cell's name before it places a device
+set fingers_drawn 0
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -44,14 +45,15 @@ proc place {name device x y args} {
 
 # one finger with a tap column on its left. Source and drain leave through li
 # to m1 verticals and the gate through the pad that faces its track, each
-# ending in a via on the m2 track of its net.
-proc unit {name device x y w l ys yd yg yb} {
+# ending in a via on the m2 track of its net. dir -1 draws its mirror image,
+# with the tap column and the source on the right.
+proc unit {name device x y w l ys yd yg yb {dir 1}} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     place $name $device $x $y w $w l $l nf 1 guard 0
     set a [expr {$l / 2 + 0.145}]
     set h [expr {max(0.3, $w - 0.6) / 2}]
-    foreach sign {-1 1} ye [list $ys $yd] {
+    foreach sign [list [expr {-$dir}] $dir] ye [list $ys $yd] {
         set xe [expr {$x + $sign * ($l / 2 + 1.0)}]
         set xi [expr {$x + $sign * $a}]
         rect locali [expr {min($xe + 0.2 * $sign, $xi - 0.085 * $sign)}] [expr {$y - $h}] [expr {max($xe + 0.2 * $sign, $xi - 0.085 * $sign)}] [expr {$y + $h}]
@@ -67,7 +69,7 @@ proc unit {name device x y w l ys yd yg yb} {
     rect metal1 [expr {$x - $gw}] [expr {$bot - 0.4}] [expr {$x + $gw}] $bot
     vwire metal1 $x [expr {$yg > $y ? $top + 0.2 : $bot - 0.2}] $yg 0.4
     stack $x $yg 1 2
-    tapcol $device [expr {$x - $l / 2 - 1.9}] $y $w $yb
+    tapcol $device [expr {$x - $dir * ($l / 2 + 1.9)}] $y $w $yb
 }
 
 proc tapcol {device x y w yb} {
@@ -87,41 +89,50 @@ proc tapcol {device x y w yb} {
     stack $x $yb 1 2
 }
 
+# a row's centre and its tracks, the nets below it counted down from the
+# row and those above it counted up
+proc row_tracks {y w below above} {
+    set yc [expr {$y + [llength $below] - 1 + 1.5 + $w / 2}]
+    set tracks {}
+    set n 0
+    foreach net $below {
+        dict set tracks $net [expr {$yc - $w / 2 - 1.5 - $n}]
+        incr n
+    }
+    set n 0
+    foreach net $above {
+        dict set tracks $net [expr {$yc + $w / 2 + 1.5 + $n}]
+        incr n
+    }
+    return [list $yc $tracks]
+}
+
 # rows of fingers stacked up from y0, each {device w l pitch units below
-# above} with units as {source drain gate ?width?}. A gate net must be in the
-# list above the row. Every track ends on the m3 vertical of its net, at the
-# x that the channel gives.
+# above ?bulk?} with units as {source drain gate ?width? ?length?}; the bulk
+# is the supply of the device's kind unless the row names it. A gate net must
+# be in the list above the row. Every track ends on the m3 vertical of its
+# net, at the x that the channel gives.
 proc fingers {prefix x0 y0 rows channel} {
     set y $y0
-    set r 0
     foreach spec $rows {
-        lassign $spec device w l pitch units below above
+        lassign $spec device w l pitch units below above bulk
         set w [expr {double($w)}]
         set l [expr {double($l)}]
-        set bulk [expr {[string match *pfet* $device] ? "vdd" : "vss"}]
-        set yc [expr {$y + [llength $below] - 1 + 1.5 + $w / 2}]
-        set tracks {}
-        set n 0
-        foreach net $below {
-            dict set tracks $net [expr {$yc - $w / 2 - 1.5 - $n}]
-            incr n
-        }
-        set n 0
-        foreach net $above {
-            dict set tracks $net [expr {$yc + $w / 2 + 1.5 + $n}]
-            incr n
-        }
+        set pmos [string match *pfet* $device]
+        if {$bulk eq ""} {set bulk [expr {$pmos ? "vdd" : "vss"}]}
+        lassign [row_tracks $y $w $below $above] yc tracks
         set k 0
         foreach u $units {
-            lassign $u s d g wu
+            lassign $u s d g wu lu
             if {$wu eq ""} {set wu $w}
+            if {$lu eq ""} {set lu $l}
             set x [expr {$x0 + $l / 2 + 2.2 + $k * $pitch}]
-            unit $prefix${r}_$k $device $x $yc $wu $l [dict get $tracks $s] [dict get $tracks $d] [dict get $tracks $g] [dict get $tracks $bulk]
+            unit $prefix[incr ::fingers_drawn] $device $x $yc $wu $lu [dict get $tracks $s] [dict get $tracks $d] [dict get $tracks $g] [dict get $tracks $bulk]
             incr k
         }
         set xend [expr {$x0 + $l / 2 + 2.2 + $k * $pitch - $l / 2 - 1.9}]
         tapcol $device $xend $yc $w [dict get $tracks $bulk]
-        if {$bulk eq "vdd"} {
+        if {$pmos} {
             rect nwell [expr {$x0 - 0.2}] [expr {$yc - $w / 2 - 0.8}] [expr {$xend + 0.6}] [expr {$yc + $w / 2 + 0.8}]
         }
         dict for {net yt} $tracks {
@@ -131,13 +142,36 @@ proc fingers {prefix x0 y0 rows channel} {
             dict lappend ::span $prefix/$net $yt
         }
         set y [expr {$yc + $w / 2 + 1.5 + [llength $above] + 1.0}]
-        incr r
     }
+    channel_verticals $prefix $channel
+    return $y
+}
+
+# m3 verticals over the whole reach of a group's tracks
+proc channel_verticals {prefix channel} {
     foreach key [dict keys $::span $prefix/*] {
         set ys [dict get $::span $key]
         vwire metal3 [dict get $channel [lindex [split $key /] 1]] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
     }
-    return $y
+}
+
+# vss on m4 and vdd on m5 along the bottom edge from x1 to x2 with their
+# pins at x1, their drops from a group's channel, and the group's ports on m3
+# at the edge
+proc bottom_edge {prefix channel x1 x2 ports} {
+    hwire metal4 $x1 $x2 -3.0 2.0
+    hwire metal5 $x1 $x2 -7.0 2.0
+    foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
+        stack [dict get $channel $net] $y 3 $hi
+        dict lappend ::span $prefix/$net $y
+    }
+    foreach net $ports {
+        set x [dict get $channel $net]
+        dict lappend ::span $prefix/$net -1.0
+        pin $net metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
+    }
+    pin vss metal4 $x1 -4.0 [expr {$x1 + 1.0}] -2.0
+    pin vdd metal5 $x1 -8.0 [expr {$x1 + 1.6}] -6.0
 }
 
 proc pin {name layer x1 y1 x2 y2} {

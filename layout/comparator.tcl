@@ -6,33 +6,6 @@ box values 0 0 0 0
 set span {}
 source [file join [file dirname [info script]] common.tcl]
 
-# one finger drawn as unit draws it (dir 1), or as its mirror image (dir -1)
-# with the tap column and the source on the right
-proc finger {name device x y w l ys yd yg yb dir} {
-    set w [expr {double($w)}]
-    set l [expr {double($l)}]
-    place $name $device $x $y w $w l $l nf 1 guard 0
-    set a [expr {$l / 2 + 0.145}]
-    set h [expr {max(0.3, $w - 0.6) / 2}]
-    foreach sign [list [expr {-$dir}] $dir] ye [list $ys $yd] {
-        set xe [expr {$x + $sign * ($l / 2 + 1.0)}]
-        set xi [expr {$x + $sign * $a}]
-        rect locali [expr {min($xe + 0.2 * $sign, $xi - 0.085 * $sign)}] [expr {$y - $h}] [expr {max($xe + 0.2 * $sign, $xi - 0.085 * $sign)}] [expr {$y + $h}]
-        rect metal1 [expr {$xe - 0.2}] [expr {$y - $h}] [expr {$xe + 0.2}] [expr {$y + $h}]
-        rect mcon [expr {$xe - 0.1}] [expr {$y - $h + 0.05}] [expr {$xe + 0.1}] [expr {$y + $h - 0.05}]
-        vwire metal1 $xe $y $ye 0.4
-        stack $xe $ye 1 2
-    }
-    set gw [expr {max($l, 0.29) / 2}]
-    set top [expr {$y + $w / 2 + 0.22}]
-    set bot [expr {$y - $w / 2 - 0.22}]
-    rect metal1 [expr {$x - $gw}] $top [expr {$x + $gw}] [expr {$top + 0.4}]
-    rect metal1 [expr {$x - $gw}] [expr {$bot - 0.4}] [expr {$x + $gw}] $bot
-    vwire metal1 $x [expr {$yg > $y ? $top + 0.2 : $bot - 0.2}] $yg 0.4
-    stack $x $yg 1 2
-    tapcol $device [expr {$x - $dir * ($l / 2 + 1.9)}] $y $w $yb
-}
-
 # the latch's nets on the right of its axis, for those of the left
 set partner {latm latp latp latm xm xp xp xm a2p a2m a2m a2p latmb latpb latpb latmb outn outp outp outn}
 
@@ -51,18 +24,7 @@ proc latch_row {y device w l pitch units below above} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]
     set bulk [expr {[string match *pfet* $device] ? "vdd" : "vss"}]
-    set yc [expr {$y + [llength $below] - 1 + 1.5 + $w / 2}]
-    set tracks {}
-    set n 0
-    foreach net $below {
-        dict set tracks $net [expr {$yc - $w / 2 - 1.5 - $n}]
-        incr n
-    }
-    set n 0
-    foreach net $above {
-        dict set tracks $net [expr {$yc + $w / 2 + 1.5 + $n}]
-        incr n
-    }
+    lassign [row_tracks $y $w $below $above] yc tracks
     set a [expr {$l / 2 + 1.9}]
     tapcol $device $axis $yc $w [dict get $tracks $bulk]
     set reach {}
@@ -78,8 +40,8 @@ proc latch_row {y device w l pitch units below above} {
         set yd [dict get $tracks $d]
         set yg [dict get $tracks $g]
         set yb [dict get $tracks $bulk]
-        finger $left $device [expr {$axis - $offset}] $yc $wu $l $ys $yd $yg $yb 1
-        finger $right $device [expr {$axis + $offset}] $yc $wu $l $ys $yd $yg $yb -1
+        unit $left $device [expr {$axis - $offset}] $yc $wu $l $ys $yd $yg $yb 1
+        unit $right $device [expr {$axis + $offset}] $yc $wu $l $ys $yd $yg $yb -1
         incr k
     }
     if {$bulk eq "vdd"} {

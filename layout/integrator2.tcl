@@ -6,62 +6,6 @@ box values 0 0 0 0
 set span {}
 source [file join [file dirname [info script]] common.tcl]
 
-# fingers as in common.tcl, except that a row may name the net of its own
-# well or substrate as an eighth item (vdd or vss when it is left out)
-proc well_fingers {prefix x0 y0 rows channel} {
-    set y $y0
-    set r 0
-    foreach spec $rows {
-        lassign $spec device w l pitch units below above bulk
-        set w [expr {double($w)}]
-        set l [expr {double($l)}]
-        set pmos [string match *pfet* $device]
-        if {$bulk eq ""} {set bulk [expr {$pmos ? "vdd" : "vss"}]}
-        set yc [expr {$y + [llength $below] - 1 + 1.5 + $w / 2}]
-        set tracks {}
-        set n 0
-        foreach net $below {
-            dict set tracks $net [expr {$yc - $w / 2 - 1.5 - $n}]
-            incr n
-        }
-        set n 0
-        foreach net $above {
-            dict set tracks $net [expr {$yc + $w / 2 + 1.5 + $n}]
-            incr n
-        }
-        set k 0
-        foreach u $units {
-            lassign $u s d g wu
-            if {$wu eq ""} {set wu $w}
-            set x [expr {$x0 + $l / 2 + 2.2 + $k * $pitch}]
-            unit $prefix${r}_$k $device $x $yc $wu $l [dict get $tracks $s] [dict get $tracks $d] [dict get $tracks $g] [dict get $tracks $bulk]
-            incr k
-        }
-        set xend [expr {$x0 + $l / 2 + 2.2 + $k * $pitch - $l / 2 - 1.9}]
-        tapcol $device $xend $yc $w [dict get $tracks $bulk]
-        if {$pmos} {
-            rect nwell [expr {$x0 - 0.2}] [expr {$yc - $w / 2 - 0.8}] [expr {$xend + 0.6}] [expr {$yc + $w / 2 + 0.8}]
-        }
-        dict for {net yt} $tracks {
-            set xc [dict get $channel $net]
-            hwire metal2 [expr {min($xc, $x0)}] [expr {max($xc, $xend + 0.2)}] $yt 0.4
-            stack $xc $yt 2 3
-            dict lappend ::span $prefix/$net $yt
-        }
-        set y [expr {$yc + $w / 2 + 1.5 + [llength $above] + 1.0}]
-        incr r
-    }
-    channel_verticals $prefix $channel
-    return $y
-}
-
-proc channel_verticals {prefix channel} {
-    foreach key [dict keys $::span $prefix/*] {
-        set ys [dict get $::span $key]
-        vwire metal3 [dict get $channel [lindex [split $key /] 1]] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
-    }
-}
-
 # transistors
 # reset inverter and switches at the bottom, the OTA above. Every net has
 # an m3 vertical in the channel on the left, except reset and reset_b,
@@ -112,7 +56,7 @@ foreach c {C I T P N P N N P T I C} {
 }
 lappend units $PX
 lappend rows [list sky130_fd_pr__pfet_01v8_lvt 4 2 5.8 $units {outp vdd outn tail cmtail} {ib}]
-set rtop [well_fingers o $x0 2.0 $rows $och]
+set rtop [fingers o $x0 2.0 $rows $och]
 
 # integrating capacitors
 # C2n under C2p left of the channel, between two dummy strips, every plate
@@ -263,22 +207,8 @@ foreach net {vgp vgn cp cn} {
 # supply buses under the cell, vss on m4 and vdd on m5
 set xleft [expr {$cx - 24.0}]
 set xright [expr {$xs + 94.0}]
-hwire metal4 $xleft $xright -3.0 2.0
-hwire metal5 $xleft $xright -7.0 2.0
-foreach net {vss vdd} y {-3.0 -7.0} hi {4 5} {
-    stack [dict get $och $net] $y 3 $hi
-    dict lappend span o/$net $y
-}
-
-# ports at the bottom edge
-foreach net {outp outn ib reset} {
-    set x [dict get $och $net]
-    dict lappend span o/$net -1.0
-    pin $net metal3 [expr {$x - 0.2}] -1.4 [expr {$x + 0.2}] -1.0
-}
+bottom_edge o $och $xleft $xright {outp outn ib reset}
 channel_verticals o $och
-pin vss metal4 $xleft -4.0 [expr {$xleft + 1.0}] -2.0
-pin vdd metal5 $xleft -8.0 [expr {$xleft + 1.6}] -6.0
 
 select top cell
 gds write integrator2.gds
