@@ -29,6 +29,7 @@ MODEL_DECISIONS = 16384
 CONVERSIONS = 32
 PAIRS = (0, 1, 2)
 TRIM_TEMPERATURE = 27.0
+MIN_FIXTURE_GAIN = 20.0
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LOGIC_TOP = os.path.join(ROOT, "rtl/pastel_logic.sv")
@@ -377,6 +378,10 @@ xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
 {figures.SENSE_COPY}
 vstep step 0 0
 
+* the first OTA starts near its common mode, so that the operating point found
+* is the one that the integrators run at
+.nodeset v(a1p)={{0.48 * vdd}} v(a1n)={{0.48 * vdd}} v(o1p)={{0.48 * vdd}} v(o1n)={{0.48 * vdd}}
+
 * first OTA about vcm
 b1p s1p 0 v=v(vcm)+v(step)/2
 b1n s1n 0 v=v(vcm)-v(step)/2
@@ -409,26 +414,29 @@ xcomp cp cn eval compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
 save all
-dc vstep -0.01 0.01 0.02
+* each sweep moves out from zero in small steps, because a sweep that starts
+* at its far end can settle on another solution of these fixtures
+dc vstep 0 0.01 0.0025
 let current = {figures.reference_current("ib_ota1", "xbias")}
 let reference = current[0]
 echo "reference = $&reference"
-let out1 = v(o1p) - v(o1n)
-let in1 = v(a1p) - v(a1n)
-let out2 = v(o2p) - v(o2n)
-let in2 = v(a2p) - v(a2n)
-let out1_low = out1[0]
-let out1_high = out1[1]
-let in1_low = in1[0]
-let in1_high = in1[1]
-let out2_low = out2[0]
-let out2_high = out2[1]
-let in2_low = in2[0]
-let in2_high = in2[1]
-echo "out1 = $&out1_low $&out1_high"
-echo "in1 = $&in1_low $&in1_high"
-echo "out2 = $&out2_low $&out2_high"
-echo "in2 = $&in2_low $&in2_high"
+let out1 = v(o1p)[4] - v(o1n)[4]
+let in1 = v(a1p)[4] - v(a1n)[4]
+let out2 = v(o2p)[4] - v(o2n)[4]
+let in2 = v(a2p)[4] - v(a2n)[4]
+echo "out1_high = $&out1"
+echo "in1_high = $&in1"
+echo "out2_high = $&out2"
+echo "in2_high = $&in2"
+dc vstep 0 -0.01 -0.0025
+let out1 = v(o1p)[4] - v(o1n)[4]
+let in1 = v(a1p)[4] - v(a1n)[4]
+let out2 = v(o2p)[4] - v(o2n)[4]
+let in2 = v(a2p)[4] - v(a2n)[4]
+echo "out1_low = $&out1"
+echo "in1_low = $&in1"
+echo "out2_low = $&out2"
+echo "in2_low = $&in2"
 save v(ramp) v(eval) v(compp) v(compn)
 tran 2n {cycles + 2}u 0 5n
 wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
@@ -440,15 +448,17 @@ wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
     text = ngspice(path, os.path.join(work, "gains.log"))
 
     def pair(name):
-        for line in text.split("\n"):
-            words = line.split()
-            if len(words) == 4 and words[0] == name and words[1] == "=":
-                return [float(words[2]), float(words[3])]
-        raise MeasureError(f"no {name} printed")
+        return [figures.read_figure(text, f"{name}_low"), figures.read_figure(text, f"{name}_high")]
 
     figures.check_bias(figures.read_figure(text, "reference") * 1e6)
     gain_first = blockfit.gain(pair("out1"), pair("in1"))
     gain_second = blockfit.gain(pair("out2"), pair("in2"))
+
+    # A fixture can settle where the first OTA's pair is off, its inputs held
+    # high by gate current through the 100 Mohm resistors, and show a gain
+    # near one. A working OTA shows well over a hundred.
+    if min(gain_first, gain_second) < MIN_FIXTURE_GAIN:
+        raise MeasureError(f"a gain fixture settled with no gain ({gain_first:.3g}, {gain_second:.3g})")
 
     # one decision a cycle, read just before eval falls; a level so close to the
     # threshold that the latch has not decided by then tells nothing and is left out

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Mean and standard deviation of a bench's figures over the mismatch samples
-of one `signoff sim` run: python3 measure/spread.py FOLDER BENCH COUNT NAME..."""
+of one `signoff sim` run: python3 measure/spread.py FOLDER BENCH COUNT NAME...
+
+A sample whose bench failed prints no figures. It is listed by number and
+left out, and more than a tenth of them failed fails the whole."""
 
 import glob
 import math
@@ -12,6 +15,10 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure import figures  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
+
+
+# what a bench script prints when it stops on an error
+FAILED = re.compile(r"^\S.* failed: ", re.MULTILINE)
 
 
 def sample_logs(folder, bench, count):
@@ -36,9 +43,15 @@ def main():
         raise MeasureError("usage: spread.py FOLDER BENCH COUNT NAME...")
     folder, bench, count, names = sys.argv[1], sys.argv[2], int(sys.argv[3]), sys.argv[4:]
     texts = [open(log).read() for log in sample_logs(folder, bench, count)]
-    print(f"{bench}: {count} samples in {folder}")
+    failed = [number for number, text in enumerate(texts, 1) if FAILED.search(text)]
+    if len(failed) * 10 > count:
+        raise MeasureError(f"samples {failed} failed, more than a tenth of {count}")
+    kept = [text for number, text in enumerate(texts, 1) if number not in failed]
+    print(f"{bench}: {len(kept)} of {count} samples in {folder}")
+    for number in failed:
+        print(f"failed: sample {number}")
     for name in names:
-        mean, deviation = spread([figures.read_figure(text, name) for text in texts])
+        mean, deviation = spread([figures.read_figure(text, name) for text in kept])
         print(f"{name}_mean = {mean:.6g}")
         print(f"{name}_std = {deviation:.6g}")
 

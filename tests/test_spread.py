@@ -56,3 +56,30 @@ def test_garbled_figure_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "measure/spread.py"), str(tmp_path), "offsets", "2",
                              "offset_first_uv"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def write_samples(folder, texts):
+    for number, text in enumerate(texts, 1):
+        log = folder / "spec" / "offsets" / f"tt_sample_{number}" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+
+
+def run_on(folder, count):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "measure/spread.py"), str(folder), "offsets", str(count),
+                           "offset_first_uv"], capture_output=True, text=True)
+
+
+def test_failed_sample_is_listed_and_left_out(tmp_path):
+    texts = [f"offset_first_uv = {value}\n" for value in (100, 300, 200, 100, 300, 200, 100, 300, 200, 100, 300)]
+    texts[4] = "modulator bench failed: a gain fixture settled with no gain\n"
+    write_samples(tmp_path, texts)
+    result = run_on(tmp_path, 11)
+    assert result.returncode == 0
+    assert "failed: sample 5" in result.stdout and "10 of 11 samples" in result.stdout
+    assert "offset_first_uv_mean = 190" in result.stdout
+
+
+def test_many_failed_samples_fail(tmp_path):
+    write_samples(tmp_path, ["offset_first_uv = 1\n", "ota bench failed: x\n", "offset_first_uv = 2\n"])
+    assert run_on(tmp_path, 3).returncode != 0
