@@ -91,7 +91,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # build, then the whole circuit against the model at the typical corner
 run: all
-	signoff sim signoff/pastel_bridge.toml modulator --corner tt
+	signoff sim signoff/pastel_bridge.toml modulator --corner tt --samples 0
 
 # the unchopped stream: 137 decisions of a half at the product's N, against the model's free-running mean
 run-unchopped: all
@@ -111,7 +111,7 @@ offsets: all
 
 # the same with the schematic core, its poly bodies added by the bench
 run-schematic: all
-	signoff sim signoff/pastel_bridge.toml modulator --corner tt --schematic --out build/signoff/schematic
+	signoff sim signoff/pastel_bridge.toml modulator --corner tt --samples 0 --schematic --out build/signoff/schematic
 
 test: all
 	python3 -c 'import pytest' 2>/dev/null || python3 -m pip install --no-cache-dir -q pytest

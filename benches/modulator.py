@@ -372,7 +372,10 @@ def gain_runs(work, deck_includes):
     cycles = 80
     deck = f"""* gains and threshold for the model
 {deck_includes}
-.options klu
+* a sweep step needs more Newton iterations than the default 50 from the
+* step before; short of them, every step starts the operating point afresh and
+* can land where the first OTA is off (seen at ss_cold under signoff's settings)
+.options klu itl2=500
 vdd vdd 0 {{vdd}}
 xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
 {figures.SENSE_COPY}
