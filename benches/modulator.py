@@ -287,7 +287,7 @@ echo "c_int = $&c_int"
 echo "c_2 = $&c_2"
 
 save {saved}
-tran 1n {16 * PERIOD} 0 2n
+tran 1n {16 * PERIOD} 0 5n
 wrdata {work}/core_{tag}.txt {saved}
 .endc
 .end
@@ -368,9 +368,12 @@ def gain_runs(work, deck_includes):
     schematic ones: extraction adds only capacitance, which no DC gain sees.
     The feedback resistors are 100 Mohm, so that they load the outputs far less
     than the first OTA's 2 Mohm common-mode sense does; in the integrators no
-    resistor loads either output at DC."""
+    resistor loads either output at DC. The comparator's ramp runs in a deck of
+    its own, about the second OTA's output common mode from the gains run,
+    because a transient of the OTA fixtures beside it took twice as long and
+    told nothing more: they sit at DC throughout."""
     cycles = 80
-    deck = f"""* gains and threshold for the model
+    deck = f"""* gains for the model
 {deck_includes}
 * a sweep step needs more Newton iterations than the default 50 from the
 * step before; short of them, every step starts the operating point afresh and
@@ -402,18 +405,6 @@ r2in s2n a2n 10meg
 r2fp o2n a2p 100meg
 r2fn o2p a2n 100meg
 xota2 a2p a2n o2p o2n o2p o2n ib_ota2 vdd 0 ota_miller
-
-* comparator about the second OTA's output common mode, -40 to 40 mV over {cycles}
-* decisions, wide enough for a mismatch sample's own offset (one of the drawn
-* comparator's three fixed-seed samples lies beyond 15 mV)
-vramp ramp 0 pwl(0 -40m 1u -40m {cycles + 1}u 40m)
-bcp cip 0 v=(v(o2p)+v(o2n))/2+v(ramp)/2
-bcn cin 0 v=(v(o2p)+v(o2n))/2-v(ramp)/2
-rcp cip cp 10k
-rcn cin cn 10k
-veval eval_src 0 pulse(0 {{vdd}} 1.1u 0.2n 0.2n 250n 1u)
-reval eval_src eval 100
-xcomp cp cn eval compp compn ib_comp vdd 0 comparator
 .control
 set wr_singlescale
 save all
@@ -423,6 +414,8 @@ dc vstep 0 0.01 0.0025
 let current = {figures.reference_current("ib_ota1", "xbias")}
 let reference = current[0]
 echo "reference = $&reference"
+let common = (v(o2p)[0] + v(o2n)[0]) / 2
+echo "common_second = $&common"
 let out1 = v(o1p)[4] - v(o1n)[4]
 let in1 = v(a1p)[4] - v(a1n)[4]
 let out2 = v(o2p)[4] - v(o2n)[4]
@@ -440,9 +433,6 @@ echo "out1_low = $&out1"
 echo "in1_low = $&in1"
 echo "out2_low = $&out2"
 echo "in2_low = $&in2"
-save v(ramp) v(eval) v(compp) v(compn)
-tran 2n {cycles + 2}u 0 5n
-wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
 .endc
 .end
 """
@@ -462,6 +452,37 @@ wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
     # near one. A working OTA shows well over a hundred.
     if min(gain_first, gain_second) < MIN_FIXTURE_GAIN:
         raise MeasureError(f"a gain fixture settled with no gain ({gain_first:.3g}, {gain_second:.3g})")
+
+    common = figures.read_figure(text, "common_second")
+    deck = f"""* comparator threshold for the model
+{deck_includes}
+.options klu
+vdd vdd 0 {{vdd}}
+xbias ib_ota1 ib_ota2 ib_comp vcm vdd 0 bias
+
+* comparator about the second OTA's output common mode at zero input
+* ({common:.6g} V from the gains run), -40 to 40 mV over {cycles} decisions, wide
+* enough for a mismatch sample's own offset (one of the drawn comparator's three
+* fixed-seed samples lies beyond 15 mV)
+vramp ramp 0 pwl(0 -40m 1u -40m {cycles + 1}u 40m)
+bcp cip 0 v={common:.9g}+v(ramp)/2
+bcn cin 0 v={common:.9g}-v(ramp)/2
+rcp cip cp 10k
+rcn cin cn 10k
+veval eval_src 0 pulse(0 {{vdd}} 1.1u 0.2n 0.2n 250n 1u)
+reval eval_src eval 100
+xcomp cp cn eval compp compn ib_comp vdd 0 comparator
+.control
+set wr_singlescale
+save v(ramp) v(eval) v(compp) v(compn)
+tran 2n {cycles + 2}u 0 5n
+wrdata {work}/threshold.txt v(ramp) v(eval) v(compp) v(compn)
+.endc
+.end
+"""
+    path = os.path.join(work, "threshold.sp")
+    open(path, "w").write(deck)
+    ngspice(path, os.path.join(work, "threshold.log"))
 
     # one decision a cycle, read just before eval falls; a level so close to the
     # threshold that the latch has not decided by then tells nothing and is left out

@@ -8,6 +8,9 @@ first-integrator reset from a charged start, against one from zero
 * default tolerance, so the four sensors run side by side in one transient and
 * their differences see the same time steps
 .option reltol=1e-4
+* KLU gives the same residues at tt in a sixth less time (the note on the
+* first integrator's reset)
+.option klu
 vdd vdd 0 {vdd}
 
 * reset_periods is the control's ResetPeriods
@@ -81,7 +84,7 @@ save v(reset_positive) v(reset_negative) v(reset_zero) v(reset_injection)
 + v(xpositive.out1p) v(xpositive.out1n) v(xnegative.out1p) v(xnegative.out1n)
 + v(xzero.out1p) v(xzero.out1n) v(xinjection.out1p) v(xinjection.out1n)
 + v(xzero.ib_ota1) v(xzero.xbias.sense) v(sense_copy)
-tran 1n $&stop 0 2n
+tran 1n $&stop 0 5n
 
 let reference_now = (v(xzero.ib_ota1) - v(xzero.xbias.sense)) / v(sense_copy)
 meas tran ib_ota1_ua find reference_now at=$&release

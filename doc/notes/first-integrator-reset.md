@@ -82,3 +82,16 @@ corner, with other settings (ngspice alone on the deck that signoff wrote in the
 The residue moves by about 2 µV between settings and not in order of their precision, which is the
 reading's numerical floor, a tenth of the limit. The deck now runs at 1e-4 with a largest step of 2 ns.
 
+With every block drawn and extracted, the tt run at 1e-4 and 2 ns took 5.3 min of CPU in a clean-clone CI
+run and 264 s alone with KLU, which gave the same residues to 0.001 uV as the default solver. Runs of the
+tt deck of that CI run (2026-12-21), alone, with KLU:
+
+| reltol | largest step | residue_uv | run time |
+|---|---|---|---|
+| 1e-4 | 2 ns | 3.664 | 264 s |
+| 1e-4 | 5 ns | 3.699 | 121 s |
+| 1e-3 | 2 ns | 0.989 | 177 s |
+
+A relative tolerance of 1e-3 moves the residue by 2.7 uV, and a largest step of 5 ns by 0.04 uV. The deck
+now runs at 1e-4 with a largest step of 5 ns, on KLU.
+

@@ -9,3 +9,9 @@ Each sweep's first point is solved without a starting solution, and the fixture,
 ## Fix
 
 The first OTA's inputs and outputs get a nodeset at 0.48 vdd, its common mode, and each sweep moves out from zero to +10 mV and to -10 mV in steps of 2.5 mV. Sample 5 then gives -95.5 and +92.3 mV at the two ends. Sample 6 still settles where the pair is off, at both ends and at zero, with its inputs at 1.32 V: gate current through the fixture's 10 and 100 Mohm holds them there. In the circuit the virtual grounds see the bridge and the vcm resistors, and no such state exists. A fixture that shows a gain under 20 now stops the bench, and `make offsets` lists such a sample and leaves it out of the spread.
+
+## Again at ss_cold, under signoff's settings
+
+A clean-clone `.ci/run` then stopped at ss_cold: the sweep to +10 mV settled with the pair off (gains 20.7 and 11.2), and the sweep to -10 mV was sound. Run by hand with the same deck and ngspice's defaults it was sound too; with the `.spiceinit` that signoff writes for its runs it failed again, so the run settings decided it. Printing every step showed the cause: from each step, ngspice's Newton iteration ran out of its 50 iterations (itl2) before converging, so every step restarted the operating point with gmin and source stepping, and two of the five steps landed where the pair is off. The fixture's loop gain of about 160 and the 100 Mohm feedback make each step slow to converge from the step before.
+
+The gains deck now allows 500 iterations a step (`.options itl2=500`). Each sweep then continues from the step before, and only each analysis's first point starts afresh, from the nodeset. Run with signoff's settings on the decks of all five corners and three mismatch samples of that CI run, each gave a first-OTA gain of 150 or more across the two ends (decks in build/signoff/pastel_bridge/spec/modulator/, 2026-12-21).
