@@ -245,10 +245,11 @@ The reading follows omega R C, so the clock's frequency enters exactly as the re
 per ppm at tt (bench ``sensitivity``, model with the corner's block runs at +-100 ppm), close to
 1 / alpha. A fixed error of the clock is removed by the trim with the rest of the offset, as long as
 the clock that runs in use is the one that ran at trim; a clock from an on-chip RC oscillator of
-+-1 % would move the reading by +-11 K. The supply moves the reading by -1.47 K per volt (the same
-bench, with block runs at 1.62 and 1.98 V), mostly through the bridge drivers' resistance, 238 ohm at
-1.62 V against 196 ohm at 1.98 V, which adds to R. The noise limits above each keep the reading's
-noise in 10 Hz within 0.5 mK, which adds less than 0.1 mK to the 1.71 mK of the readout in quadrature.
++-1 % would move the reading by +-11 K. The supply moves the reading by -1.49 K per volt (the same
+bench, with block runs at 1.62 and 1.98 V; the clean-clone run's block benches), mostly through the
+bridge drivers' resistance, 239 ohm at 1.62 V against 196 ohm at 1.98 V, which adds to R. The noise
+limits above each keep the reading's noise in 10 Hz within 0.5 mK, which adds about 0.1 mK to the
+1.16 mK of the readout in quadrature.
 
 The jitter limit follows Luo, Section 3.4 (Eq. 3.17 to 3.21), with this design's figures. The
 fundamental's phase moves by 0.829 alpha = 7.39e-4 radian per kelvin, so 0.3 mK is 2.2e-7 radian.
@@ -261,56 +262,62 @@ master's), the 8 MHz clock itself must hold about 6 ps rms.
 Performance
 -----------
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run` on
-`signoff/pastel_bridge.toml`, its reports and the benches' logs), unless its line names another run.
-"Extracted" means that the drawn core was simulated from its extraction with the poly bodies, the
-other blocks from their schematics; signoff labels every row of this kind of configuration "on the
-schematic".
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-21 (commit 1dce247, `signoff run`
+on `signoff/pastel_bridge.toml`, its reports and the benches' logs), unless its line names another
+run. "Extracted" means that the drawn core, bias, second integrator and comparator were simulated from
+their extractions, the core with its poly bodies; signoff labels every row of this kind of
+configuration "met" or "on the schematic". The curves in this datasheet are drawn by ``doc/plots.py``
+(``make plots``) from that run's bench outputs, and the layout pictures by ``make picture`` from its GDS.
 
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | Row                    | Limit      | tt      | ss_cold | ss_hot  | ff_cold | ff_hot  | From      |
 +========================+============+=========+=========+=========+=========+=========+===========+
-| decisions_tt: decoded  | +-0.025    | +0.0048 |         |         |         |         | extracted |
+| decisions_tt: decoded  | +-0.025    | +0.0034 |         |         |         |         | extracted |
 | mean of one chopped    |            |         |         |         |         |         | and model |
 | conversion (2 x 64)    |            |         |         |         |         |         |           |
 | minus the model's on   |            |         |         |         |         |         |           |
 | the same sequence      |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| decisions: the same    | +-0.04     | +0.0048 | +0.0053 | +0.0007 | +0.0046 | +0.0031 | extracted |
+| decisions: the same    | +-0.04     | +0.0034 | +0.0053 | +0.0019 | +0.0046 | +0.0034 | extracted |
 |                        |            |         |         |         |         |         | and model |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| decisions_mismatch:    | +-0.04     | +0.0007, +0.0034, +0.0060 (three samples)       | extracted |
+| decisions_mismatch:    | +-0.04     | 0.0000, +0.0046, +0.0026 (three samples)        | extracted |
 | the same, fixed seeds  |            |                                                 | and model |
++------------------------+------------+---------+---------+---------+---------+---------+-----------+
+| bitstream_range_       | 0.18 to    | 0.5070, 0.5035, 0.5038 (three samples)          | model,    |
+| mismatch: the model's  | 0.82       |                                                 | each      |
+| mean in the product's  |            |                                                 | sample's  |
+| conversions (project's |            |                                                 | block     |
+| row)                   |            |                                                 | runs      |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 | readout_noise: readout | <= 1       | 0.601   |         |         |         |         | schematic |
 | over the bridge's      |            |         |         |         |         |         | .noise    |
 | thermal noise, 1 kHz   |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| resolution, 10 Hz      | <= 5 mK    | 1.71 mK |         |         |         |         | model and |
+| resolution, 10 Hz      | <= 5 mK    | 1.16 mK |         |         |         |         | model and |
 | sinc2, chopped         |            |         |         |         |         |         | schematic |
-| (stretch 2 mK)         |            |         |         |         |         |         |           |
-|                        |            |         |         |         |         |         | .noise    |
+| (stretch 2 mK)         |            |         |         |         |         |         | .noise    |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| power at 1.8 V, logic  | <= 120 uW  | 109.3   |         |         |         |         | extracted |
+| power at 1.8 V, logic  | <= 120 uW  | 109.9   |         |         |         |         | extracted |
 | as kit cells (stretch  |            | uW      |         |         |         |         |           |
 | 60 uW)                 |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_int1, first         | >= 55 deg  | 80.7    | 81.0    | 80.6    | 80.7    | 80.3    | extracted |
+| pm_int1, first         | >= 55 deg  | 80.3    | 80.6    | 80.3    | 80.3    | 79.9    | extracted |
 | integrator             |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_cm1, its common     | >= 45 deg  | 55.8    | 60.2    | 60.5    | 51.9    | 52.4    | extracted |
+| pm_cm1, its common     | >= 45 deg  | 56.0    | 60.6    | 60.9    | 52.1    | 52.7    | extracted |
 | mode                   |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_int2, second        | >= 45 deg  | 68.9    | 71.9    | 69.0    | 68.0    | 65.7    | extracted |
+| pm_int2, second        | >= 45 deg  | 74.2    | 82.1    | 78.3    | 70.0    | 67.5    | extracted |
 | integrator             |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| pm_cm2, its common     | >= 45 deg  | 90.6    | 87.7    | 87.8    | 92.1    | 91.9    | extracted |
+| pm_cm2, its common     | >= 45 deg  | 109.7   | 102.0   | 103.2   | 114.1   | 114.5   | extracted |
 | mode                   |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| startup: bias within   | <= 20 us   | 0       | 0       | 0       | 0       | 0       | extracted |
+| startup: bias within   | <= 20 us   | 0       | 4.11    | 0       | 0       | 2.19    | extracted |
 | 5 % after a 10 us ramp |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
-| reset_residue, first   | <= 20 uV   | 3.7     | 5.1     | 10.1    | 2.0     | 3.5     | extracted |
+| reset_residue, first   | <= 20 uV   | 3.7     | 4.9     | 7.3     | 3.4     | 6.5     | extracted |
 | integrator after one   |            |         |         |         |         |         |           |
 | reset (project's row)  |            |         |         |         |         |         |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
@@ -328,11 +335,14 @@ schematic".
 | derate                 |            |                                                 |           |
 +------------------------+------------+---------+---------+---------+---------+---------+-----------+
 
-The stretch rows are printed and gate nothing: the resolution of 1.71 mK meets 2 mK, and the power of
-109.3 uW misses 60 uW. The pair at each corner is the one that the model's mean at 27 C puts nearest
+The stretch rows are printed and gate nothing: the resolution of 1.16 mK meets 2 mK, and the power of
+109.9 uW misses 60 uW. The pair at each corner is the one that the model's mean at 27 C puts nearest
 0.5 (pair 0 at ff_cold and ff_hot, 2 at ss_cold and ss_hot, 1 at tt), and the decoded means are 0.511
-(tt), 0.246 (ss_cold), 0.353 (ss_hot), 0.681 (ff_cold) and 0.777 (ff_hot) on transistors. The drawn core's own configuration (`signoff/core.toml`) passes DRC, LVS and
-its extraction in the same run, with pm_int1 as above.
+(tt), 0.246 (ss_cold), 0.354 (ss_hot), 0.681 (ff_cold) and 0.777 (ff_hot) on transistors. Each drawn
+block's own configuration passes DRC, LVS and its extraction in the same run, with its row on that
+block alone: pm_int1 79.8 to 80.5 deg (`signoff/core.toml`), startup 0 to 4.0 us (`signoff/bias.toml`),
+pm_int2 67.9 to 82.3 deg (`signoff/integrator2.toml`) and the comparator's decision at 1 mV
+differential in 6.8 to 8.7 ns against 240 ns (`signoff/comparator.toml`, the project's own row).
 
 Transfer function
 -----------------
@@ -405,11 +415,11 @@ block runs (modulator bench, clean-clone run):
 | Corner  | pair | mu at -20 C | mu at 25 C  | mu at 85 C  | slope, per K       | transistors at the  |
 |         |      |             |             |             | (-20 to 85 C)      | corner's own temp.  |
 +=========+======+=============+=============+=============+====================+=====================+
-| tt      | 1    | 0.456       | 0.500       | 0.561       | 9.6e-4 to 1.03e-3  | 0.511 at 27 C       |
+| tt      | 1    | 0.458       | 0.502       | 0.563       | 9.6e-4 to 1.03e-3  | 0.511 at 27 C       |
 +---------+------+-------------+-------------+-------------+--------------------+---------------------+
 | ss_cold | 2    | 0.241       | 0.287       | 0.351       | 1.03e-3 to 1.08e-3 | 0.246 at -20 C      |
 +---------+------+-------------+-------------+-------------+--------------------+---------------------+
-| ss_hot  | 2    | 0.240       | 0.286       | 0.350       | 1.02e-3 to 1.08e-3 | 0.353 at 85 C       |
+| ss_hot  | 2    | 0.240       | 0.286       | 0.350       | 1.02e-3 to 1.08e-3 | 0.354 at 85 C       |
 +---------+------+-------------+-------------+-------------+--------------------+---------------------+
 | ff_cold | 0    | 0.670       | 0.710       | 0.766       | 8.6e-4 to 9.6e-4   | 0.681 at -20 C      |
 +---------+------+-------------+-------------+-------------+--------------------+---------------------+
@@ -467,11 +477,11 @@ beside it.
 +-------------------------------------------------------------+-----------+-----------+
 | vcm resistors                                               | 0.20      | 0.17      |
 +-------------------------------------------------------------+-----------+-----------+
-| tail current through the loading, from the bias cell        | 1.35      | 1.34      |
+| tail current through the loading, from the bias cell        | 0.48      | 0.48      |
 +-------------------------------------------------------------+-----------+-----------+
 | tail current through the loading, from the tail devices     | 0.31      | 0.31      |
 +-------------------------------------------------------------+-----------+-----------+
-| total, root sum of squares (row 5 mK, stretch 2 mK)         | 1.71      | 4.00      |
+| total, root sum of squares (row 5 mK, stretch 2 mK)         | 1.16      | 3.80      |
 +-------------------------------------------------------------+-----------+-----------+
 
 .. image:: figures/resolution_spectrum.png
@@ -480,15 +490,18 @@ The curves are the sources' densities at the integrator, referred to temperature
 transfer; the flicker that chopping leaves is what each density holds near the odd harmonics of
 122 Hz.
 
-Chopping leaves the tail current's flicker as the largest line: the bias cell's mirrors and the first
-OTA's tail mirror set it, and chopping cannot reach it. The first OTA's loads and pair, 518 nV/sqrt(Hz)
-at 1 Hz together, drop from 3.67 to 0.74 mK.
+The figures are those of the clean-clone run (bench ``resolution`` at tt). The tail current's two
+lines, which chopping cannot reach, come to 0.57 mK together, against 1.38 mK before the bias's mirrors
+were made of stacks of long devices (the note on the bias's tail-current flicker): its flicker, 10.9 ppm
+per root hertz at 1 Hz in the tail current (``tail_bias_1hz_ppm``), falls with channel length. The
+bridge's own thermal noise is now the largest line, and the first OTA's loads and pair, 518 nV/sqrt(Hz)
+at 1 Hz together, drop from 3.67 to 0.74 mK through chopping.
 
 A seeded time-domain run of the chopped model cross-checks the integral. The spectra, as one
 equivalent current a drive period with the tail current's share turned over in every second half,
 drive the model through 128 conversions at N = 2048 (1.05 s), each half restarting from what the
 reset bench's runs at tt leave (4.0e-6 of the last state and a fixed -31.6 uV), and the codes pass
-through the same sinc2 filter. Their rms is 1.37 mK against 1.34 mK for the integral above one over the
+through the same sinc2 filter. Their rms is 1.18 mK against 1.04 mK for the integral above one over the
 record's length (0.95 Hz). Without noise every conversion from reset gives the same code, so the incremental
 decimation's quantization and residual are a fixed error, part of the code's offset given above, not
 noise.
@@ -509,22 +522,51 @@ and stays below 2e-5.
 | Run          | first OTA (uV) | unchopped,    | unchopped,  | chopped, in     | comparator (mV)     |
 |              |                | in mean       | in kelvin   | kelvin          |                     |
 +==============+================+===============+=============+=================+=====================+
-| tt           | +18.9          | -0.000055     | -0.055      | under 0.001     | -0.25               |
+| tt           | -1.4           | +0.000004     | +0.004      | under 0.001     | +1.10               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| ss_cold      | -4.8           | +0.000017     | +0.017      | under 0.001     | -0.56               |
+| ss_cold      | -2.8           | +0.000010     | +0.010      | under 0.001     | -0.40               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| ss_hot       | -4.0           | +0.000015     | +0.014      | under 0.001     | -0.25               |
+| ss_hot       | +2.0           | -0.000008     | -0.007      | under 0.001     | +0.10               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| ff_cold      | +1.8           | -0.000004     | -0.005      | under 0.001     | +1.31               |
+| ff_cold      | +2.0           | -0.000004     | -0.005      | under 0.001     | +0.10               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| ff_hot       | -3.6           | +0.000008     | +0.009      | under 0.001     | +0.06               |
+| ff_hot       | -3.3           | +0.000007     | +0.008      | under 0.001     | +0.10               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| tt, sample 1 | -352.8         | +0.00103      | +1.04       | under 0.001     | +10.38              |
+| tt, sample 1 | -334.8         | +0.00098      | +0.98       | under 0.001     | +15.60              |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| tt, sample 2 | +779.1         | -0.00228      | -2.29       | under 0.001     | +7.56               |
+| tt, sample 2 | -238.5         | +0.00070      | +0.70       | under 0.001     | -13.40              |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
-| tt, sample 3 | -107.2         | +0.00031      | +0.31       | under 0.001     | +6.00               |
+| tt, sample 3 | -575.4         | +0.00168      | +1.69       | under 0.001     | +9.10               |
 +--------------+----------------+---------------+-------------+-----------------+---------------------+
+
+The figures above are those of the clean-clone run's whole-circuit runs (bench ``modulator``). The
+comparator's threshold is read at the centre of the band of levels on the gains run's 1 mV a decision
+ramp within which it answers both ways, so it falls on a 0.5 mV grid.
+
+Over 30 fixed-seed mismatch samples at tt (``make offsets``: the modulator bench's block runs of each
+sample, without its transistor run, turned into mean and kelvin by the model; run on commit 1dce247 after
+the clean-clone CI run, with ``-j 6``), the offsets before trim are:
+
++---------------------------------------------+--------------+--------------------+
+| Figure                                      | mean         | standard deviation |
++=============================================+==============+====================+
+| first OTA's offset, block run (uV)          | +75          | 584                |
++---------------------------------------------+--------------+--------------------+
+| comparator's threshold (mV)                 | +3.5         | 11.1               |
++---------------------------------------------+--------------+--------------------+
+| unchopped, in mean                          | -0.00022     | 0.0017             |
++---------------------------------------------+--------------+--------------------+
+| unchopped, in kelvin                        | -0.22        | 1.72               |
++---------------------------------------------+--------------+--------------------+
+| chopped, in mean                            | -7e-8        | 2.5e-7             |
++---------------------------------------------+--------------+--------------------+
+| chopped, in kelvin                          | -0.0001      | 0.0003             |
++---------------------------------------------+--------------+--------------------+
+
+Every sample's gain fixtures settled with gain, and none was left out. The first OTA's offset here is the
+block run's, with dem held, which also carries what the whole-circuit run's chopped reading leaves out;
+the samples' extremes are -984 and +1181 uV. Chopped, every sample's offset moves the mean by at most
+1e-6, four code steps of N = 2048, or 1 mK, at the resolution of the model's long record.
 
 A baseband voltage at the virtual grounds reaches the integrator through the bridge's chopped
 conductance (6.9 uS at tt) and the vcm resistors, so 1 mV of first-OTA offset moves the unchopped
@@ -534,12 +576,11 @@ it to within the difference of the drive's two edges. The chopped column is at t
 run, so the model's long record resolves it no further than a code step. The first OTA's DC gain,
 155 to 181 over the corners with its 2 Mohm common-mode sense on the outputs, lets its output state
 leak through the same path; the model carries it as a leak of the first integrator, and it doubles the
-code's fixed offset from the incremental weights, to 2.2e-4 at tt. The second OTA's gain is 1440 to
-1920.
+code's fixed offset from the incremental weights, to 2.2e-4 at tt. The second OTA's gain is 1450 to
+1930.
 
-The mismatch samples' offsets are three fixed-seed draws, not a distribution. The figures of the
-corners are smaller than before chopping was added (-31 to +30 uV then), because the reading now leaves
-out the share of the virtual grounds' mean that follows the drive.
+The figures of the corners are smaller than before chopping was added (-31 to +30 uV then), because
+the reading now leaves out the share of the virtual grounds' mean that follows the drive.
 
 Power and area
 --------------
@@ -549,8 +590,12 @@ with the conversion logic co-simulated through d_cosim, over four drive periods,
 cells from Yosys in a run of its own, clocked alike, loaded by the same buffers and fed by a comparator
 stand-in of kit cells, over two decision periods. The logic's four thousand kit transistors made a
 single run of both take 37 minutes; it gave 109.37 uW against the two runs' 109.32 uW (the note on the
-decimator's power). The blocks' own shares come from their block benches at tt: the first OTA from
-bench `ota1` (schematic with the poly bodies), the others from the block benches that CI runs.
+decimator's power). The blocks' own shares come from their block benches at tt in the same clean-clone
+run, on the netlists that its configuration gives them (the drawn bias and comparator extracted, the
+Miller OTA on its schematic inside the drawn second integrator), and the first OTA's from bench
+``ota1`` at tt, run on the same commit after CI with
+``signoff sim signoff/pastel_bridge.toml ota1 --corner tt``, on the schematic with the core's poly
+bodies.
 
 +------------------------------------------------------------+-----------+
 | Block                                                      | uW at tt  |
@@ -559,26 +604,44 @@ bench `ota1` (schematic with the poly bodies), the others from the block benches
 +------------------------------------------------------------+-----------+
 | second integrator's Miller OTA                             | 9.1       |
 +------------------------------------------------------------+-----------+
-| bias, start-up and vcm replica                             | 6.8       |
+| bias, start-up and vcm replica                             | 7.4       |
 +------------------------------------------------------------+-----------+
-| comparator                                                 | 3.6       |
+| comparator                                                 | 3.7       |
 +------------------------------------------------------------+-----------+
-| bridge and its drivers, switch drivers and buffers, the    | 12.6      |
+| bridge and its drivers, switch drivers and buffers, the    | 12.5      |
 | rest of the circuit's figure                               |           |
 +------------------------------------------------------------+-----------+
 | conversion logic, control and decimator, kit cells         | 4.3       |
 +------------------------------------------------------------+-----------+
-| total (power row)                                          | 109.3     |
+| total (power row)                                          | 109.9     |
 +------------------------------------------------------------+-----------+
 
 The routed logic's clock tree (16 clkbuf_4) is not in the row, because the bench simulates the
 synthesised netlist; OpenSTA's estimate from the tt Liberty puts it at about 3.8 uW (the note on the
-clock tree), which would make about 113 uW.
+clock tree), which would make about 114 uW.
 
-The drawn core (both half bridges with their drivers, the demodulator, the first OTA, Cint, Rz, the
-vcm resistors and the reset switches) is 588 x 615 um, 0.361 mm2. The conversion logic through the
-stock flow is 405 cells and 4577 um2 of cell area on a 110 x 110 um die. The bias, the second
-integrator and the comparator are not drawn, so the macro's whole area is not stated.
+Every analog block is drawn. Their areas are signoff's ``area_um2`` figures of the clean-clone run:
+
++------------------------------------------------------------+---------------+--------------+
+| Cell                                                       | Size (um)     | Area (um2)   |
++============================================================+===============+==============+
+| core: both half bridges with their drivers, the            | 588 x 615     | 361 321      |
+| demodulator, the first OTA, Cint, Rz, the vcm resistors    |               |              |
+| and the reset switches                                     |               |              |
++------------------------------------------------------------+---------------+--------------+
+| bias                                                       | 424 x 187     | 79 256       |
++------------------------------------------------------------+---------------+--------------+
+| integrator2: the Miller OTA, R2, C2, Rff and its reset     | 316 x 251     | 79 198       |
+| switches                                                   |               |              |
++------------------------------------------------------------+---------------+--------------+
+| comparator                                                 | 56 x 92       | 5 183        |
++------------------------------------------------------------+---------------+--------------+
+| sum, the analog blocks before the macro is assembled       |               | 524 958      |
++------------------------------------------------------------+---------------+--------------+
+
+The conversion logic through the stock flow is 405 cells and 4577 um2 of cell area on a 110 x 110 um
+die (bench ``flow``). The macro is not assembled yet, so its whole area, with its routing between the
+blocks, is not stated.
 
 Stability and start-up
 ----------------------
@@ -590,32 +653,57 @@ first integrator, and loaded by its next stages. The phase margin is read at the
 crossing, because the vcm resistors and the open integrator give a second, rising crossing at low
 frequency (near 100 Hz here). The first integrator's loop gain peaks at about 35 dB near 10 kHz, where
 the OTA's DC gain of about 170 and the feedback factor set it, and falls through 0 dB between 3.8 and
-5.9 MHz over the corners. After a 10 us supply
-ramp the bias is within 5 % of its final value at the ramp's end at every corner, with its start-up
-sensing the core current and staying connected at DC.
+5.9 MHz over the corners. The second integrator's loop, in the drawn and extracted cell, keeps 67.5 to
+82.1 deg and its common-mode loop 102.0 to 114.5 deg. After a 10 us supply ramp the drawn bias is within
+5 % of its final value at most 4.1 us after the ramp's end (ss_cold), with its start-up sensing the
+core current and staying connected at DC.
 
 Between halves the first integrator's reset switches, nfet_01v8_lvt of W = 4 um and pfet_01v8_lvt of
 W = 8 um across the outputs and across the virtual grounds, discharge the Cints with time constants of
 0.08 to 0.21 us. From a start of 0.52 to 1.29 V differential, beyond every corner's peak swing, one
-reset of 3.5 us leaves RESIDUE_RANGE uV of the state (bench ``reset``, extracted core, the difference
+reset of 3.5 us leaves 3.4 to 7.3 uV of the state (bench ``reset``, extracted blocks, the difference
 from a reset from zero), against 20 uV, and a fixed injection of -25 to -39 uV that is the same in
 every half and cancels between them. The second integrator's reset is not measured by a bench.
 
 Layout
 ------
 
+Each analog block is drawn by a short Magic Tcl script under ``layout/`` with the kit's device
+generators and wires of its own, sharing the drawing procedures of ``layout/common.tcl``, and each
+passes KLayout's and Magic's DRC and netgen's LVS in a configuration of its own (the clean-clone run).
+
 .. image:: figures/core_layout.png
 
-The core is drawn by one Magic Tcl script, `layout/core.tcl`, with the kit's device generators. The
-bridge's twenty poly sections stand in one row, interleaved so that every resistor's first moment sits
-on the centre, with dummies. The bridge capacitors form a Latin square and Cint a mirrored array, each
-inside a ring of dummies, and the OTA's devices are drawn in common-centroid rows with dummies at
-every row end. The first integrator's lvt reset switches stand in two rows of their own above their
-inverter. The project's extraction adds each drawn resistor's body capacitance to substrate,
-which Magic's tech file leaves out, and removes the metal-4 over metal-3 overlap that Magic counts under
-each MIM top plate. The layout moves the model's mean at tt by +0.153 against the schematic with the
-same bodies, mostly through node x's capacitance (320 fF extracted), and C was re-centred with the
-layout in place.
+The core's bridge has twenty poly sections in one row, interleaved so that every resistor's first
+moment sits on the centre, with dummies. The bridge capacitors form a Latin square and Cint a mirrored
+array, each inside a ring of dummies, and the OTA's devices are drawn in common-centroid rows with
+dummies at every row end. The first integrator's lvt reset switches stand in two rows of their own
+above their inverter. The project's extraction adds each drawn n+ poly resistor's body capacitance to
+substrate, which Magic's tech file leaves out, and removes the metal-4 over metal-3 overlap that Magic
+counts under each MIM top plate. The layout moves the model's mean at tt by +0.153 against the
+schematic with the same bodies, mostly through node x's capacitance (320 fF extracted), and C was
+re-centred with the layout in place.
+
+.. image:: figures/bias_layout.png
+
+The bias's NMOS mirror is fourteen stacks of four W = 2, L = 20 um devices, one device of each stack in
+each of four rows about one centre, with dummies at every row end. The beta multiplier's 1:8 pair
+stands in one row with M1 in the middle and four M2 units on each side, and Rb is four sections of the
+bridge's n+ poly inside a tap ring, with dummies. The sense resistor R3 lies between ib_ota1 and the
+labelled net sense, which every bench reads.
+
+.. image:: figures/integrator2_layout.png
+
+The second integrator's input pairs are common-centroid, R2 and Rff are interleaved segments of
+high-resistance poly in matched rows, and C2 is a side-by-side pair of MIM arrays. Its loop nodes run
+next to C2 in one channel, with no p net beside its n twin.
+
+.. image:: figures/comparator_layout.png
+
+The comparator's preamplifier pairs are drawn ABBA with dummies, and its latch is mirrored about
+eval's axis, so that eval reaches both sides alike. The placements and their reasons are in the notes
+on the drawn core's matched groups, the drawn bias, the drawn second integrator and the drawn
+comparator.
 
 Changes from the 180 nm original
 --------------------------------
@@ -670,12 +758,13 @@ noise figure here is an estimate from .noise runs of the schematic at the operat
 temperature through the model. The kit gives the poly resistors no flicker noise, so the bridge's
 excess noise, which limited the original's measured resolution (Luo, Section 5.2.1), is not in the
 estimate. The white noise of the virtual grounds that folds down from the drive's harmonics is counted
-up to the fifteenth harmonic (7.5 MHz). The offsets are those of the whole-circuit run at each corner
-and of three fixed-seed mismatch samples at tt, not a distribution.
+up to the fifteenth harmonic (7.5 MHz). The offsets' distribution comes from 30 fixed-seed mismatch
+samples of the block runs at tt, not from whole-circuit runs, and only at tt.
 
 The model takes the bridge as settled in every decision period, so the bridge's transient after the
 drive's polarity changes, at the start of the reset period before each second half, is not in it;
 from the lumped bridge's slowest time constant, 0.59 us, against the 2 us of that period, it would move
 the mean by about 2e-5 at N = 2048. The whole-circuit runs see it on transistors, at N = 64.
-The model's peak swing in the product's chopped conversions runs up to 17 % below the transistors'
-peak over one conversion at N = 64 (ff_cold), which the ota1 rows' margins cover.
+The model's peak swing over its 32 conversions at N = 64 runs up to 30 % below the transistors' peak
+over one conversion (tt: 96 against 136 mV; the clean-clone run of 2026-12-20 gave 127 against 137 mV,
+and the change at tt has not been traced), which the ota1 rows' margins of 115 mV or more cover.

@@ -36,12 +36,12 @@ review of the whole specification built and of the plan for chopped conversions;
      - A standard-threshold pair of 1000 um2 gives 0.69 uV/sqrt(Hz) at 1 Hz, about 5 mK in 10 Hz on its own.
      - serious
      - pfet_01v8_lvt pair of 1008 um2 each, NMOS loads at L = 20 um. Since case 15 the loads are wider, with gm about 0.55 of the pair's, and the noise row holds at 0.58.
-     - Exists: the ``resolution`` row, 4.00 mK at tt, whose largest lines are the loads' flicker (3.08 mK) and the pair's (2.06 mK); the pair and loads together give 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz). The ``readout_noise`` row at 0.601.
+     - Exists: the ``resolution`` row, 1.16 mK at tt in chopped conversions; in the unchopped stream (3.80 mK) its largest lines are the loads' flicker (3.08 mK) and the pair's (2.06 mK), which chopping takes to 0.63 and 0.38 mK; the pair and loads together give 518 nV/sqrt(Hz) at 1 Hz against the plan's 0.4 uV/sqrt(Hz). The ``readout_noise`` row at 0.601.
    * - 5
      - Flicker of the first OTA's tail current moves the loading and with it the bridge phase, which a static .noise at the virtual ground cannot see.
      - serious
      - A separate .noise line with the tail current as output, referred to temperature. The OTA runs at 18 uA a branch.
-     - Exists: the ``resolution`` row's tail-current lines, 1.34 mK from the bias and 0.31 mK from the tail devices, read as the tail device's own drain current in a .noise run (the note on the tail-current reading), and the planted fault ``bias_mirror_area``.
+     - Exists: the ``resolution`` row's tail-current lines, read as the tail device's own drain current in a .noise run (the note on the tail-current reading): 0.48 mK from the bias and 0.31 mK from the tail devices since the bias's mirrors are stacks of long devices (case 23, the note on the bias's tail-current flicker), against 1.34 mK from the bias before; the planted fault ``bias_mirror_area``, now a patch of the bias's schematic and layout.
    * - 6
      - The kit's poly resistor has no substrate capacitance and Magic extracts none, so schematic, extraction and silicon disagree by 0.04 to 0.06 in the mean.
      - serious
@@ -95,7 +95,7 @@ review of the whole specification built and of the plan for chopped conversions;
    * - 16
      - The demodulator's switches read 633 ohm at tt and 1287 ohm at ss_hot in the modulator bench (0.53 and 0.86 % of R), and up to 2.1 kohm at the crossing ss_low_hot_lv, against the plan's 0.2 %. They do not track the poly, so they add a loading term of their own.
      - moderate
-     - lvt switches (nfet W = 32 um, pfet W = 64 um, L = 0.35 um) with equal drivers on both phases. The worst is 0.131 % of R (ss_low_hot_lv), 0.118 % at the locked corners, and the driver power is at most 1.1 uW. Both halves inject the same charge to within 1e-7 fC on the schematic, and the four gates are placed symmetrically in the layout.
+     - lvt switches (nfet W = 32 um, pfet W = 64 um, L = 0.35 um) with equal drivers on both phases. The worst is 0.132 % of R (ss_low_hot_lv, the ``demodulator_ron`` row in the clean-clone run of 2026-12-21), 0.118 % at the locked corners, and the driver power is at most 1.1 uW. Both halves inject the same charge to within 1e-7 fC on the schematic, and the four gates are placed symmetrically in the layout.
      - Exists: the ``demodulator`` bench and the row ``demodulator_ron`` in ``signoff/crossed.toml`` at every locked and crossed corner.
    * - 17
      - The bitstream mean ran from 0.180 (ff_cold) to 0.820 (ss_hot) in the first cut. The poly bodies computed from the drawn sections (102 fF a section, not the 60 fF estimated) and the extracted core's node-x capacitance raised the mean by 0.31 at tt, to 0.713, so the hot, high-passive corners would have left the range.
@@ -116,7 +116,7 @@ review of the whole specification built and of the plan for chopped conversions;
      - The decimator's registers on the 8 MHz clock: each kit flip-flop costs about 0.37 uW there, and a decimator with its period counter adds about 50 of them, which would take the power row to about 126 uW.
      - serious
      - The period counter, the conversion settings and the decimator run from kit clock gates (sky130_fd_sc_hd__dlclkp_1) enabled once a drive period, and the decimator adds the control's own count once a decision instead of running two accumulators. Of the logic's 78 flip-flops, 14 stay on the 8 MHz clock.
-     - Exists: the ``power`` row with control and decimator as kit cells, 109.3 uW at tt, of which the logic draws 4.3 uW; the ``flow_slack`` row with the gated clocks timed at both corners.
+     - Exists: the ``power`` row with control and decimator as kit cells, 109.9 uW at tt (109.3 uW before the bias's stacks), of which the logic draws 4.3 uW; the ``flow_slack`` row with the gated clocks timed at both corners.
    * - 21
      - rst_n or chop_en changed in the middle of a conversion: a decimator that watched chl alone would give a valid code from a partial half, and one without its own reset would leave unknown outputs.
      - serious
@@ -131,17 +131,17 @@ review of the whole specification built and of the plan for chopped conversions;
      - Drawing the bias would renumber its devices, and eight benches read the first OTA's reference current inside it, so the decisions, power, start-up, stability, noise and resolution rows would void, and the two faults that patch the bias's schematic would no longer reach what is simulated.
      - serious
      - A sense resistor in the bias (R3, 50 um of high-resistance poly) lies between the ib_ota1 port and the output cascode, on the net sense, which the layout labels. Every bench reads the reference across it against a copy of R3 at 1 uA in the bench itself. The two bias faults patch the schematic and the layout script alike, so that LVS still matches and the extracted bias that the rows simulate carries the slip.
-     - Exists: every row of ``signoff/pastel_bridge.toml`` on the extracted bias, and its faults ``startup_disconnected`` and ``bias_mirror_area`` caught through the layout, in the clean-clone run; ``signoff/bias.toml`` with the startup row on the drawn bias alone; the note on the reference read across a sense resistor.
+     - Exists: every row of ``signoff/pastel_bridge.toml`` on the extracted bias, and its faults ``startup_disconnected`` and ``bias_mirror_area`` caught through the layout, in the clean-clone run of 2026-12-21; ``signoff/bias.toml`` with the startup row on the drawn bias alone and ``startup_disconnected`` caught there too; the note on the reference read across a sense resistor.
    * - 24
      - A noise budget with flat weights and a square-wave chopper misses the decimator's N - n weights, which raise white noise by 4/3 in power, and the folding of the first OTA's flicker near the chopping frequency.
      - moderate
      - The resolution bench passes every source that enters after the bridge through the response of a whole chopped conversion with the decimator's own weights, folded at the code rate of 122 Hz, then through the ideal sinc2 filter; the tail current's lines follow the signal and are not chopped.
-     - Exists: the ``resolution`` row at 1.71 mK (unchopped 4.00 mK beside it); the tests of the conversion's response; the seeded run of the chopped model's codes.
+     - Exists: the ``resolution`` row at 1.16 mK since the bias's mirrors were lengthened (1.71 mK before; unchopped 3.80 mK beside it); the tests of the conversion's response; the seeded run of the chopped model's codes.
    * - 25
      - A ninth whole-circuit run and the new benches would take CI past 30 minutes.
      - moderate
      - Each whole-circuit run is itself one chopped conversion at the test setting (2 x 65 periods) compared with the model's code for the same sequence; the unchopped stream and the mean over every crossed corner are make targets; the logic's kit cells run for their power apart from the analog blocks.
-     - Exists: the README's run-time table.
+     - Exists: the README's run-time table. With all four blocks drawn the first clean-clone run took 46 minutes and 272 CPU-minutes; the note on CI run time gives where the time went and the runs that cut it, each checked against the deck of the same run.
    * - 26
      - The datasheet derived the phase slope as -0.662 alpha for a lumped bridge at u = 1, while the model gives -0.829 alpha, and put the difference down to the bodies' capacitance without a run.
      - moderate
@@ -156,10 +156,46 @@ review of the whole specification built and of the plan for chopped conversions;
      - The model's mean reached 0.156 at ff_cold and 0.154 at a crossed corner, 0.004 inside the 0.15 to 0.85 over which the loop stays linear.
      - moderate
      - A selectable reference pair (Luo, Section 4.2.8): 45 and 90, 67.5 and 112.5, or 90 and 135 degrees, chosen at test as the one whose mean at 27 C lies nearest 0.5. The spacing stays 45 degrees, so the slope and the resolution do not change. The mean then spans 0.216 to 0.789 over every locked and crossed corner.
-     - Exists: the rows ``bitstream_range`` and ``bitstream_range_mismatch`` in ``signoff/crossed.toml`` at 0.18 to 0.82; the make target ``mean-range``.
+     - Exists: the row ``bitstream_range`` in ``signoff/crossed.toml`` at 0.18 to 0.82, and ``bitstream_range_mismatch`` in ``signoff/pastel_bridge.toml``, read from each mismatch sample's own whole-circuit run; the make target ``mean-range``.
    * - 29
      - The first OTA's DC gain is about 170, set by its 2 Mohm resistive common-mode sense on the outputs, against the original's 87 dB with triode-device sensing.
      - moderate
      - Open, for a later redraw of the core. The model carries the leak and no row fails. The leak doubles the chopped code's fixed offset from its incremental weights, from 1.1e-4 to 2.2e-4 in mean at tt (the note on the incremental code's offset), which the trim removes.
      - The ``ota1`` bench's gain, printed at every corner; ``gain_first`` in the modulator bench.
 
+
+Findings while drawing the bias, the second integrator and the comparator
+--------------------------------------------------------------------------
+
+These came from the runs of this work itself, not from a review of the plan, and are numbered apart
+from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan enlarged the bias's mirrors about five times in gate area to quiet the tail current. In this kit the NMOS flicker of these devices follows channel length and hardly area: four times the width at L = 20 um took the bias's share from 30.7 to 25.7 ppm/sqrt(Hz) at 1 Hz, short of the 0.6 mK that the two tail lines must meet.
+     - serious
+     - Every NMOS unit of the bias's mirror is a stack of four W = 2, L = 20 um devices (an 80 um channel, beyond the model's 20 um limit for one device), with L = 4 um cascodes, two cascodes removed for headroom at 1.62 V, Rb trimmed to 1400 um and a stronger start-up injector. The two lines are 0.48 and 0.31 mK.
+     - Exists: the ``resolution`` row's tail lines, the ``startup`` rows, the ``tracking`` block bench (gm x R 28.20 to 28.99), the planted fault ``bias_mirror_area``; the note on the bias's tail-current flicker.
+   * - D2
+     - The project's extraction gave every drawn poly resistor a body capacitance, but the kit's model of the high-resistance poly carries its own, so those resistors' bodies were counted twice (1.93 pF of the core's 4.08 pF, about 1.3 pF in the second integrator).
+     - moderate
+     - Bodies are added to res_generic_po alone.
+     - Exists: a test of ``layout/extraction.py`` that a high-resistance resistor gets none; the note on the high-resistance poly's body counted twice.
+   * - D3
+     - The model's gain fixtures, OTAs with 100 Mohm feedback, settled where the first OTA's pair is off in one mismatch sample and, under signoff's run settings, at ss_cold, where a DC sweep's every step restarted its operating point; the model would then have been given a gain near one.
+     - serious
+     - The first OTA starts from a nodeset at its common mode, each sweep moves out from zero in steps of 2.5 mV with 500 Newton iterations a step, and a fixture showing a gain under 20 stops the bench.
+     - Exists: the check in the modulator bench, its run at every corner and sample in CI; ``make offsets`` lists and leaves out a failed sample; the note on the gain fixture's other solution.
+   * - D4
+     - With all four blocks drawn and extracted, the clean-clone CI took 46 minutes and 272 CPU-minutes.
+     - moderate
+     - The comparator's ramp in a deck of its own, block runs and the reset deck at a 5 ns largest step, KLU in the logic's power run and the reset deck, the mismatch samples' range read from their own whole-circuit runs, and the main configuration ahead in priority.
+     - Exists: the README's run-time table; the note on CI run time.

@@ -26,6 +26,6 @@ The kit's nfet_01v8 has no model beyond L = 20 um, so a longer channel is drawn 
 - The stacks lower the core current by about 1 % against the same Rb, so Rb is 1400 um instead of 1410. gm R of the first OTA's pair is then 28.20 to 28.98 over the locked corners and 27.35 to 29.92 over the crossed ones (tracking bench), against 28.23 to 29.00 and 27.41 to 29.93 before.
 - The gate capacitance on ng grew about fourfold, and the start-up took up to 11.7 us to settle. M20, the injector, is now W = 4, L = 0.5 um, which brings the start-up back to a few microseconds.
 
-The tail-current lines are now 0.48 mK from the bias and 0.31 mK from the tail devices, 0.57 mK together, and the chopped resolution is 1.17 mK (resolution bench at tt, schematic bias, extracted core). The bias draws 7.4 uW at tt against 6.8 before (bias bench), mostly M7.
+The tail-current lines are now 0.48 mK from the bias and 0.31 mK from the tail devices, 0.57 mK together, and the chopped resolution is 1.17 mK (resolution bench at tt, schematic bias, extracted core). With the bias drawn and extracted as well, the clean-clone CI run of commit 1dce247 gives the same two lines and 1.16 mK. The bias draws 7.4 uW at tt against 6.8 before (bias bench), mostly M7.
 
 The first OTA's tail mirror was left as drawn. Its line comes from the diode XM1, and halving it would take all forty units of the mirror to L = 10 um, a redraw of the core's tail rows and about 17 pF more on the OTA's reference node.

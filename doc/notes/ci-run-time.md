@@ -38,4 +38,10 @@ Each was checked against the deck of the same run before it was taken (ngspice a
 
 A largest step of 10 or 20 ns in the whole-circuit run was tried and not taken: it saved 9 and 17 % of that run's 530 s alone at tt and gave the same code, but the logic then ran up to 7.96 ns ahead of the analog time, beyond the bench's 5 ns bound.
 
-`.ci/run` now gives the main configuration twelve slots at normal priority, so that its long single runs start beside the whole-circuit runs, and runs every other configuration, the block benches and the tests at a lower priority on the cores that it leaves.
+The row on the three mismatch samples' bitstream range moved from `signoff/crossed.toml`, where the `mean_range` bench ran the samples' block runs a second time, to `signoff/pastel_bridge.toml`, where it reads the product-mode model mean that each sample's whole-circuit run already prints (0.5070, 0.5035, 0.5038 there against 0.5070, 0.5034, 0.5031 from `mean_range`, which had no measured skews).
+
+`.ci/run` now gives the main configuration twelve slots at normal priority, so that its long single runs start beside the whole-circuit runs, and runs every other configuration, the block benches and the tests at a lower priority on the cores that it leaves; crossed takes six slots.
+
+## Result
+
+A clean-clone `.ci/run` of commit 1dce247 took 26.6 minutes and 184.1 CPU-minutes (2026-12-21), with every configuration in SIGNOFF PASS. Against the 46-minute run, every row's figure is the same except reset_residue (at most 0.25 uV apart, at ff_cold); the comparator's threshold moved as above, and the block runs' step moved the model's means by at most 5e-6. A run with eight slots for the main configuration was stopped after its eight whole-circuit runs had taken every slot and left its other long runs waiting; one with twelve slots and crossed on three took 29.6 minutes and 199.0 CPU-minutes, crossed ending last.

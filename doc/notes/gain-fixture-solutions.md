@@ -15,3 +15,5 @@ The first OTA's inputs and outputs get a nodeset at 0.48 vdd, its common mode, a
 A clean-clone `.ci/run` then stopped at ss_cold: the sweep to +10 mV settled with the pair off (gains 20.7 and 11.2), and the sweep to -10 mV was sound. Run by hand with the same deck and ngspice's defaults it was sound too; with the `.spiceinit` that signoff writes for its runs it failed again, so the run settings decided it. Printing every step showed the cause: from each step, ngspice's Newton iteration ran out of its 50 iterations (itl2) before converging, so every step restarted the operating point with gmin and source stepping, and two of the five steps landed where the pair is off. The fixture's loop gain of about 160 and the 100 Mohm feedback make each step slow to converge from the step before.
 
 The gains deck now allows 500 iterations a step (`.options itl2=500`). Each sweep then continues from the step before, and only each analysis's first point starts afresh, from the nodeset. Run with signoff's settings on the decks of all five corners and three mismatch samples of that CI run, each gave a first-OTA gain of 150 or more across the two ends (decks in build/signoff/pastel_bridge/spec/modulator/, 2026-12-21).
+
+In `make offsets` on the same commit after that CI run (30 fixed-seed samples at tt, 2026-12-21), every sample gave a gain, sample 6 among them: 167, with its output at +97 and -90 mV at the two ends. None was left out.
