@@ -101,8 +101,8 @@ The bias
 --------
 
 Chopping left the first OTA's tail current as the largest line of the resolution: 1.35 mK from the
-bias's mirrors and 0.31 mK from the tail devices, through the loading that moves the bridge phase, where
-chopping cannot reach it. The bias's NMOS mirror, whose loop returns part of any current error in the
+bias's mirrors and 0.31 mK from the tail devices in the clean-clone run of 2026-12-20, through the
+loading that moves the bridge phase, where chopping cannot reach it. The bias's NMOS mirror, whose loop returns part of any current error in the
 Rb leg, carried 90 % of that noise. Its flicker follows channel length far more than gate area in this
 kit, and the model stops at L = 20 um, so every mirror unit is now a stack of four W = 2, L = 20 um
 devices, an 80 um channel, with longer cascodes and Rb trimmed to 1400 um for the current that the
