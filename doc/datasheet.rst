@@ -232,10 +232,9 @@ Operating conditions
 +-----------------------------+------------------------------------------+
 | clock jitter                | at most 6 ps rms, white, at each edge    |
 +-----------------------------+------------------------------------------+
-| supply between trim and use | within 7 mV for 10 mK                    |
-+-----------------------------+------------------------------------------+
-| supply noise in the 10 Hz   | at most 0.34 mV rms                      |
-| band                        |                                          |
+| supply between trim and use | the one at trim; the supply's effect on  |
+|                             | the reading is not bounded by this       |
+|                             | datasheet                                |
 +-----------------------------+------------------------------------------+
 | process                     | SKY130 tt, ss and ff with resistor and   |
 |                             | capacitor corners moving together        |
@@ -245,11 +244,16 @@ The reading follows omega R C, so the clock's frequency enters exactly as the re
 per ppm at tt (bench ``sensitivity``, model with the corner's block runs at +-100 ppm), close to
 1 / alpha. A fixed error of the clock is removed by the trim with the rest of the offset, as long as
 the clock that runs in use is the one that ran at trim; a clock from an on-chip RC oscillator of
-+-1 % would move the reading by +-11 K. The supply moves the reading by -1.49 K per volt (the same
-bench, with block runs at 1.62 and 1.98 V; the clean-clone run's block benches), mostly through the
-bridge drivers' resistance, 239 ohm at 1.62 V against 196 ohm at 1.98 V, which adds to R. The noise
-limits above each keep the reading's noise in 10 Hz within 0.5 mK, which adds about 0.1 mK to the
-1.16 mK of the readout in quadrature.
++-1 % would move the reading by +-11 K. The clock's noise limit above keeps the reading's noise in
+10 Hz within 0.5 mK, which adds about 0.1 mK to the 1.16 mK of the readout in quadrature.
+
+The same bench gives -1.49 K per volt of supply (the clean-clone run's block benches). That is only
+the model's estimate of the bridge loading's share, from block runs at 1.62 and 1.98 V that read the
+bridge's load with dem held high; it is not the supply's effect on the reading. A transient run of
+the drawn front end at tt, chopped, over supplies from 1.62 to 1.98 V (made apart from the project's
+benches; its deck is not in the project) does not bear it out: the reading is not monotonic in the
+supply, peaks near 1.8 V and moves several times faster there. No bench of the project bounds the
+supply's effect, so the supply in use should be the one that ran at trim.
 
 The jitter limit follows Luo, Section 3.4 (Eq. 3.17 to 3.21), with this design's figures. The
 fundamental's phase moves by 0.829 alpha = 7.39e-4 radian per kelvin, so 0.3 mK is 2.2e-7 radian.

@@ -150,8 +150,8 @@ review of the whole specification built and of the plan for chopped conversions;
    * - 27
      - The reading follows omega R C, so the clock's frequency enters as R does, and no requirement on the clock's accuracy, stability or jitter was stated.
      - serious
-     - The datasheet states the clock's sensitivity, its required stability in the 10 Hz band and its jitter, and the supply's.
-     - Exists: the ``sensitivity`` bench at tt, 1.12 mK per ppm of clock and -1.5 K per V of supply (model with block runs at 1.62 and 1.98 V); the datasheet's operating conditions.
+     - The datasheet states the clock's sensitivity, its required stability in the 10 Hz band and its jitter.
+     - Exists: the ``sensitivity`` bench at tt, 1.12 mK per ppm of clock; the datasheet's operating conditions. Its -1.5 K per V of supply is the model's bridge-loading share alone; a transient run of the drawn front end, apart from the benches, peaks near 1.8 V, so no supply limit is stated.
    * - 28
      - The model's mean reached 0.156 at ff_cold and 0.154 at a crossed corner, 0.004 inside the 0.15 to 0.85 over which the loop stays linear.
      - moderate

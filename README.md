@@ -209,10 +209,13 @@ mismatch samples. Over the twelve crossings, gm x R of the first OTA's pair is 2
 `tracking`, run on the same commit after CI). The crossings of transistor and passive corners are in
 `doc/crossed_corners.rst`.
 
-The reading moves by 1.12 mK per ppm of the clock's frequency and by -1.49 K per volt of supply
-(bench `sensitivity` at tt, in the run's block benches: the model with the corner's block runs, and
-block runs at 1.62 and 1.98 V), mostly through the bridge drivers' resistance, 239 to 196 ohm over the
-supply range. The datasheet's operating conditions give what the clock and the supply must hold.
+The reading moves by 1.12 mK per ppm of the clock's frequency (bench `sensitivity` at tt, in the run's
+block benches: the model with the corner's block runs). The same bench's -1.49 K per volt of supply is
+only the model's estimate of the bridge loading's share, from block runs at 1.62 and 1.98 V with dem
+held high. A transient run of the drawn front end at tt, chopped, made apart from the project's benches,
+does not bear it out: the reading is not monotonic in the supply, peaks near 1.8 V and moves several
+times faster there. The datasheet's operating conditions give what the clock must hold; they leave the
+supply's effect on the reading unbounded and ask for the supply at trim in use.
 
 Known shortfalls, none of them a row of the specification:
 - The first OTA's loads run at about 0.55 of the pair's gm, against the plan's quarter. Their flicker,
